@@ -1,0 +1,56 @@
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef
+CELLS := lode_pad_in lode_bondpad
+GDS := $(CELLS:%=build/gds/%.gds)
+LAYOUT := layout/padlib.tcl layout/build_cell.tcl spec/kit_geometry.tcl
+
+.PHONY: all gds lef extract signoff tests test check clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+.SECONDARY:
+
+all: gds lef
+
+gds: $(GDS)
+
+build/magic/%.gds: cells/$$*/$$*.tcl $(LAYOUT)
+	@mkdir -p build/magic
+	CELL=$* OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/build_cell.tcl </dev/null >build/magic/$*.log 2>&1 \
+		|| { tail -20 build/magic/$*.log; exit 1; }
+	@test -s $@
+
+build/gds/%.gds: build/magic/%.gds layout/finish.rb
+	@mkdir -p build/gds
+	klayout -b -r layout/finish.rb -rd input=$< -rd output=$@
+
+lef: build/lef/lode_pads.lef
+
+build/lef/lode_pads.lef: lef/write_lef.tcl spec/kit_geometry.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl)
+	@mkdir -p build/lef
+	tclsh lef/write_lef.tcl $@
+
+extract: gds
+	signoff extract signoff/padlib.toml $(CELLS)
+
+# each step prints its wall time, which the budgets are held to
+timed = start=$$(date +%s); $(2); status=$$?; \
+	echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: gds lef
+	@$(call timed,signoff,signoff run signoff/padlib.toml)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+tests:
+	@$(call timed,tests,tclsh tests/all.tcl)
+
+test: gds lef
+	@$(MAKE) --no-print-directory tests
+	@$(MAKE) --no-print-directory signoff
+
+# padcheck joins this target once it is written
+check: gds lef
+	@$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

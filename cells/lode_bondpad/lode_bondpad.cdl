@@ -1,0 +1,2 @@
+.SUBCKT lode_bondpad pad
+.ENDS

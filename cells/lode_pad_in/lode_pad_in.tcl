@@ -1,0 +1,156 @@
+lassign [dict get $cell_pins lode_pad_in size] width height
+set pins [dict get $cell_pins lode_pad_in pins]
+
+# receiver sizes
+set sizes {
+    rppd_l 1.66
+    clamp_n_w 20 clamp_p_w 20
+    schmitt_n_w 2 schmitt_p1_w 2 schmitt_p2_w 4
+    feedback_n_w 0.8 feedback_p_w 1.5
+    buffer_n_w 2 buffer_p_w 2
+    down_hv_n_w 1 down_hv_p_w 6
+    down_lv_n_w 1 down_lv_p_w 2
+}
+dict with sizes {}
+
+# stripe nets of a gate-grounded array, drains at both ends
+proc alternate {drain source nf} {
+    set nets {}
+    for {set stripe 0} {$stripe <= $nf} {incr stripe} {
+        lappend nets [expr {$stripe % 2 ? $source : $drain}]
+    }
+    return $nets
+}
+
+padlib::boundary $width $height
+padlib::bands $kit_geometry $width
+padlib::pad_pin pad {*}[lindex [dict get $pins pad] 3]
+
+# risers, claimed before the rows so that no via patch lands on them
+padlib::claim rx 67.0 109.4 67.6 144.5
+padlib::claim p2c 39.8 146.4 40.2 $height
+
+# primary ggnmos, drains down to the pad pin
+set stubs [padlib::device_row hvn 13.4 4.0 66.6 21.7 iovss [list \
+    [list name ggnmos x 16.4 flavour hvn nf 24 w 12.5 l 0.6 drain_sd 1.6 \
+        nets [alternate pad iovss 24] gate iovss side down]]]
+foreach stub $stubs {
+    lassign $stub net x0 x1 y
+    padlib::rect m2 $x0 0 $x1 $y
+}
+padlib::ring_to_m3 13.4 66.6 20.9 21.7
+
+# primary ggpmos, drains down to the pad bus
+padlib::rect nwell 14.7 64.3 65.3 83.4
+set stubs [padlib::device_row hvp 15.4 65.0 64.6 82.7 iovdd [list \
+    [list name ggpmos x 17.6 flavour hvp nf 24 w 12.5 l 0.5 drain_sd 1.6 \
+        nets [alternate pad iovdd 24] gate iovdd side down]]]
+foreach stub $stubs {
+    lassign $stub net x0 x1 y
+    padlib::rect m2 $x0 62.0 $x1 $y
+}
+padlib::ring_to_m3 15.4 64.6 81.9 82.7
+
+# pad bus and trunks
+padlib::rect m2 5 62.0 75 64.0
+padlib::rect m2 5 3 9 102.3
+padlib::rect m2 71 3 75 64.0
+
+# isolation resistor, from the left trunk to pad_int
+set terminals [padlib::rppd 10.0 102.0 2.0 $rppd_l]
+padlib::via1 10.1 101.4 11.9 102.1
+padlib::rect m1 10.1 101.4 11.9 [lindex $terminals 0 3]
+padlib::rect m2 9 101.4 11.9 102.1
+set pad_int_y0 [lindex $terminals 1 1]
+
+# receiver pmos row on iovdd
+set lower_tracks [dict create \
+    pad_int [list track $pad_int_y0 [expr {$pad_int_y0 + 0.5}]] \
+    sn {track 105.8 106.3} mid_p {track 107.0 107.5} mid_n {track 108.2 108.7} \
+    rx {track 109.4 109.9} iovss {via1 112.6 113.4} iovdd {via1 100.4 101.2}]
+padlib::rect nwell 13.3 85.3 66.7 101.9
+set stubs [padlib::device_row hvp 14.0 86.0 66.0 101.2 iovdd [list \
+    [list name clamp_p x 16.6 flavour hvp nf 2 w [expr {$clamp_p_w / 2.0}] l 0.5 \
+        nets {pad_int iovdd pad_int} gate iovdd side up] \
+    [list name schmitt_p2 x 22.6 flavour hvp nf 1 w $schmitt_p2_w l 0.5 \
+        nets {sn mid_p} gate pad_int side up] \
+    [list name schmitt_p1 x 27.0 flavour hvp nf 1 w $schmitt_p1_w l 0.5 \
+        nets {mid_p iovdd} gate pad_int side up] \
+    [list name feedback_p x 31.4 flavour hvp nf 1 w $feedback_p_w l 0.5 \
+        nets {mid_p iovss} gate sn side up] \
+    [list name buffer_p x 35.8 flavour hvp nf 1 w $buffer_p_w l 0.5 \
+        nets {rx iovdd} gate sn side up]]]
+padlib::route $stubs $lower_tracks
+padlib::ring_to_m3 14.0 66.0 86.0 86.8
+
+# receiver and level-down nmos row on iovss
+set upper_tracks [dict create \
+    rx {track 144.0 144.5} rx_n {track 145.2 145.7} p2c {track 146.4 146.9} \
+    vss {via2 141.0 142.0}]
+set devices [list \
+    [list name clamp_n x 41.0 flavour hvn nf 2 w [expr {$clamp_n_w / 2.0}] l 0.6 \
+        nets {pad_int iovss pad_int} gate iovss side down] \
+    [list name schmitt_n x 47.0 flavour hvn nf 2 w $schmitt_n_w l 0.6 \
+        nets {sn mid_n iovss} gate pad_int side down] \
+    [list name feedback_n x 53.6 flavour hvn nf 1 w $feedback_n_w l 0.6 \
+        nets {mid_n iovdd} gate sn side down] \
+    [list name buffer_n x 58.6 flavour hvn nf 1 w $buffer_n_w l 0.6 \
+        nets {rx iovss} gate sn side down] \
+    [list name down_hv_n x 18.0 flavour hvn nf 1 w $down_hv_n_w l 0.6 \
+        nets {rx_n vss} gate rx side up] \
+    [list name down_lv_n x 28.0 flavour lvn nf 1 w $down_lv_n_w l 0.13 \
+        nets {p2c vss} gate rx_n side up]]
+set stubs [padlib::device_row hvn 14.0 112.6 66.0 127.8 iovss $devices]
+set lower {}
+set upper {}
+foreach stub $stubs {
+    if {[lindex $stub 3] < 120} {lappend lower $stub} else {lappend upper $stub}
+}
+padlib::route $lower $lower_tracks
+padlib::route $upper $upper_tracks
+padlib::ring_to_m3 14.0 66.0 127.0 127.8
+
+# level-down pmos row on vdd
+padlib::rect nwell 13.3 149.3 66.7 162.7
+set stubs [padlib::device_row lvp 14.0 150.0 66.0 162.0 vdd [list \
+    [list name down_hv_p x 44.0 flavour hvp nf 1 w $down_hv_p_w l 0.5 \
+        nets {rx_n vdd} gate rx side down] \
+    [list name down_lv_p x 54.0 flavour lvp nf 1 w $down_lv_p_w l 0.13 \
+        nets {p2c vdd} gate rx_n side down]]]
+padlib::route $stubs $upper_tracks
+padlib::ring_to_m3 14.0 66.0 161.2 162.0
+
+# rx riser between the channels
+padlib::via1 67.0 109.4 67.6 109.9
+padlib::track_span {109.4 109.9} 67.0 67.6
+padlib::rect m2 67.0 109.4 67.6 144.5
+padlib::via1 67.0 144.0 67.6 144.5
+padlib::track_span {144.0 144.5} 67.0 67.6
+
+# p2c up to the core edge
+padlib::via1 39.8 146.4 40.2 146.9
+padlib::rect m2 39.8 146.4 40.2 $height
+padlib::pin p2c m2 {*}[lindex [dict get $pins p2c] 3] output
+
+padlib::track_span [lrange [dict get $lower_tracks pad_int] 1 2] 10.0
+padlib::draw_tracks
+
+# iovss bands joined on the left, iovdd bands on the right
+padlib::rect m2 12.6 8.0 13.4 60.5
+padlib::rect m2 12.6 65.5 13.4 133.0
+padlib::via1 12.6 60.0 13.4 60.8
+padlib::via1 12.6 65.2 13.4 66.0
+padlib::rect m1 12.6 60.0 13.4 66.0
+foreach {y0 y1} {8 32 35 59.5 126.5 133} {
+    padlib::via2 12.6 $y0 13.4 $y1
+}
+padlib::rect m2 68.2 67.0 69.0 118.0
+foreach {y0 y1} {67 91 94 118} {
+    padlib::via2 68.2 $y0 69.0 $y1
+}
+
+# supply pins on metal3
+padlib::pin iovss m3 0 7 $width 32.5 inout ground
+padlib::pin iovdd m3 0 66 $width 91.5 inout power
+padlib::pin vss m3 0 140 $width 158 inout ground
+padlib::pin vdd m3 0 160 $width 178 inout power

@@ -1,0 +1,112 @@
+Design review
+=============
+
+Each finding of the design review of the first plan is kept here with the case that failed, its severity, the fix taken into the design, and the test or run that covers it. A finding whose covering check does not exist yet is marked open, with the issue that will add it where one has been filed, and its missing parts stand in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A supply pad cannot bring 200 mA from the pad pin to its own bands on Metal1 and Metal2 alone, and cutting TopMetal2 bands broke the rail check on the clean ring.
+     - TopMetal2 strap of at least 12.5 um; crossed TopMetal2 bands cut to 3.9 um edge stubs as in the kit; the rail check judges Metal3 to TopMetal1 continuity and TopMetal2 edge coverage.
+     - Partly: the kit's supply-pad stubs and the vdd plate are read into spec/kit_geometry.tcl (tests spec-1.4, spec-1.5). Open, no issue filed: lode_pad_vddio, lode_pad_vdd, decks via_stack and pitch_rails.
+   * - R2
+     - high
+     - Magic's 5 nm grid writes a filler drawn 1 nm wide as 5000 database units, so a generator patch plants nothing.
+     - The off-pitch fault widens lode_filler5 in layout/finish.rb, and the test first confirms that the GDS differs.
+     - Open, no issue filed: fault filler_off_pitch and deck pitch_rails.
+   * - R3
+     - high
+     - With iovdd up and vdd at 0 the level shifters can enable the driver.
+     - Power-on control on iovdd forces OE and both pulls off while vdd is low.
+     - Open, no issue filed: spec row power_seq and fault power_on_removed, with lode_pad_bidir.
+   * - R4
+     - medium
+     - A disable arc on a capacitive load is moved only by leakage and never reaches 50 %.
+     - Disable arcs are measured the way signoff times three_state_disable, confirmed on a draft cell first, else a 'tool:' row and an own bench.
+     - Open, no issue filed: lode_pad_bidir characterisation.
+   * - R5
+     - medium
+     - sg13g2_io cells hold no Passiv, so the opening check passes them unseen, and a crashed deck looks like a finding.
+     - Every deck checks its inputs and writes not_run lines; health is kept apart from findings; kit pads are assembled with the platform's bond pad at run time.
+     - Open, issue "padcheck harness with its first two decks".
+   * - R6
+     - high
+     - The kit's KLayout LVS makes tap devices only under a text that Magic never writes, so a clean ring is not seen.
+     - A ring is seen when its tap shapes belong to the iovss or iovdd net of the extracted netlist.
+     - Open, no issue filed: deck tap_rings and fault tap_ring_opened.
+   * - R7
+     - high
+     - The ring plan used 24 mA and 1 ns where the first-cut driver peaks near 136 mA with 0.6 ns edges.
+     - out_tran prints ipeak_ma and edge_ns; the proof ring plan takes the worst of them; bus8 uses the supply pairs the routine returns.
+     - Open: the routine in issue "Ring plan routine"; the plan-to-datasheet test with the proof ring.
+   * - R8
+     - medium
+     - The first driver_gates rule failed clean cells (single-input last stages, pull devices, swapped terminals, open-drain pads).
+     - Width threshold for output devices, gates followed back through single-input stages, pulls as info, PMOS rule not applicable on open-drain pads.
+     - Open, no issue filed: deck driver_gates and fault driver_gates_joined.
+   * - R9
+     - medium
+     - A Metal3 resistor tying vss to iovss in lode_pad_vss is an ideal element that LVS refuses and that carries too little current.
+     - lode_pad_vss bonds iovss only, lode_pad_corevss bonds vss, and no net tie is drawn.
+     - Open, no issue filed: signoff lvs of both cells and of the ring.
+   * - R10
+     - high
+     - 186 characterisation decks at 150 s each overrun the CI budget.
+     - One deck timed per corner before the grids are fixed, rise and fall in one deck, 3 x 3 grids, budgets in core-minutes.
+     - Partly: .ci/run and make print the wall time of every step. Open: the timed deck, issue "lode_pad_in characterised".
+   * - R11
+     - high
+     - The first-cut output devices did not fit their bands, and L 0.45 um is below the rated lengths at 3.3 V.
+     - Rated gate lengths (0.6 um NMOS, 0.5 um PMOS), a 16 mA driver, band height budgets.
+     - For lode_pad_in: signoff drc and lvs pass with 300 um of GGNMOS at L 0.6 um and 300 um of GGPMOS at L 0.5 um in the first two bands. Open, no issue filed: lode_pad_bidir at its stated sizes.
+   * - R12
+     - low
+     - ceil(100 * 0.07) gives 8 in floating point, and the resonance differs from the reference by 0.5 %.
+     - switching_pct in integer arithmetic; resonance held within 1 %.
+     - Open, issue "Ring plan routine".
+   * - R13
+     - medium
+     - At ss the 1.65 V threshold is 55 % of 3.0 V and takes about 0.115 ns of the 0.20 ns mismatch limit.
+     - The output stage is balanced at ss against that threshold, the offset is stated in the datasheet, and the limit is kept.
+     - Open, no issue filed: spec row out_mismatch at ss, with lode_pad_bidir.
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan. None of the parts they concern is built yet, so none was simulated. Each case's rule is written into its pending row, where it stays until the part and its check exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - id
+     - case
+     - held for the plan
+     - pending rows
+   * - S1
+     - The power-on control releases near 0.6 V of vdd, where the level shifters' pull-downs cannot yet flip a latch that woke in the wrong state, so the pad can drive with c2p_en low. The power_seq bench never ramps vdd up after iovdd.
+     - Accepted from the reasoning; not simulated, since no shifter is drawn.
+     - padlib rows of lode_pad_bidir (release only above the vdd at which every shifter flips, at each corner, and below 1.08 V) and padlib:spec:power_seq (a slow vdd ramp with the latches preset wrong).
+   * - S2
+     - In the core supply pads vdd Metal3 (y 160 to 178) and vdd Metal4 (y 140 to 155.8) never overlap, and the same holds mirrored for vss, so a straight band stack holds no Via3.
+     - Yes, from the band table in spec/kit_geometry.tcl. The band generator already joins each net's Metal3 and Metal4 by a Metal4 tongue reaching into the gap, but that carries only the bands' own current.
+     - padlib rows of lode_pad_vdd and lode_pad_corevss, and padcheck:deck:via_stack (count Via3 in the gap too).
+   * - S3
+     - No ESD path joins vss and iovss inside the ring during a component test, so a zap from lode_pad_corevss to lode_pad_vss finds only reverse junctions and the shifters' gates.
+     - Accepted from the reasoning; not simulated, since no supply pad is drawn.
+     - padlib rows of lode_pad_corevss (antiparallel diodes for 1.33 A, no vss substrate tap) and padcheck:case:core_ground_esd.
+   * - S4
+     - bus8 is fed by the supply pairs for eight of eight outputs switching, while the proof ring counts 30 %: 3 outputs, 270 mA and 900 mV over one pair, so 5 pairs, against 13 pairs for 720 mA and 2.4 V. With its eight-pad bus switching together, 5 pairs see 480 mV.
+     - Yes, by hand from the plan's example values (8 outputs, 90 mA, 0.6 ns, 2 nH).
+     - padcheck:ring:proof_ring (switching_pct 100, and bus8 takes its supply pads from the plan) and padlib:spec:bus_spread.

@@ -1,0 +1,50 @@
+set limits [dict create]
+
+# supplies in V, temp in C
+dict set limits corners tt {vdd 1.2 vddio 3.3 temp 25}
+dict set limits corners ss {vdd 1.08 vddio 3.0 temp 125 res wcs cap wcs}
+
+# thick-oxide gate length at VGS 3.3 V
+dict set limits hv_nmos_lmin_um 0.6
+dict set limits hv_pmos_lmin_um 0.5
+
+# schmitt input
+dict set limits in_vt_rise_max_v 2.0
+dict set limits in_vt_fall_min_v 0.8
+dict set limits in_hysteresis_min_v 0.2
+
+# at VOL 0.4 V and VOH VDDIO-0.4 V
+dict set limits out_iol_min_ma 16
+dict set limits out_ioh_min_ma 16
+
+# rise-fall delay mismatch, reference bench
+dict set limits out_mismatch_max_ns 0.20
+dict set limits out_mismatch_stretch_ns 0.10
+
+# 8-pad bus, mismatch samples at tt
+dict set limits bus_spread_max_ns 0.10
+dict set limits bus_spread_samples 10
+
+# driver off, pulls off
+dict set limits out_leak_max_ua 1
+
+# vdd at 0 while iovdd ramps, vdd removed first
+dict set limits power_seq_max_ua 1
+
+# per via layer in a supply pad's own band stack
+dict set limits via_count_min {Via3 500 Via4 500 TopVia1 143 TopVia2 20}
+
+# supply strap on TopMetal2
+dict set limits strap_min_width_um 12.5
+
+# cell width a whole multiple of this
+dict set limits pitch_dbu 1000
+
+# peak per VDDIO or VSS pad
+dict set limits pad_rating_ma 200
+
+# L di/dt
+dict set limits noise_max_mv 200
+
+# pad delay threshold
+dict set limits delay_threshold_v 1.65

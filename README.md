@@ -1,0 +1,56 @@
+# lode-padcheck
+
+lode-padcheck is a set of pad-specific QA decks for IHP SG13G2 and a small 3.3 V pad library that proves them. The cells are drawn by Magic Tcl generators with the kit's technology file, keep the height and rail bands of the kit's sg13g2_io cells so that both libraries can share a ring, and are signed off by the kit's DRC and by LVS, extraction, LEF and originality checks.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make check` | builds every cell and its views and runs the main job |
+| `make test` | builds every cell, runs the tcltest suite and then `signoff run signoff/padlib.toml` whole |
+
+Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, benches and decks are still missing, the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending, which `make test` prints. The QA harness (padcheck) is not written yet, so `make check` runs the sign-off alone.
+
+`bash .ci/run` is the CI job. It installs make, Tcl and tcllib with apt, stops with a message naming any of magic, klayout, ngspice, netgen or signoff that is missing, rebuilds from source with an empty HOME, calls `make test`, and prints the wall time of each step.
+
+## Tools
+
+Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must hold ihp-sg13g2.
+
+## Where things live
+
+| view | source | built or committed file |
+|---|---|---|
+| kit geometry | spec/read_kit_lef.tcl reads the kit's sg13g2_io LEF | spec/kit_geometry.tcl (generated, committed) |
+| limits | spec/limits.tcl, signoff/padlib.limits.toml (locked copy) | |
+| layout | cells/NAME/NAME.tcl with layout/padlib.tcl and layout/pins.tcl, finished by layout/finish.rb | build/gds/NAME.gds |
+| schematic | cells/NAME/NAME.cdl, written by hand | |
+| LEF | lef/write_lef.tcl | lef/lode_pads.lef (generated, committed, compared with build/lef) |
+| Verilog | verilog/lode_pads.v | |
+| sign-off | signoff/padlib.toml, signoff/pending | build/signoff/padlib/report.json |
+| design review | doc/design_review.rst | |
+
+Built files go to build/, which is never committed.
+
+## Cells
+
+| cell | size (um) | pins | state |
+|---|---|---|---|
+| lode_pad_in | 80 x 180 | pad p2c iovdd iovss vdd vss | drawn; not characterised |
+| lode_bondpad | 70 x 70 | pad | drawn |
+
+The other cells of the library are listed in signoff/padlib.toml and stand in signoff/pending until they are drawn.
+
+### lode_pad_in
+
+The pad pin (x 5 to 75, y 0 to 3, Metal2 to TopMetal2) feeds a primary GGNMOS (24 fingers of 12.5 um, L 0.6 um) in the lower iovss band and a primary GGPMOS (24 fingers of 12.5 um, L 0.5 um) in the first iovdd band. A 2 x 1.66 um rppd of about 250 ohm isolates pad_int, which carries 20 um secondary clamps of each kind and a 6-transistor Schmitt trigger on iovdd. An iovdd inverter restores the polarity (rx), a thick-oxide inverter on vdd and a thin-oxide inverter on vdd bring the signal down to p2c at the top edge (x 39.8 to 40.2 on Metal2). Only the iovss tap rings touch the substrate, so the thin-oxide NMOS have vss sources and iovss bodies.
+
+| pin | direction | layer |
+|---|---|---|
+| pad | inout | Metal2 to TopMetal2 |
+| p2c | output | Metal2 |
+| iovdd, iovss, vdd, vss | supply | the kit's bands, Metal3 to TopMetal2 |
+
+### lode_bondpad
+
+A TopMetal2 square of 70 um with a passivation opening 7 um inside its edge on every side. Placed at (5, -70) below a pad cell, its top edge abuts the pad pin.

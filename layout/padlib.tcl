@@ -161,35 +161,6 @@ proc padlib::fingers {flavour x0 y0 nf w l args} {
         gates $gates comb [list [lindex $gates 0 0] $comb_y0 [lindex $gates end 1] $comb_y1]]
 }
 
-# gate contacts on the comb, over each source stripe, tying gates to sources
-proc padlib::comb_to_sources {array} {
-    lassign [dict get $array comb] cx0 cy0 cx1 cy1
-    set y0 [dict get $array y0]
-    set y1 [dict get $array y1]
-    foreach s [dict get $array sources] {
-        lassign $s a b
-        set mid [expr {($a + $b) / 2.0}]
-        rect pc [expr {$mid - 0.2}] [expr {$cy0 + 0.1}] [expr {$mid + 0.2}] [expr {$cy1 - 0.1}]
-        if {$cy0 > $y1} {
-            rect m1 [expr {$a + 0.1}] $y1 [expr {$b - 0.1}] $cy1
-        } else {
-            rect m1 [expr {$a + 0.1}] $cy0 [expr {$b - 0.1}] $y0
-        }
-    }
-}
-
-# drain stripes up to metal2
-proc padlib::drains_to_m2 {array {y0 {}} {y1 {}}} {
-    if {$y0 eq ""} {set y0 [dict get $array y0]}
-    if {$y1 eq ""} {set y1 [dict get $array y1]}
-    foreach d [dict get $array drains] {
-        lassign $d a b
-        rect via1 [expr {$a + 0.15}] [expr {[dict get $array y0] + 0.15}] \
-            [expr {$b - 0.15}] [expr {[dict get $array y1] - 0.15}]
-        rect m2 [expr {$a + 0.1}] $y0 [expr {$b - 0.1}] $y1
-    }
-}
-
 # rppd standing upright: head contact at the bottom, body of w by l above it
 #   returns the metal1 terminals {bottom top}
 proc padlib::rppd {x0 y0 w l} {

@@ -31,14 +31,16 @@ padlib::claim rx 67.0 109.4 67.6 144.5
 padlib::claim p2c 39.8 146.4 40.2 $height
 
 # primary ggnmos, drains down to the pad pin
-set stubs [padlib::device_row hvn 13.4 4.0 66.6 21.7 iovss [list \
+#   the ring starts at y 4.4 so that its Activ keeps 11.4 um from the opening
+#   of a bond pad placed at (5, -70), above the kit's recommended 11.2 um
+set stubs [padlib::device_row hvn 13.4 4.4 66.6 22.1 iovss [list \
     [list name ggnmos x 16.4 flavour hvn nf 24 w 12.5 l 0.6 drain_sd 1.6 \
         nets [alternate pad iovss 24] gate iovss side down]]]
 foreach stub $stubs {
     lassign $stub net x0 x1 y
     padlib::rect m2 $x0 0 $x1 $y
 }
-padlib::ring_to_m3 13.4 66.6 20.9 21.7
+padlib::ring_to_m3 13.4 66.6 21.3 22.1
 
 # primary ggpmos, drains down to the pad bus
 padlib::rect nwell 14.7 64.3 65.3 83.4
@@ -135,7 +137,8 @@ padlib::pin p2c m2 {*}[lindex [dict get $pins p2c] 3] output
 padlib::track_span [lrange [dict get $lower_tracks pad_int] 1 2] 10.0
 padlib::draw_tracks
 
-# iovss bands joined on the left, iovdd bands on the right
+# iovss bands joined on the left, iovdd bands on the right; the iovss strap
+# drops to metal1 where it passes under the pad bus
 padlib::rect m2 12.6 8.0 13.4 60.5
 padlib::rect m2 12.6 65.5 13.4 133.0
 padlib::via1 12.6 60.0 13.4 60.8

@@ -42,7 +42,7 @@ proc macro {name table geometry} {
     }
 
     # rail bands, one port each
-    set top 0
+    set tops [dict create]
     if {[dict get $table bands]} {
         dict for {pin spec} $band_pins {
             lassign $spec direction use
@@ -53,8 +53,8 @@ proc macro {name table geometry} {
                 lassign $band net layer y0 y1
                 if {$net ne $pin} continue
                 lappend lines {*}[port [list $layer] [list 0 $y0 $width $y1]]
-                if {$layer ne "TopMetal2"} {
-                    set top [expr {max($top, $y1)}]
+                if {![dict exists $tops $layer] || $y1 > [dict get $tops $layer]} {
+                    dict set tops $layer $y1
                 }
             }
             lappend lines "  END $pin"
@@ -65,11 +65,8 @@ proc macro {name table geometry} {
     lappend lines "  OBS"
     foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} {
         set y1 $height
-        if {[dict get $table bands] && $layer ni {Metal1 Metal2}} {
-            set y1 $top
-            if {$layer eq "TopMetal2"} {
-                set y1 [lindex [lsort -real -index 3 [lsearch -all -inline -index 1 [dict get $geometry bands] TopMetal2]] end 3]
-            }
+        if {[dict exists $tops $layer]} {
+            set y1 [dict get $tops $layer]
         }
         lappend lines "    LAYER $layer ;"
         lappend lines "      RECT 0.000 0.000 [number $width] [number $y1] ;"

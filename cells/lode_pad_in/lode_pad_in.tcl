@@ -26,9 +26,25 @@ padlib::boundary $width $height
 padlib::bands $kit_geometry $width
 padlib::pad_pin pad {*}[lindex [dict get $pins pad] 3]
 
+# isolation resistor, from the left trunk to pad_int
+set terminals [padlib::rppd 10.0 102.0 2.0 $rppd_l]
+padlib::via1 10.1 101.4 11.9 102.1
+padlib::rect m1 10.1 101.4 11.9 [lindex $terminals 0 3]
+padlib::rect m2 9 101.4 11.9 102.1
+set pad_int_y0 [lindex $terminals 1 1]
+
+# channel tracks below and above the nmos row
+set lower_tracks [dict create \
+    pad_int [list track $pad_int_y0 [expr {$pad_int_y0 + 0.5}]] \
+    sn {track 105.8 106.3} mid_p {track 107.0 107.5} mid_n {track 108.2 108.7} \
+    rx {track 109.4 109.9} iovss {via1 112.6 113.4} iovdd {via1 100.4 101.2}]
+set upper_tracks [dict create \
+    rx {track 144.0 144.5} rx_n {track 145.2 145.7} p2c {track 146.4 146.9} \
+    vss {via2 141.0 142.0}]
+
 # risers, claimed before the rows so that no via patch lands on them
-padlib::claim rx 67.0 109.4 67.6 144.5
-padlib::claim p2c 39.8 146.4 40.2 $height
+padlib::claim rx 67.0 [lindex [dict get $lower_tracks rx] 1] 67.6 [lindex [dict get $upper_tracks rx] 2]
+padlib::claim p2c 39.8 [lindex [dict get $upper_tracks p2c] 1] 40.2 $height
 
 # primary ggnmos, drains down to the pad pin
 #   the ring starts at y 4.4 so that its Activ keeps 11.4 um from the opening
@@ -58,18 +74,7 @@ padlib::rect m2 5 62.0 75 64.0
 padlib::rect m2 5 3 9 102.3
 padlib::rect m2 71 3 75 64.0
 
-# isolation resistor, from the left trunk to pad_int
-set terminals [padlib::rppd 10.0 102.0 2.0 $rppd_l]
-padlib::via1 10.1 101.4 11.9 102.1
-padlib::rect m1 10.1 101.4 11.9 [lindex $terminals 0 3]
-padlib::rect m2 9 101.4 11.9 102.1
-set pad_int_y0 [lindex $terminals 1 1]
-
 # receiver pmos row on iovdd
-set lower_tracks [dict create \
-    pad_int [list track $pad_int_y0 [expr {$pad_int_y0 + 0.5}]] \
-    sn {track 105.8 106.3} mid_p {track 107.0 107.5} mid_n {track 108.2 108.7} \
-    rx {track 109.4 109.9} iovss {via1 112.6 113.4} iovdd {via1 100.4 101.2}]
 padlib::rect nwell 13.3 85.3 66.7 101.9
 set stubs [padlib::device_row hvp 14.0 86.0 66.0 101.2 iovdd [list \
     [list name clamp_p x 16.6 flavour hvp nf 2 w [expr {$clamp_p_w / 2.0}] l 0.5 \
@@ -86,9 +91,6 @@ padlib::route $stubs $lower_tracks
 padlib::ring_to_m3 14.0 66.0 86.0 86.8
 
 # receiver and level-down nmos row on iovss
-set upper_tracks [dict create \
-    rx {track 144.0 144.5} rx_n {track 145.2 145.7} p2c {track 146.4 146.9} \
-    vss {via2 141.0 142.0}]
 set devices [list \
     [list name clamp_n x 41.0 flavour hvn nf 2 w [expr {$clamp_n_w / 2.0}] l 0.6 \
         nets {pad_int iovss pad_int} gate iovss side down] \
@@ -123,15 +125,18 @@ padlib::route $stubs $upper_tracks
 padlib::ring_to_m3 14.0 66.0 161.2 162.0
 
 # rx riser between the channels
-padlib::via1 67.0 109.4 67.6 109.9
-padlib::track_span {109.4 109.9} 67.0 67.6
-padlib::rect m2 67.0 109.4 67.6 144.5
-padlib::via1 67.0 144.0 67.6 144.5
-padlib::track_span {144.0 144.5} 67.0 67.6
+lassign [dict get $lower_tracks rx] - low_y0 low_y1
+lassign [dict get $upper_tracks rx] - high_y0 high_y1
+padlib::via1 67.0 $low_y0 67.6 $low_y1
+padlib::track_span [list $low_y0 $low_y1] 67.0 67.6
+padlib::rect m2 67.0 $low_y0 67.6 $high_y1
+padlib::via1 67.0 $high_y0 67.6 $high_y1
+padlib::track_span [list $high_y0 $high_y1] 67.0 67.6
 
 # p2c up to the core edge
-padlib::via1 39.8 146.4 40.2 146.9
-padlib::rect m2 39.8 146.4 40.2 $height
+lassign [dict get $upper_tracks p2c] - p2c_y0 p2c_y1
+padlib::via1 39.8 $p2c_y0 40.2 $p2c_y1
+padlib::rect m2 39.8 $p2c_y0 40.2 $height
 padlib::pin p2c m2 {*}[lindex [dict get $pins p2c] 3] output
 
 padlib::track_span [lrange [dict get $lower_tracks pad_int] 1 2] 10.0
@@ -152,8 +157,8 @@ foreach {y0 y1} {67 91 94 118} {
     padlib::via2 68.2 $y0 69.0 $y1
 }
 
-# supply pins on metal3
-padlib::pin iovss m3 0 7 $width 32.5 inout ground
-padlib::pin iovdd m3 0 66 $width 91.5 inout power
-padlib::pin vss m3 0 140 $width 158 inout ground
-padlib::pin vdd m3 0 160 $width 178 inout power
+# supply pins on the lowest metal3 band of each net
+dict for {net spec} $band_pins {
+    set band [lsearch -inline -index 0 [lsearch -all -inline -index 1 [dict get $kit_geometry bands] Metal3] $net]
+    padlib::pin $net m3 0 [lindex $band 2] $width [lindex $band 3] {*}$spec
+}

@@ -28,8 +28,9 @@ dict set limits bus_spread_samples 10
 # driver off, pulls off
 dict set limits out_leak_max_ua 1
 
-# vdd at 0 while iovdd ramps, vdd removed first
-dict set limits power_seq_max_ua 1
+# vdd at 0 while iovdd ramps, vdd removed first; a 1 us ramp alone
+# drives about 2 uA through the pad's junction capacitance
+dict set limits power_seq_max_ma 1
 
 # per via layer in a supply pad's own band stack
 dict set limits via_count_min {Via3 500 Via4 500 TopVia1 143 TopVia2 20}

@@ -65,7 +65,7 @@ test limits-1.1 {spec rows of the lock equal spec/limits.tcl} -body {
 } -result {}
 
 test limits-1.2 {power_seq bound of the lock equals spec/limits.tcl} -body {
-    expr {[limits_test::bound power_seq max uA] == [dict get $limits_test::limits power_seq_max_ua]}
+    expr {[limits_test::bound power_seq max mA] == [dict get $limits_test::limits power_seq_max_ma]}
 } -result 1
 
 test limits-1.3 {corners of the lock equal spec/limits.tcl} -body {

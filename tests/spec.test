@@ -177,7 +177,7 @@ test spec-3.1 {limits source cleanly and hold every key} -setup {
         corners hv_nmos_lmin_um hv_pmos_lmin_um
         in_vt_rise_max_v in_vt_fall_min_v in_hysteresis_min_v
         out_iol_min_ma out_ioh_min_ma out_mismatch_max_ns out_mismatch_stretch_ns
-        bus_spread_max_ns bus_spread_samples out_leak_max_ua power_seq_max_ua
+        bus_spread_max_ns bus_spread_samples out_leak_max_ua power_seq_max_ma
         via_count_min strap_min_width_um pitch_dbu pad_rating_ma noise_max_mv
         delay_threshold_v
     } {

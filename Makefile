@@ -4,7 +4,11 @@ CELLS := lode_pad_in lode_bondpad
 GDS := $(CELLS:%=build/gds/%.gds)
 LAYOUT := layout/padlib.tcl layout/build_cell.tcl spec/kit_geometry.tcl
 
-.PHONY: all gds lef extract signoff tests test check clean
+# the kit's LVS deck purges a circuit with no device, so it cannot compare
+# these cells; signoff's lvs judges them (README, checks not run)
+KIT_LVS_NOT_RUN := lode_bondpad
+
+.PHONY: all gds lef extract kit-lvs signoff tests test check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -32,6 +36,9 @@ build/lef/lode_pads.lef: lef/write_lef.tcl spec/kit_geometry.tcl $(foreach cell,
 extract: gds
 	signoff extract signoff/padlib.toml $(CELLS)
 
+kit-lvs: gds
+	@$(call timed,kit-lvs,tclsh padcheck/kit_lvs.tcl --out build/kit_lvs $(KIT_LVS_NOT_RUN:%=--not-run %) $(CELLS))
+
 # each step prints its wall time, which the budgets are held to
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
@@ -41,11 +48,12 @@ signoff: gds lef
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-tests:
+tests: gds
 	@$(call timed,tests,tclsh tests/all.tcl)
 
 test: gds lef
 	@$(MAKE) --no-print-directory tests
+	@$(MAKE) --no-print-directory kit-lvs
 	@$(MAKE) --no-print-directory signoff
 
 # padcheck joins this target once it is written

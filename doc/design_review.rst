@@ -110,3 +110,28 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - bus8 is fed by the supply pairs for eight of eight outputs switching, while the proof ring counts 30 %: 3 outputs, 270 mA and 900 mV over one pair, so 5 pairs, against 13 pairs for 720 mA and 2.4 V. With its eight-pad bus switching together, 5 pairs see 480 mV.
      - Yes, by hand from the plan's example values (8 outputs, 90 mA, 0.6 ns, 2 nH).
      - padcheck:ring:proof_ring (switching_pct 100, and bus8 takes its supply pads from the plan) and padlib:spec:bus_spread.
+
+Findings at the first landing
+-----------------------------
+
+These were found by running the kit's tools on the landed input pad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - high
+     - The kit's KLayout LVS read the X-line schematic of lode_pad_in as a circuit with no device and failed it, while signoff's LVS passed the same layout.
+     - Every schematic is written in the kit's CDL form, with M lines and R lines carrying the sub node, model, w and l.
+     - ``make kit-lvs`` in ``make test``, which compares every cell of the Makefile's CELLS (lode_pad_in matches, lode_bondpad is listed as not run in the README). Tests kit_lvs-2.1 to kit_lvs-2.4 fail lode_pad_in with a secondary clamp removed, the rppd moved to another net, the rppd body on iovdd, and X lines; kit_lvs-3.12 finds no X line in cells/.
+   * - L2
+     - medium
+     - spec/limits.tcl gave power_seq 1 uA, which a 1 us iovdd ramp exceeds through the pad's junction capacitance alone, while the locked row holds 1 mA.
+     - spec/limits.tcl gives 1 mA, as the lock does.
+     - Test limits-1.2, which compares spec/limits.tcl with the locked row.

@@ -7,15 +7,26 @@ lode-padcheck is a set of pad-specific QA decks for IHP SG13G2 and a small 3.3 V
 | command | what it does |
 |---|---|
 | `make check` | builds every cell and its views and runs the main job |
-| `make test` | builds every cell, runs the tcltest suite and then `signoff run signoff/padlib.toml` whole |
+| `make kit-lvs` | compares every cell of the Makefile's CELLS with its schematic in the kit's KLayout LVS (run_lvs.py) |
+| `make test` | builds every cell, runs the tcltest suite, `make kit-lvs` and then `signoff run signoff/padlib.toml` whole |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, benches and decks are still missing, the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending, which `make test` prints. The QA harness (padcheck) is not written yet, so `make check` runs the sign-off alone.
 
-`bash .ci/run` is the CI job. It installs make, Tcl and tcllib with apt, stops with a message naming any of magic, klayout, ngspice, netgen or signoff that is missing, rebuilds from source with an empty HOME, calls `make test`, and prints the wall time of each step.
+`bash .ci/run` is the CI job. It installs make, Tcl and tcllib with apt, stops with a message naming any of magic, klayout, ngspice, netgen or signoff that is missing (or a PYTHON_EXE that cannot import klayout), rebuilds from source with an empty HOME, calls `make test`, and prints the wall time of each step.
+
+`make kit-lvs` runs padcheck/kit_lvs.tcl, which starts one run_lvs.py per cell in build/kit_lvs/CELL/, as many at once as there are cores. run_lvs.py exits 0 whether or not the netlists match, so the verdict is read from its summary log and from the deck's own log, and the two must agree. A cell passes only on a match. A mismatch, a nonzero exit, a time-out (600 s), a missing log or a summary row that cannot be read fails the target. It prints one line per cell with its verdict and the log it read.
+
+## Checks not run
+
+| check | cell | reason | stands in |
+|---|---|---|---|
+| kit's KLayout LVS (`make kit-lvs`) | lode_bondpad | The cell has no device. The kit's deck calls `purge` on the layout netlist after its RF MOS model mapping, which removes a circuit with no device, so the layout side is empty and the comparison fails ("Netlists don't match" in the run's log). Passing `--ignore_top_ports_mismatch` would only compare two empty netlists. | signoff's lvs, which matches its one port |
+
+kit_lvs.tcl prints such a cell as `not run` with this reason, and fails it if its schematic ever gains a device line.
 
 ## Tools
 
-Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must hold ihp-sg13g2.
+Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must name a Python with the klayout module for the kit's run_lvs.py.
 
 ## Where things live
 
@@ -24,7 +35,8 @@ Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must
 | kit geometry | spec/read_kit_lef.tcl reads the kit's sg13g2_io LEF | spec/kit_geometry.tcl (generated, committed) |
 | limits | spec/limits.tcl, signoff/padlib.limits.toml (locked copy) | |
 | layout | cells/NAME/NAME.tcl with layout/padlib.tcl and layout/pins.tcl, finished by layout/finish.rb | build/gds/NAME.gds |
-| schematic | cells/NAME/NAME.cdl, written by hand | |
+| schematic | cells/NAME/NAME.cdl, written by hand in the kit's CDL form (M lines with the kit's MOS models, R lines with sub node, model, w and l) | |
+| kit LVS | padcheck/kit_lvs.tcl | build/kit_lvs/NAME/ |
 | LEF | lef/write_lef.tcl | lef/lode_pads.lef (generated, committed, compared with build/lef) |
 | Verilog | verilog/lode_pads.v | |
 | sign-off | signoff/padlib.toml, signoff/pending | build/signoff/padlib/report.json |

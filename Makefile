@@ -4,8 +4,7 @@ CELLS := lode_pad_in lode_bondpad
 GDS := $(CELLS:%=build/gds/%.gds)
 LAYOUT := layout/padlib.tcl layout/build_cell.tcl spec/kit_geometry.tcl
 
-# the kit's LVS deck purges a circuit with no device, so it cannot compare
-# these cells; signoff's lvs judges them (README, checks not run)
+# cells that the kit's LVS cannot compare (README, checks not run)
 KIT_LVS_NOT_RUN := lode_bondpad
 
 .PHONY: all gds lef extract kit-lvs signoff tests test check clean

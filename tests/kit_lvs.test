@@ -58,19 +58,12 @@ proc kit_lvs_test::clean {} {
     real clean --not-run lode_bondpad lode_pad_in lode_bondpad
 }
 
+# the case schematics, written once; the run of all of them is shared by the tests
+set kit_lvs_test::case_list [kit_lvs_cases::write [::tcltest::makeDirectory case_cdl $kit_lvs_test::scratch]]
+
 proc kit_lvs_test::cases {} {
-    variable scratch
-    variable runs
-    if {![dict exists $runs cases]} {
-        set folder [file join $scratch case_cdl]
-        file mkdir $folder
-        set cells {}
-        foreach {name must path} [kit_lvs_cases::write $folder] {
-            lappend cells lode_pad_in=$path
-        }
-        real cases {*}$cells
-    }
-    return [dict get $runs cases]
+    variable case_list
+    real cases {*}[lmap {name must path} $case_list {string cat lode_pad_in= $path}]
 }
 
 # a copy of the clean run folder of lode_pad_in, with text replaced in its logs
@@ -127,7 +120,7 @@ test kit_lvs-1.2 {a match line names the summary log it read} -body {
 
 # every case of tests/cases/kit_lvs_cases.tcl, each with the verdict it must get
 set kit_lvs_test::number 0
-foreach {name must path} [kit_lvs_cases::write [::tcltest::makeDirectory case_list $kit_lvs_test::scratch]] {
+foreach {name must path} $kit_lvs_test::case_list {
     test kit_lvs-2.[incr kit_lvs_test::number] "case $name: kit-lvs says $must" -body {
         lassign [kit_lvs_test::cases] status output
         list [expr {$status != 0}] [dict get [kit_lvs_test::verdicts $output] $name]

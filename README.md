@@ -14,7 +14,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, be
 
 `bash .ci/run` is the CI job. It installs make, Tcl and tcllib with apt, stops with a message naming any of magic, klayout, ngspice, netgen or signoff that is missing (or a PYTHON_EXE that cannot import klayout), rebuilds from source with an empty HOME, calls `make test`, and prints the wall time of each step.
 
-`make kit-lvs` runs padcheck/kit_lvs.tcl, which starts one run_lvs.py per cell in build/kit_lvs/CELL/, as many at once as there are cores. run_lvs.py exits 0 whether or not the netlists match, so the verdict is read from its summary log and from the deck's own log, and the two must agree. A cell passes only on a match. A mismatch, a nonzero exit, a time-out (600 s), a missing log or a summary row that cannot be read fails the target. It prints one line per cell with its verdict and the log it read.
+`make kit-lvs` runs padcheck/kit_lvs.tcl, which starts one run_lvs.py per cell in build/kit_lvs/CELL/, as many at once as there are cores. run_lvs.py exits 0 whether or not the netlists match, so the verdict is read from its summary log and from the deck's own log, and the two must agree. A cell passes only on a match. A mismatch, a nonzero exit, a time-out, a missing log or a summary row that cannot be read fails the target. It prints one line per cell with its verdict and the log it read.
 
 ## Checks not run
 

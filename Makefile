@@ -7,7 +7,11 @@ LAYOUT := layout/padlib.tcl layout/build_cell.tcl spec/kit_geometry.tcl
 # cells that the kit's LVS cannot compare (README, checks not run)
 KIT_LVS_NOT_RUN := lode_bondpad
 
-.PHONY: all gds lef extract kit-lvs signoff tests test check clean
+# bond pad below a pad cell, where the kit's flow places it (place_bondpad in its pad.tcl)
+BOND_OFFSET := 5 -70
+ASSEMBLY := build/padcheck/lode_pad_in_bonded
+
+.PHONY: all gds lef assembly extract kit-lvs signoff tests test check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -32,6 +36,15 @@ build/lef/lode_pads.lef: lef/write_lef.tcl spec/kit_geometry.tcl $(foreach cell,
 	@mkdir -p build/lef
 	tclsh lef/write_lef.tcl $@
 
+assembly: $(ASSEMBLY).gds
+
+$(ASSEMBLY).gds: build/gds/lode_pad_in.gds build/gds/lode_bondpad.gds padcheck/assemble.rb Makefile \
+		cells/lode_pad_in/lode_pad_in.cdl cells/lode_bondpad/lode_bondpad.cdl
+	@mkdir -p $(@D)
+	klayout -b -r padcheck/assemble.rb -rd pad=build/gds/lode_pad_in.gds -rd cells=lode_pad_in \
+		-rd cdl=cells/lode_pad_in/lode_pad_in.cdl -rd bond=build/gds/lode_bondpad.gds -rd bond_cell=lode_bondpad \
+		-rd bond_cdl=cells/lode_bondpad/lode_bondpad.cdl -rd at="$(BOND_OFFSET)" -rd out=$(@D)
+
 extract: gds
 	signoff extract signoff/padlib.toml $(CELLS)
 
@@ -53,11 +66,12 @@ tests: gds
 test: gds lef
 	@$(MAKE) --no-print-directory tests
 	@$(MAKE) --no-print-directory kit-lvs
+	@$(MAKE) --no-print-directory check
 	@$(MAKE) --no-print-directory signoff
 
-# padcheck joins this target once it is written
-check: gds lef
-	@$(MAKE) --no-print-directory signoff
+check: gds lef assembly
+	@$(call timed,padcheck,tclsh padcheck/padcheck.tcl)
+	@$(call timed,kit-padcheck,tclsh padcheck/kit_run.tcl --at "$(BOND_OFFSET)" --out build/padcheck/kit)
 
 clean:
 	rm -rf build

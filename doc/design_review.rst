@@ -39,7 +39,7 @@ Findings of the first review
      - medium
      - sg13g2_io cells hold no Passiv, so the opening check passes them unseen, and a crashed deck looks like a finding.
      - Every deck checks its inputs and writes not_run lines; health is kept apart from findings; kit pads are assembled with the platform's bond pad at run time.
-     - Open, issue "padcheck harness with its first two decks".
+     - Tests pad_opening-2.1 to 2.3 (not_run where Passiv is missing over a bond pad or pad pin), esd_chain's input cases, padcheck-1.2 to 1.19 and 3.7 to 3.14 (health apart from findings), and the kit run in ``make check``, which fails unless health passes on every sg13g2_io pad.
    * - R6
      - high
      - The kit's KLayout LVS makes tap devices only under a text that Magic never writes, so a clean ring is not seen.
@@ -114,7 +114,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
 Findings at the first landing
 -----------------------------
 
-These were found by running the kit's tools on the landed input pad.
+These were found by running the kit's tools on the landed input pad (L1, L2) and by the first padcheck run on sg13g2_io (L3, L4).
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +135,13 @@ These were found by running the kit's tools on the landed input pad.
      - spec/limits.tcl gave power_seq 1 uA, which a 1 us iovdd ramp exceeds through the pad's junction capacitance alone, while the locked row holds 1 mA.
      - spec/limits.tcl gives 1 mA, as the lock does.
      - Test limits-1.2, which compares spec/limits.tcl with the locked row.
+   * - L3
+     - medium
+     - The kit's sg13g2_SecondaryProtection draws its rppd without the PolyRes marker (128/0) that the kit's KLayout LVS rules need, so its extraction has no resistor and joins pad and core into one net. esd_chain then reports "no rppd" on the input pads of sg13g2_io beside "no primary GGNMOS", which is true of their diode clamps.
+     - None in our cells, whose rppd is extracted (esd_chain clean on lode_pad_in). The kit findings are reported in reports/sg13g2_io.rpt and not judged.
+     - The kit run in ``make check``; its report is compared with the committed copy by signoff's rebuilt check.
+   * - L4
+     - medium
+     - The kit's supply pads carry a pad label on their supply net, so a walk from every net named pad found the gates of their rail clamps and reported them as unprotected.
+     - esd_chain starts no walk from a pad net that is also a ground or power net and writes an info line for it.
+     - Test esd_chain-5.4 (case supply_pad), and the info lines for sg13g2_IOPadIOVdd and sg13g2_IOPadVdd in reports/sg13g2_io.rpt.

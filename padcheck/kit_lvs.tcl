@@ -1,5 +1,7 @@
 # tclsh padcheck/kit_lvs.tcl --out DIR [--gds DIR] [--jobs N] [--timeout S] [--not-run CELL] CELL[=CDL] ...
 
+package require fileutil
+
 namespace eval kit_lvs {
     variable usage "usage: tclsh padcheck/kit_lvs.tcl --out DIR \[--gds DIR\] \[--jobs N\] \[--timeout S\] \[--not-run CELL\] CELL\[=CDL\] ..."
     variable match_line {INFO : Congratulations! Netlists match.}
@@ -7,16 +9,9 @@ namespace eval kit_lvs {
     variable not_run_reason "no device, and the kit's deck purges such a circuit from the layout netlist; signoff lvs stands in, see the README's checks not run"
 }
 
-proc kit_lvs::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # rows of the "Important Summary" table that run_lvs.py logs
 proc kit_lvs::summary {path} {
-    set lines [split [read_file $path] \n]
+    set lines [split [fileutil::cat $path] \n]
     set start [lsearch -regexp $lines {\| Important Summary$}]
     if {$start < 0} {
         return -code error "$path has no summary table"
@@ -73,7 +68,7 @@ proc kit_lvs::verdict {folder cell} {
     if {![file exists $deck_log]} {
         return -code error "no deck log $deck_log"
     }
-    set lines [split [read_file $deck_log] \n]
+    set lines [split [fileutil::cat $deck_log] \n]
     set matched [llength [lsearch -all -glob $lines "*$match_line"]]
     set mismatched [llength [lsearch -all -glob $lines "*$mismatch_line"]]
 
@@ -88,76 +83,16 @@ proc kit_lvs::verdict {folder cell} {
 
 # true when a CDL holds a device line of any kind
 proc kit_lvs::has_devices {cdl} {
-    regexp -line -nocase {^\s*[mrcdqxl]\S*\s} [read_file $cdl]
-}
-
-proc kit_lvs::start {job} {
-    variable running
-    variable timeout
-    dict with job {}
-    file delete -force $folder
-    file mkdir $folder
-    set command [list timeout -k 10 $timeout $::env(PYTHON_EXE) $runner \
-        --layout=$gds --netlist=$cdl --run_dir=$folder --topcell=$cell]
-    set channel [open |[list {*}$command < /dev/null 2>@1] r]
-    chan configure $channel -blocking 0
-    dict set job log [open [file join $folder run_lvs.out] w]
-    chan event $channel readable [list kit_lvs::finish $channel]
-    dict set running $channel $job
-}
-
-proc kit_lvs::finish {channel} {
-    variable running
-    variable results
-    variable timeout
-    set job [dict get $running $channel]
-    puts -nonewline [dict get $job log] [read $channel]
-    if {![eof $channel]} return
-    chan event $channel readable {}
-    chan configure $channel -blocking 1
-    close [dict get $job log]
-    dict unset running $channel
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "($message)"}]
-    }
-    dict with job {}
-    set output [file join $folder run_lvs.out]
-    if {$status in {124 137}} {
-        set result [list error $output "time-out after $timeout s"]
-    } elseif {$status != 0} {
-        set result [list error $output "run_lvs.py exited $status"]
-    } elseif {[catch {verdict $folder $cell} result]} {
-        set result [list error $output $result]
-    }
-    dict set results $name $result
-    launch
-}
-
-proc kit_lvs::launch {} {
-    variable queue
-    variable running
-    variable jobs
-    variable done
-    while {[dict size $running] < $jobs && [llength $queue]} {
-        set queue [lassign $queue job]
-        start $job
-    }
-    if {[dict size $running] == 0} {
-        set done 1
-    }
+    regexp -line -nocase {^\s*[mrcdqxl]\S*\s} [fileutil::cat $cdl]
 }
 
 proc kit_lvs::main {argv} {
     variable usage
     variable not_run_reason
-    variable timeout 600
-    variable jobs ""
-    variable queue {}
-    variable running [dict create]
-    variable results [dict create]
-    variable done 0
+    set timeout 600
+    set jobs ""
+    set queue {}
+    set results [dict create]
 
     set out ""
     set gds_dir build/gds
@@ -230,13 +165,26 @@ proc kit_lvs::main {argv} {
             dict set results $name [list error [lindex $missing 0] "missing [join $missing {, }]"]
             continue
         }
-        lappend queue [dict create name $name cell $cell gds $gds cdl $cdl \
-            folder [file join $out $name] runner $runner]
+        # run_lvs.py starts in its run folder, so every path it gets is absolute
+        set folder [file normalize [file join $out $name]]
+        file delete -force $folder
+        lappend queue [dict create name $name cell $cell folder $folder output [file join $folder run_lvs.out] \
+            command [list timeout -k 10 $timeout $::env(PYTHON_EXE) $runner --layout=[file normalize $gds] \
+                --netlist=[file normalize $cdl] --run_dir=$folder --topcell=$cell]]
     }
 
-    launch
-    if {!$done} {
-        vwait kit_lvs::done
+    set status [jobs::run $queue $jobs]
+    foreach job $queue {
+        dict with job {}
+        set code [dict get $status $name]
+        if {$code in {124 137}} {
+            set result [list error $output "time-out after $timeout s"]
+        } elseif {$code ne "0"} {
+            set result [list error $output "run_lvs.py exited $code"]
+        } elseif {[catch {verdict $folder $cell} result]} {
+            set result [list error $output $result]
+        }
+        dict set results $name $result
     }
 
     set counts [dict create match 0 failed 0 "not run" 0]
@@ -252,6 +200,8 @@ proc kit_lvs::main {argv} {
     puts "kit-lvs: [dict get $counts match] matched, [dict get $counts failed] failed, [dict get $counts {not run}] not run"
     return [expr {[dict get $counts failed] > 0}]
 }
+
+source [file join [file dirname [file normalize [info script]]] jobs.tcl]
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {kit_lvs::main $argv} status]} {

@@ -171,6 +171,9 @@ proc kit_lef::parse {path} {
                         fail $path $line "[where $stack] is closed by \"[join $words " "]\""
                     }
                     set stack [lrange $stack 0 end-1]
+                } elseif {$keyword eq "USE" && [llength $words] == 3} {
+                    lassign [lindex $stack end-1] - macro
+                    dict set macros $macro pins $name use [lindex $words 1]
                 } elseif {$statement} {
                     continue
                 } elseif {$words eq "PORT"} {

@@ -1,0 +1,314 @@
+# tclsh padcheck/padcheck.tcl --gds FILE --cdl FILE --lef FILE [--plan FILE] --out DIR
+#     [--findings judge|report] [--jobs N] [--timeout S]
+# with no arguments it checks lode_pad_in with its bond pad, as assembled by make
+
+package require fileutil
+
+namespace eval padcheck {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable usage "usage: tclsh padcheck/padcheck.tcl --gds FILE --cdl FILE --lef FILE \[--plan FILE\] --out DIR \[--findings judge|report\] \[--jobs N\] \[--timeout S\]"
+
+    # every deck with the rules it must report as run
+    variable decks {
+        pad_opening.drc {pad_opening.inputs pad_opening.activ pad_opening.gate pad_opening.tap}
+        esd_chain.lvs {esd_chain.inputs esd_chain.order}
+    }
+    variable verdicts {error warning info not_run ran}
+    variable default {
+        --gds build/padcheck/lode_pad_in_bonded.gds
+        --cdl build/padcheck/lode_pad_in_bonded.cdl
+        --lef lef/lode_pads.lef
+        --out build/padcheck/lode_pad_in_bonded
+    }
+}
+
+source [file join $padcheck::root spec read_kit_lef.tcl]
+source [file join $padcheck::root padcheck jobs.tcl]
+
+# pad pins, grounds and powers of every macro of a LEF
+#   a pad pin is a SIGNAL pin with a TopMetal2 port, where the bond pad lands
+proc padcheck::lef_nets {path} {
+    set lef [kit_lef::parse $path]
+    set nets [dict create pad_pins {} grounds {} powers {}]
+    dict for {macro record} [dict get $lef macros] {
+        dict for {pin info} [dict get $record pins] {
+            if {![dict exists $info use]} continue
+            set layers [lsort -unique [lmap shape [dict get $info shapes] {lindex $shape 1}]]
+            switch -- [dict get $info use] {
+                GROUND { set key grounds }
+                POWER { set key powers }
+                SIGNAL { set key [expr {"TopMetal2" in $layers ? "pad_pins" : ""}] }
+                default { set key "" }
+            }
+            if {$key ne "" && $pin ni [dict get $nets $key]} {
+                dict lappend nets $key $pin
+            }
+        }
+    }
+    dict for {key names} $nets {
+        if {![llength $names]} {
+            return -code error "$path: no macro has [string map {_ " "} $key]"
+        }
+    }
+    return $nets
+}
+
+# findings, ran counts and health problems of one deck report
+proc padcheck::read_report {path deck rules} {
+    variable verdicts
+    set result [dict create findings {} ran [dict create] problems {}]
+    if {![file exists $path]} {
+        dict lappend result problems "$deck: no report $path"
+        return $result
+    }
+    set lines [split [fileutil::cat $path] \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {![llength $lines]} {
+        dict lappend result problems "$deck: empty report $path"
+        return $result
+    }
+
+    set number 0
+    set counts [dict create]
+    set coordinate {-?[0-9]+\.[0-9]{3}}
+    foreach line $lines {
+        incr number
+        set fields [split $line \t]
+        lassign $fields rule cell box verdict detail
+        set bad ""
+        if {[llength $fields] != 5} {
+            set bad "[llength $fields] fields, not 5"
+        } elseif {$rule ni $rules} {
+            set bad "rule '$rule' is not one of $deck's"
+        } elseif {![regexp {^\S+$} $cell]} {
+            set bad "cell '$cell'"
+        } elseif {![regexp "^($coordinate) ($coordinate) ($coordinate) ($coordinate)\$" $box -> x0 y0 x1 y1]
+                || $x0 > $x1 || $y0 > $y1} {
+            set bad "coordinates '$box'"
+        } elseif {$verdict ni $verdicts} {
+            set bad "verdict '$verdict'"
+        } elseif {[string trim $detail] eq ""} {
+            set bad "no detail"
+        } elseif {$verdict eq "ran" && ![regexp {^([0-9]+) findings$} $detail -> count]} {
+            set bad "ran line without a finding count"
+        } elseif {$verdict eq "ran" && [dict exists $result ran $rule]} {
+            set bad "second ran line for $rule"
+        }
+        if {$bad ne ""} {
+            dict lappend result problems "$deck: $path:$number: unparsed line ($bad)"
+            continue
+        }
+        if {$verdict eq "ran"} {
+            dict set result ran $rule $count
+            continue
+        }
+        if {[dict exists $result ran $rule]} {
+            dict lappend result problems "$deck: $path:$number: $rule finding after its ran line"
+        }
+        dict incr counts $rule
+        dict lappend result findings [list $rule $cell $box $verdict $detail]
+        if {$verdict eq "not_run"} {
+            dict lappend result problems "$deck: not run: $cell $detail"
+        }
+    }
+
+    foreach rule $rules {
+        set found [expr {[dict exists $counts $rule] ? [dict get $counts $rule] : 0}]
+        if {![dict exists $result ran $rule]} {
+            dict lappend result problems "$deck: rule $rule did not run"
+        } elseif {[dict get $result ran $rule] != $found} {
+            dict lappend result problems "$deck: rule $rule reports [dict get $result ran $rule] findings, the report holds $found"
+        }
+    }
+    return $result
+}
+
+# one klayout run per deck, each in its own folder
+proc padcheck::run_decks {gds cdl nets out} {
+    variable root
+    variable decks
+    variable jobs
+    variable timeout
+    variable results
+    set list {}
+    dict for {deck_file rules} $decks {
+        set name [file rootname $deck_file]
+        set folder [file join $out $name]
+        file delete -force $folder [file join $out $name.rpt]
+        lappend list [dict create name $name rules $rules folder $folder output [file join $folder klayout.out] \
+            command [list timeout -k 10 $timeout klayout -b -r [file join $root decks $deck_file] \
+                -rd input=$gds -rd cdl=$cdl -rd report=[file join $out $name.rpt] \
+                -rd pad_pins=[join [dict get $nets pad_pins] ,] \
+                -rd grounds=[join [dict get $nets grounds] ,] \
+                -rd powers=[join [dict get $nets powers] ,]]]
+    }
+    set status [jobs::run $list $jobs]
+
+    foreach job $list {
+        set name [dict get $job name]
+        set result [read_report [file join $out $name.rpt] $name [dict get $job rules]]
+        set code [dict get $status $name]
+        set output [dict get $job output]
+        if {$code in {124 137}} {
+            set exit "timed out after $timeout s ($output)"
+        } elseif {[string is integer -strict $code]} {
+            set exit "klayout exited $code ($output)"
+        } else {
+            set exit "klayout $code"
+        }
+        if {$code ne "0"} {
+            dict set result problems [linsert [dict get $result problems] 0 "$name: $exit"]
+        }
+        dict set results $name $result
+    }
+}
+
+proc padcheck::plural {count word} {
+    return "$count $word[expr {$count == 1 ? "" : "s"}]"
+}
+
+# summary text; its last line is the verdict
+proc padcheck::summary {title problems findings_mode} {
+    variable decks
+    variable results
+    set lines [list "padcheck $title"]
+    lappend lines [format "%-13s %-7s %-6s %6s %8s %5s %8s" deck health rules error warning info not_run]
+    set errors [dict create]
+    set warnings 0
+    set infos 0
+    foreach deck_file [dict keys $decks] {
+        set name [file rootname $deck_file]
+        set rules [dict get $decks $deck_file]
+        if {![dict exists $results $name]} {
+            lappend lines [format "%-13s %-7s" $name "not run"]
+            continue
+        }
+        set result [dict get $results $name]
+        set tally [dict create error 0 warning 0 info 0 not_run 0]
+        foreach finding [dict get $result findings] {
+            lassign $finding rule - - verdict
+            dict incr tally $verdict
+            if {$verdict eq "error"} {
+                dict incr errors $rule
+            }
+        }
+        incr warnings [dict get $tally warning]
+        incr infos [dict get $tally info]
+        set health [expr {[llength [dict get $result problems]] ? "fail" : "pass"}]
+        lappend lines [format "%-13s %-7s %-6s %6d %8d %5d %8d" $name $health \
+            [dict size [dict get $result ran]]/[llength $rules] \
+            {*}[dict values $tally]]
+        lappend problems {*}[dict get $result problems]
+    }
+
+    if {[llength $problems]} {
+        lappend lines "health: fail"
+        foreach problem $problems {
+            lappend lines "  $problem"
+        }
+    } else {
+        lappend lines "health: pass"
+    }
+    set error_count [tcl::mathop::+ 0 {*}[dict values $errors]]
+    lappend lines "findings: [plural $error_count error], [plural $warnings warning], $infos info"
+    dict for {rule count} $errors {
+        lappend lines "  $rule [plural $count error]"
+    }
+
+    if {[llength $problems]} {
+        lappend lines "PADCHECK FAIL: health failed, [plural [llength $problems] problem], first: [lindex $problems 0]"
+    } elseif {$error_count && $findings_mode eq "judge"} {
+        lappend lines "PADCHECK FAIL: [plural $error_count error] in [join [dict keys $errors] {, }]"
+    } elseif {$findings_mode eq "report"} {
+        lappend lines "PADCHECK PASS: health passed; [plural $error_count error] reported and not judged on this run"
+    } else {
+        lappend lines "PADCHECK PASS"
+    }
+    return [join $lines \n]
+}
+
+proc padcheck::main {argv} {
+    variable root
+    variable usage
+    variable decks
+    variable default
+    variable timeout 600
+    variable jobs [dict size $decks]
+    variable results [dict create]
+
+    if {![llength $argv]} {
+        set argv $default
+        cd $root
+    }
+    set options [dict create --gds "" --cdl "" --lef "" --plan "" --out "" --findings judge]
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        if {$word in {--jobs --timeout}} {
+            set argv [lassign $argv value]
+            if {![string is digit -strict $value] || $value < 1} {
+                return -code error "padcheck: $word must be a whole number of at least 1, not '$value'"
+            }
+            set [string range $word 2 end] $value
+        } elseif {[dict exists $options $word] && [llength $argv]} {
+            set argv [lassign $argv value]
+            dict set options $word $value
+        } else {
+            return -code error $usage
+        }
+    }
+    dict for {name value} $options {
+        if {$name ne "--plan" && $value eq ""} {
+            return -code error $usage
+        }
+    }
+    dict with options {}
+    if {${--findings} ni {judge report}} {
+        return -code error "padcheck: --findings must be judge or report, not '${--findings}'"
+    }
+
+    file mkdir ${--out}
+    set out [file normalize ${--out}]
+    set problems {}
+
+    # tools and inputs, before any deck
+    foreach tool {klayout timeout} {
+        if {[auto_execok $tool] eq ""} {
+            lappend problems "tool $tool is not on PATH"
+        }
+    }
+    foreach {what path} [list GDS ${--gds} CDL ${--cdl} LEF ${--lef}] {
+        if {![file isfile $path] || ![file readable $path]} {
+            lappend problems "input: $what $path is missing or unreadable"
+        }
+    }
+    set nets ""
+    if {[file isfile ${--lef}] && [catch {lef_nets ${--lef}} nets]} {
+        lappend problems "input: $nets"
+        set nets ""
+    }
+    if {${--plan} ne ""} {
+        lappend problems "ringplan: the ring plan check (padcheck/ringplan.tcl) is not written yet, so --plan ${--plan} cannot be checked"
+    }
+
+    if {![llength $problems]} {
+        run_decks [file normalize ${--gds}] [file normalize ${--cdl}] $nets $out
+    }
+
+    set title "[file rootname [file tail ${--gds}]] (${--gds})"
+    set text [summary $title $problems ${--findings}]
+    set channel [open [file join $out summary.rpt] w]
+    puts $channel $text
+    close $channel
+    puts $text
+    return [expr {[string match "PADCHECK PASS*" [lindex [split $text \n] end]] ? 0 : 1}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {padcheck::main $argv} status]} {
+        puts stderr $status
+        exit 2
+    }
+    exit $status
+}

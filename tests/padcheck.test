@@ -1,0 +1,452 @@
+package require tcltest
+namespace import ::tcltest::*
+
+namespace eval padcheck_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable script [file join $root padcheck padcheck.tcl]
+    close [file tempfile probe]
+    file delete $probe
+    variable scratch [::tcltest::makeDirectory lode_padcheck_[pid] [file dirname $probe]]
+    variable our_lef [file join $root lef lode_pads.lef]
+    variable kit_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_io lef sg13g2_io.lef]
+}
+
+source $padcheck_test::script
+source [file join $padcheck_test::root padcheck kit_run.tcl]
+
+proc padcheck_test::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# report lines of a deck whose rules all ran; extra lines go before the ran lines
+proc padcheck_test::report {deck {findings {}} {counts {}}} {
+    set rules [dict get $padcheck::decks $deck]
+    set lines {}
+    foreach finding $findings {
+        lappend lines [join $finding \t]
+    }
+    foreach rule $rules {
+        set count [llength [lsearch -all -index 0 $findings $rule]]
+        if {[dict exists $counts $rule]} {
+            set count [dict get $counts $rule]
+        }
+        lappend lines [join [list $rule lode_pad_in_bonded "0.000 -70.000 80.000 180.000" ran "$count findings"] \t]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc padcheck_test::finding {rule {verdict error}} {
+    return [list $rule lode_pad_in "16.400 7.000 18.000 19.500" $verdict "under Passiv"]
+}
+
+# problems of a report text read as a deck's
+proc padcheck_test::problems {deck text} {
+    variable scratch
+    set path [write [file join $scratch reports [file rootname $deck].rpt] $text]
+    set result [padcheck::read_report $path [file rootname $deck] [dict get $padcheck::decks $deck]]
+    return [dict get $result problems]
+}
+
+# exit status and output of a command run from the project root
+proc padcheck_test::run {args} {
+    variable root
+    set here [pwd]
+    cd $root
+    set status 0
+    set failed [catch {exec {*}$args 2>@1} output options]
+    cd $here
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+# a klayout that writes the report, exit status and delay set for each deck in a folder
+proc padcheck_test::fake {name reports {exits {}} {sleeps {}}} {
+    variable scratch
+    set folder [file join $scratch fake $name]
+    file delete -force $folder
+    file mkdir [file join $folder bin]
+    set program [write [file join $folder bin klayout] [string cat "#!" [info nameofexecutable] \n {
+        set deck [file rootname [file tail [lindex $argv 2]]]
+        foreach {flag value} [lrange $argv 3 end] {
+            regexp {^(\w+)=(.*)$} $value -> key setting
+            set rd($key) $setting
+        }
+        set folder [file dirname [file dirname [info script]]]
+        if {[file exists $folder/$deck.sleep]} {
+            after [expr {1000 * [string trim [exec cat $folder/$deck.sleep]]}]
+        }
+        if {[file exists $folder/$deck.rpt]} {
+            file copy -force $folder/$deck.rpt $rd(report)
+        }
+        puts [lrange $argv 3 end]
+        exit [expr {[file exists $folder/$deck.exit] ? [string trim [exec cat $folder/$deck.exit]] : 0}]
+    }]]
+    file attributes $program -permissions 0755
+    dict for {deck text} $reports {
+        write [file join $folder $deck.rpt] $text
+    }
+    dict for {deck code} $exits {
+        write [file join $folder $deck.exit] $code
+    }
+    dict for {deck seconds} $sleeps {
+        write [file join $folder $deck.sleep] $seconds
+    }
+    return [file join $folder bin]
+}
+
+# padcheck on a stand-in GDS and CDL with the fake klayout first on PATH
+proc padcheck_test::check {name bin args} {
+    variable scratch
+    variable script
+    variable our_lef
+    set gds [write [file join $scratch inputs stand_in.gds] "not read by the fake klayout\n"]
+    set cdl [write [file join $scratch inputs stand_in.cdl] ".SUBCKT stand_in pad\n.ENDS\n"]
+    set options [dict create --gds $gds --cdl $cdl --lef $our_lef --out [file join $scratch runs $name]]
+    foreach {key value} $args {
+        dict set options $key $value
+    }
+    return [run env PATH=$bin:$::env(PATH) [info nameofexecutable] $script {*}[dict filter $options value ?*]]
+}
+
+proc padcheck_test::verdict {output} {
+    return [lindex [split [string trimright $output \n] \n] end]
+}
+
+proc padcheck_test::clean_reports {} {
+    return [dict create pad_opening [report pad_opening.drc] esd_chain [report esd_chain.lvs]]
+}
+
+proc padcheck_test::read_lef {} {
+    variable our_lef
+    return [fileutil::cat $our_lef]
+}
+
+# report reader
+
+test padcheck-1.1 {a report with every rule run and no finding has no problem} -body {
+    padcheck_test::problems pad_opening.drc [padcheck_test::report pad_opening.drc]
+} -result {}
+
+test padcheck-1.2 {a missing report is a problem} -body {
+    set result [padcheck::read_report [file join $padcheck_test::scratch none.rpt] esd_chain {esd_chain.inputs esd_chain.order}]
+    dict get $result problems
+} -match glob -result {{esd_chain: no report *none.rpt}}
+
+test padcheck-1.3 {an empty report is a problem} -body {
+    padcheck_test::problems esd_chain.lvs ""
+} -match glob -result {{esd_chain: empty report *}}
+
+test padcheck-1.4 {a line of four fields is unparsed} -body {
+    padcheck_test::problems esd_chain.lvs "esd_chain.order\tlode_pad_in\t1.000 2.000 3.000 4.000\terror\n[padcheck_test::report esd_chain.lvs]"
+} -match glob -result {{*:1: unparsed line (4 fields, not 5)}}
+
+test padcheck-1.5 {coordinates with two decimals are unparsed} -body {
+    padcheck_test::problems esd_chain.lvs [padcheck_test::report esd_chain.lvs [list {esd_chain.order lode_pad_in {1.00 2.000 3.000 4.000} error gate}]]
+} -match glob -result {{*:1: unparsed line (coordinates '1.00 2.000 3.000 4.000')} *}
+
+test padcheck-1.6 {a box whose right edge is left of its left edge is unparsed} -body {
+    padcheck_test::problems esd_chain.lvs [padcheck_test::report esd_chain.lvs [list {esd_chain.order lode_pad_in {3.001 2.000 3.000 4.000} error gate}]]
+} -match glob -result {{*unparsed line (coordinates '3.001 2.000 3.000 4.000')} *}
+
+test padcheck-1.7 {a box of zero size is read} -body {
+    padcheck_test::problems esd_chain.lvs [padcheck_test::report esd_chain.lvs [list {esd_chain.order lode_pad_in {3.000 2.000 3.000 2.000} error gate}]]
+} -result {}
+
+test padcheck-1.8 {an unknown verdict is unparsed} -body {
+    padcheck_test::problems esd_chain.lvs [padcheck_test::report esd_chain.lvs [list {esd_chain.order lode_pad_in {1.000 2.000 3.000 4.000} fatal gate}]]
+} -match glob -result {{*unparsed line (verdict 'fatal')} *}
+
+test padcheck-1.9 {a rule of another deck is unparsed} -body {
+    padcheck_test::problems esd_chain.lvs [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding pad_opening.gate]]]
+} -match glob -result {{*unparsed line (rule 'pad_opening.gate' is not one of esd_chain's)}}
+
+test padcheck-1.10 {a finding without detail is unparsed} -body {
+    padcheck_test::problems esd_chain.lvs [padcheck_test::report esd_chain.lvs [list {esd_chain.order lode_pad_in {1.000 2.000 3.000 4.000} error { }}]]
+} -match glob -result {{*unparsed line (no detail)} *}
+
+test padcheck-1.11 {a ran line without a count is unparsed, and its rule did not run} -body {
+    padcheck_test::problems esd_chain.lvs [string map {"0 findings" "done"} [padcheck_test::report esd_chain.lvs]]
+} -match glob -result {{*:1: unparsed line (ran line without a finding count)} {*:2: unparsed line (ran line without a finding count)} {esd_chain: rule esd_chain.inputs did not run} {esd_chain: rule esd_chain.order did not run}}
+
+test padcheck-1.12 {a second ran line of a rule is unparsed} -body {
+    set text [padcheck_test::report esd_chain.lvs]
+    padcheck_test::problems esd_chain.lvs "$text[lindex [split $text \n] 0]\n"
+} -match glob -result {{*:3: unparsed line (second ran line for esd_chain.inputs)}}
+
+test padcheck-1.13 {a ran count one above the findings is a problem} -body {
+    padcheck_test::problems esd_chain.lvs [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order]] {esd_chain.order 2}]
+} -result {{esd_chain: rule esd_chain.order reports 2 findings, the report holds 1}}
+
+test padcheck-1.14 {a ran count one below the findings is a problem} -body {
+    padcheck_test::problems esd_chain.lvs [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order] [padcheck_test::finding esd_chain.order]] {esd_chain.order 1}]
+} -result {{esd_chain: rule esd_chain.order reports 1 findings, the report holds 2}}
+
+test padcheck-1.15 {findings that match their ran count are read, not problems} -body {
+    set path [padcheck_test::write [file join $padcheck_test::scratch reports counted.rpt] \
+        [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order] [padcheck_test::finding esd_chain.order warning]]]]
+    set result [padcheck::read_report $path esd_chain {esd_chain.inputs esd_chain.order}]
+    list [dict get $result problems] [lmap finding [dict get $result findings] {lindex $finding 3}] [dict get $result ran]
+} -result {{} {error warning} {esd_chain.inputs 0 esd_chain.order 2}}
+
+test padcheck-1.16 {a rule without a ran line did not run} -body {
+    padcheck_test::problems pad_opening.drc [join [lrange [split [padcheck_test::report pad_opening.drc] \n] 0 2] \n]
+} -result {{pad_opening: rule pad_opening.tap did not run}}
+
+test padcheck-1.17 {a not_run line is a health problem} -body {
+    padcheck_test::problems pad_opening.drc [padcheck_test::report pad_opening.drc [list {pad_opening.inputs lode_pad_in_bonded {5.000 -70.000 75.000 0.000} not_run {bond pad without Passiv}}]]
+} -result {{pad_opening: not run: lode_pad_in_bonded bond pad without Passiv}}
+
+test padcheck-1.18 {a finding after its rule's ran line is a problem} -body {
+    padcheck_test::problems esd_chain.lvs "[padcheck_test::report esd_chain.lvs {} {esd_chain.order 1}][join [padcheck_test::finding esd_chain.order] \t]\n"
+} -match glob -result {{*:3: esd_chain.order finding after its ran line}}
+
+test padcheck-1.19 {a blank line within a report is unparsed} -body {
+    set text [padcheck_test::report esd_chain.lvs]
+    padcheck_test::problems esd_chain.lvs "\n$text"
+} -match glob -result {{*:1: unparsed line (0 fields, not 5)}}
+
+# nets from the LEF
+
+test padcheck-2.1 {our LEF gives pad, its grounds and its powers} -body {
+    padcheck::lef_nets $padcheck_test::our_lef
+} -result {pad_pins pad grounds {iovss vss} powers {iovdd vdd}}
+
+test padcheck-2.2 {the kit's LEF gives pad alone, not the analog pad's Metal2 padres} -body {
+    padcheck::lef_nets $padcheck_test::kit_lef
+} -result {pad_pins pad grounds {iovss vss} powers {iovdd vdd}}
+
+test padcheck-2.3 {a LEF without a ground pin fails} -body {
+    set text [padcheck_test::read_lef]
+    padcheck::lef_nets [padcheck_test::write [file join $padcheck_test::scratch lef no_ground.lef] [string map {"USE GROUND" "USE POWER"} $text]]
+} -returnCodes error -match glob -result {*no_ground.lef: no macro has grounds}
+
+test padcheck-2.4 {a LEF with a macro never closed fails} -body {
+    set text [padcheck_test::read_lef]
+    padcheck::lef_nets [padcheck_test::write [file join $padcheck_test::scratch lef open.lef] [string map {"END lode_pad_in\n" ""} $text]]
+} -returnCodes error -match glob -result {*open.lef:*MACRO lode_pad_in is closed by*}
+
+# the harness with a stand-in klayout
+
+test padcheck-3.1 {clean reports from both decks pass, and summary.rpt ends with the same verdict} -body {
+    lassign [padcheck_test::check clean [padcheck_test::fake clean [padcheck_test::clean_reports]]] status output
+    set summary [fileutil::cat [file join $padcheck_test::scratch runs clean summary.rpt]]
+    list $status [padcheck_test::verdict $output] [padcheck_test::verdict $summary]
+} -result {0 {PADCHECK PASS} {PADCHECK PASS}}
+
+test padcheck-3.2 {an error fails the findings and names its rule} -body {
+    set reports [dict create pad_opening [padcheck_test::report pad_opening.drc] \
+        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order]]]]
+    lassign [padcheck_test::check error [padcheck_test::fake error $reports]] status output
+    list $status [padcheck_test::verdict $output] [regexp -line {^health: pass$} $output]
+} -result {1 {PADCHECK FAIL: 1 error in esd_chain.order} 1}
+
+test padcheck-3.3 {with findings reported, the same error passes on health and is counted} -body {
+    set reports [dict create pad_opening [padcheck_test::report pad_opening.drc] \
+        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order]]]]
+    lassign [padcheck_test::check reported [padcheck_test::fake reported $reports] --findings report] status output
+    list $status [padcheck_test::verdict $output]
+} -result {0 {PADCHECK PASS: health passed; 1 error reported and not judged on this run}}
+
+test padcheck-3.4 {errors in both decks are summed and both rules named, two in the first deck} -body {
+    set reports [dict create \
+        pad_opening [padcheck_test::report pad_opening.drc [list [padcheck_test::finding pad_opening.gate] [padcheck_test::finding pad_opening.gate]]] \
+        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order]]]]
+    lassign [padcheck_test::check both_first [padcheck_test::fake both_first $reports]] status output
+    list $status [padcheck_test::verdict $output] [regexp -all -line {^  \S+ \d+ errors?$} $output]
+} -result {1 {PADCHECK FAIL: 3 errors in pad_opening.gate, esd_chain.order} 2}
+
+test padcheck-3.5 {errors in both decks are summed and both rules named, two in the second deck} -body {
+    set reports [dict create \
+        pad_opening [padcheck_test::report pad_opening.drc [list [padcheck_test::finding pad_opening.gate]]] \
+        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order] [padcheck_test::finding esd_chain.order]]]]
+    lassign [padcheck_test::check both_second [padcheck_test::fake both_second $reports]] status output
+    list $status [padcheck_test::verdict $output] [regexp -all -line {^  \S+ \d+ errors?$} $output]
+} -result {1 {PADCHECK FAIL: 3 errors in pad_opening.gate, esd_chain.order} 2}
+
+test padcheck-3.6 {a warning alone passes} -body {
+    set reports [dict create pad_opening [padcheck_test::report pad_opening.drc] \
+        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order warning]]]]
+    lassign [padcheck_test::check warning [padcheck_test::fake warning $reports]] status output
+    list $status [padcheck_test::verdict $output]
+} -result {0 {PADCHECK PASS}}
+
+test padcheck-3.7 {a deck that exits nonzero fails health although its report is whole} -body {
+    lassign [padcheck_test::check crash [padcheck_test::fake crash [padcheck_test::clean_reports] {esd_chain 1}]] status output
+    list $status [padcheck_test::verdict $output]
+} -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: esd_chain: klayout exited 1 (*klayout.out)}}
+
+test padcheck-3.8 {a deck one second past its time-out fails health} -body {
+    lassign [padcheck_test::check slow [padcheck_test::fake slow [padcheck_test::clean_reports] {} {pad_opening 2}] --timeout 1] status output
+    list $status [padcheck_test::verdict $output]
+} -match glob -result {1 {PADCHECK FAIL: health failed, 2 problems, first: pad_opening: timed out after 1 s*}}
+
+test padcheck-3.9 {a deck that leaves no report fails health} -body {
+    lassign [padcheck_test::check silent [padcheck_test::fake silent [dict create pad_opening [padcheck_test::report pad_opening.drc]]]] status output
+    list $status [padcheck_test::verdict $output]
+} -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: esd_chain: no report *esd_chain.rpt}}
+
+test padcheck-3.10 {an empty report fails health} -body {
+    lassign [padcheck_test::check empty [padcheck_test::fake empty [dict create pad_opening "" esd_chain [padcheck_test::report esd_chain.lvs]]]] status output
+    list $status [padcheck_test::verdict $output]
+} -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: pad_opening: empty report *}}
+
+test padcheck-3.11 {a missing CDL fails health and no deck runs} -body {
+    lassign [padcheck_test::check no_cdl [padcheck_test::fake no_cdl [padcheck_test::clean_reports]] \
+        --cdl [file join $padcheck_test::scratch inputs none.cdl]] status output
+    list $status [padcheck_test::verdict $output] [file exists [file join $padcheck_test::scratch runs no_cdl pad_opening]]
+} -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: input: CDL *none.cdl is missing or unreadable} 0}
+
+test padcheck-3.12 {a ring plan cannot be checked yet, which fails health} -body {
+    lassign [padcheck_test::check plan [padcheck_test::fake plan [padcheck_test::clean_reports]] --plan ring.plan] status output
+    list $status [padcheck_test::verdict $output]
+} -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: ringplan: *}}
+
+test padcheck-3.13 {without klayout on PATH, health fails} -body {
+    set bin [file join $padcheck_test::scratch bare]
+    file mkdir $bin
+    file link -symbolic [file join $bin timeout] [auto_execok timeout]
+    lassign [padcheck_test::run env PATH=$bin [info nameofexecutable] $padcheck_test::script \
+        --gds $padcheck_test::script --cdl $padcheck_test::script --lef $padcheck_test::our_lef \
+        --out [file join $padcheck_test::scratch runs bare]] status output
+    list $status [padcheck_test::verdict $output]
+} -result {1 {PADCHECK FAIL: health failed, 1 problem, first: tool klayout is not on PATH}}
+
+test padcheck-3.14 {a LEF without a ground pin fails health} -body {
+    set lef [padcheck_test::write [file join $padcheck_test::scratch lef no_ground_run.lef] \
+        [string map {"USE GROUND" "USE POWER"} [padcheck_test::read_lef]]]
+    lassign [padcheck_test::check no_ground [padcheck_test::fake no_ground [padcheck_test::clean_reports]] --lef $lef] status output
+    list $status [padcheck_test::verdict $output]
+} -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: input: *no macro has grounds}}
+
+test padcheck-3.15 {an unknown option, a zero job count and an unknown findings mode are usage errors} -body {
+    set codes {}
+    foreach arguments {{--gds a --cdl b --lef c --out d --fast} {--jobs 0} {--gds a --cdl b --lef c --out d --findings maybe}} {
+        lappend codes [lindex [padcheck_test::run [info nameofexecutable] $padcheck_test::script {*}$arguments] 0]
+    }
+    set codes
+} -result {2 2 2}
+
+test padcheck-3.16 {the decks get the LEF's nets and absolute paths} -body {
+    lassign [padcheck_test::check echo [padcheck_test::fake echo [padcheck_test::clean_reports]]] status output
+    set line [lindex [split [fileutil::cat [file join $padcheck_test::scratch runs echo esd_chain klayout.out]] \n] 0]
+    list $status [lmap word $line {expr {[string match */* $word] ? [string index [lindex [split $word =] 1] 0] : $word}}]
+} -result {0 {-rd / -rd / -rd / -rd pad_pins=pad -rd grounds=iovss,vss -rd powers=iovdd,vdd}}
+
+# the kit run's reading of a padcheck folder
+
+proc padcheck_test::outcome {name summary reports} {
+    variable scratch
+    set folder [file join $scratch outcome $name]
+    file delete -force $folder
+    file mkdir $folder
+    if {$summary ne ""} {
+        write [file join $folder summary.rpt] $summary
+    }
+    dict for {deck text} $reports {
+        write [file join $folder $deck.rpt] $text
+    }
+    return [kit_run::outcome $folder]
+}
+
+test padcheck-4.1 {a kit pad that passed on health keeps its errors and info lines} -body {
+    lassign [padcheck_test::outcome pass "padcheck\nPADCHECK PASS: health passed; 2 errors reported and not judged on this run\n" \
+        [dict create esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order] [padcheck_test::finding esd_chain.order info] [padcheck_test::finding esd_chain.order]]]]] health verdict findings
+    list $health [lmap finding $findings {lindex $finding 3}]
+} -result {pass {error info error}}
+
+test padcheck-4.2 {a kit pad whose summary failed fails} -body {
+    lindex [padcheck_test::outcome fail "padcheck\nPADCHECK FAIL: health failed, 1 problem, first: esd_chain: no report\n" {}] 0
+} -result fail
+
+test padcheck-4.3 {a kit pad without a summary fails} -body {
+    lrange [padcheck_test::outcome none "" {}] 0 1
+} -match glob -result {fail {no *summary.rpt}}
+
+test padcheck-4.4 {a kit pad whose summary has no verdict line fails} -body {
+    lrange [padcheck_test::outcome cut "padcheck\nhealth: pass\n" {}] 0 1
+} -match glob -result {fail {*summary.rpt ends without a verdict}}
+
+test padcheck-4.5 {the kit run needs --at with two numbers} -body {
+    lindex [padcheck_test::run [info nameofexecutable] [file join $padcheck_test::root padcheck kit_run.tcl] --at 5 --out x] 0
+} -result 2
+
+# the assembly of a pad and its bond pad
+
+proc padcheck_test::assemble {name args} {
+    variable root
+    variable scratch
+    set out [file join $scratch assembly $name]
+    file delete -force $out
+    file mkdir $out
+    set options [dict create pad build/gds/lode_pad_in.gds cells lode_pad_in cdl cells/lode_pad_in/lode_pad_in.cdl \
+        bond build/gds/lode_bondpad.gds bond_cell lode_bondpad bond_cdl cells/lode_bondpad/lode_bondpad.cdl at "5 -70" out $out]
+    foreach {key value} $args {
+        dict set options $key $value
+    }
+    set command [list klayout -b -r padcheck/assemble.rb]
+    dict for {key value} $options {
+        lappend command -rd $key=$value
+    }
+    lassign [run {*}$command] status output
+    return [list $status $out]
+}
+
+test padcheck-5.1 {the assembly holds lode_pad_in at the origin and its bond pad at (5, -70)} -body {
+    lassign [padcheck_test::assemble placed] status out
+    set probe [padcheck_test::write [file join $padcheck_test::scratch assembly probe.rb] {
+        layout = RBA::Layout.new
+        layout.read($input)
+        top = layout.top_cell
+        puts top.name
+        top.each_inst { |inst| puts "#{inst.cell.name} #{inst.dcplx_trans.disp}" }
+        puts top.dbbox
+    }]
+    lassign [padcheck_test::run klayout -b -r $probe -rd input=[file join $out lode_pad_in_bonded.gds]] - layout
+    set cdl [fileutil::cat [file join $out lode_pad_in_bonded.cdl]]
+    list $status [lsort [split $layout \n]] [regexp -all -line {^\.SUBCKT lode_pad_in_bonded pad p2c iovdd iovss vdd vss$} $cdl] \
+        [regexp -all -line {^Xbond pad lode_bondpad$} $cdl]
+} -result {0 {{(0,-70;80,180)} {lode_bondpad 5,-70} {lode_pad_in 0,0} lode_pad_in_bonded} 1 1}
+
+test padcheck-5.2 {a cell that the GDS does not hold stops the assembly} -body {
+    lindex [padcheck_test::assemble missing cells nokit_pad] 0
+} -result 1
+
+test padcheck-5.3 {a bond pad schematic with two ports stops the assembly} -body {
+    set cdl [padcheck_test::write [file join $padcheck_test::scratch assembly two_ports.cdl] ".SUBCKT lode_bondpad pad other\n.ENDS\n"]
+    lindex [padcheck_test::assemble two_ports bond_cdl $cdl] 0
+} -result 1
+
+test padcheck-5.4 {an offset of one number stops the assembly} -body {
+    lindex [padcheck_test::assemble one_number at 5] 0
+} -result 1
+
+# the real decks
+
+test padcheck-6.1 {lode_pad_in with its bond pad passes both decks} -body {
+    lassign [padcheck_test::assemble real] - out
+    lassign [padcheck_test::run [info nameofexecutable] $padcheck_test::script \
+        --gds [file join $out lode_pad_in_bonded.gds] --cdl [file join $out lode_pad_in_bonded.cdl] \
+        --lef $padcheck_test::our_lef --out [file join $out run]] status output
+    list $status [regexp -all -line {^(pad_opening|esd_chain) +pass +(\d)/\2 } $output] [padcheck_test::verdict $output]
+} -result {0 2 {PADCHECK PASS}}
+
+test padcheck-6.2 {a garbled GDS fails health} -body {
+    set gds [padcheck_test::write [file join $padcheck_test::scratch garbled garbled.gds] "\x00\x06\x00\x02garbled"]
+    lassign [padcheck_test::run [info nameofexecutable] $padcheck_test::script \
+        --gds $gds --cdl cells/lode_pad_in/lode_pad_in.cdl \
+        --lef $padcheck_test::our_lef --out [file join $padcheck_test::scratch garbled run]] status output
+    list $status [string match "PADCHECK FAIL: health failed*" [padcheck_test::verdict $output]]
+} -result {1 1}
+
+cleanupTests

@@ -6,15 +6,34 @@ lode-padcheck is a set of pad-specific QA decks for IHP SG13G2 and a small 3.3 V
 
 | command | what it does |
 |---|---|
-| `make check` | builds every cell and its views and runs the main job |
+| `make check` | builds every cell and its views, assembles lode_pad_in with its bond pad, runs padcheck on the assembly and then on every pad of the kit's sg13g2_io |
 | `make kit-lvs` | compares every cell of the Makefile's CELLS with its schematic in the kit's KLayout LVS (run_lvs.py) |
-| `make test` | builds every cell, runs the tcltest suite, `make kit-lvs` and then `signoff run signoff/padlib.toml` whole |
+| `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
 
-Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, benches and decks are still missing, the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending, which `make test` prints. The QA harness (padcheck) is not written yet, so `make check` runs the sign-off alone.
+Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, benches and decks are still missing, the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending, which `make test` prints.
 
 `bash .ci/run` is the CI job. It installs make, Tcl and tcllib with apt, stops with a message naming any of magic, klayout, ngspice, netgen or signoff that is missing (or a PYTHON_EXE that cannot import klayout), rebuilds from source with an empty HOME, calls `make test`, and prints the wall time of each step.
 
 `make kit-lvs` runs padcheck/kit_lvs.tcl, which starts one run_lvs.py per cell in build/kit_lvs/CELL/, as many at once as there are cores. run_lvs.py exits 0 whether or not the netlists match, so the verdict is read from its summary log and from the deck's own log, and the two must agree. A cell passes only on a match. A mismatch, a nonzero exit, a time-out, a missing log or a summary row that cannot be read fails the target. It prints one line per cell with its verdict and the log it read.
+
+## padcheck
+
+    tclsh padcheck/padcheck.tcl --gds FILE --cdl FILE --lef FILE [--plan FILE] --out DIR [--findings judge|report]
+
+With no arguments it checks build/padcheck/lode_pad_in_bonded.gds, which `make assembly` builds from lode_pad_in and lode_bondpad placed at (5, -70), where the kit's flow places its bond pad. The harness reads the LEF for the pad pins (SIGNAL pins with a TopMetal2 port), the grounds and the powers, and runs every deck of decks/ with `klayout -b -r` in its own folder under DIR, at most 600 s each. Each deck writes DIR/DECK.rpt and the harness writes DIR/summary.rpt, whose last line is the verdict.
+
+| deck | rules | invariant |
+|---|---|---|
+| decks/pad_opening.drc | pad_opening.inputs, .activ, .gate, .tap | no Activ, gate (GatPoly over Activ) or tap under Passiv, flat |
+| decks/esd_chain.lvs | esd_chain.inputs, .order | every pad net that reaches a MOS gate passes, in this order, a primary GGNMOS on sg13_hv_nmos, an rppd and a secondary clamp, in the netlist that the kit's KLayout LVS rules extract |
+
+pad_opening finds a bond pad as a TopMetal2 shape that holds a 40 um square. esd_chain includes the kit's sg13g2.lvs for extraction only (flat, net_only) and walks from each pad net through resistors, never into a ground or power net and never through a MOS channel. A primary GGNMOS must have its gate and far channel terminal on a ground and its body on a ground or on a substrate net that a ptap1 ties to ground, because the kit extracts a tap under a sub! label as a device. Secondary clamps are gate-grounded sg13_hv_nmos to a ground or sg13_hv_pmos to a power. Antenna diodes do not count, because they are sized for plasma charge and clamp one polarity. A pad net that is also a supply (the kit's supply pads label their strap pad) is reported as info and not walked. A walk of more than 200000 steps is a not_run line.
+
+A report line has five tab-separated fields: rule, cell, box in um (x0 y0 x1 y1, three decimals), verdict (error, warning, info, not_run or ran) and detail. The cell is the child of the top cell that holds the finding. Every rule ends with one `ran` line that counts its findings.
+
+Health and findings are judged apart. Health fails on a missing tool or input, a deck that exits nonzero or times out, a missing or empty report, a line that does not parse, a rule without its ran line or with a wrong count, and any not_run line, which a deck writes when its inputs are missing (Passiv absent over a bond pad or pad pin, a pad pin of the schematic that the layout lacks). Findings fail on any error. `--findings report` keeps health as the verdict and reports the errors without judging them, which the kit run uses. `--plan` fails health until the ring plan check is written.
+
+`make check` also runs padcheck/kit_run.tcl. It assembles each sg13g2_IOPad* cell of the kit with the bondpad_70x70 of the flow's ihp-sg13g2 platform, read from $FLOW_HOME at run time, runs padcheck on each with `--findings report`, and writes build/padcheck/kit/sg13g2_io.rpt. The committed copy in reports/ is compared with it by signoff's rebuilt check. Health must pass on every kit pad.
 
 ## Checks not run
 
@@ -26,7 +45,7 @@ kit_lvs.tcl prints such a cell as `not run` with this reason, and fails it if it
 
 ## Tools
 
-Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must name a Python with the klayout module for the kit's run_lvs.py.
+Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must hold ihp-sg13g2, PYTHON_EXE must name a Python with the klayout module for the kit's run_lvs.py, and FLOW_HOME must hold the flow's ihp-sg13g2 platform, whose bondpad_70x70 the kit run of padcheck places.
 
 ## Where things live
 
@@ -37,6 +56,11 @@ Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must
 | layout | cells/NAME/NAME.tcl with layout/padlib.tcl and layout/pins.tcl, finished by layout/finish.rb | build/gds/NAME.gds |
 | schematic | cells/NAME/NAME.cdl, written by hand in the kit's CDL form (M lines with the kit's MOS models, R lines with sub node, model, w and l) | |
 | kit LVS | padcheck/kit_lvs.tcl | build/kit_lvs/NAME/ |
+| QA decks | decks/*.drc, decks/*.lvs, run by padcheck/padcheck.tcl | build/padcheck/RUN/DECK.rpt and summary.rpt |
+| assembly of a pad and its bond pad | padcheck/assemble.rb | build/padcheck/NAME_bonded.gds and .cdl |
+| padcheck on sg13g2_io | padcheck/kit_run.tcl | reports/sg13g2_io.rpt (generated, committed, compared with build/padcheck/kit) |
+| deck cases | tests/cases/*.rb, written at test time | |
+| faults | tests/faults/*.patch, the [[fault]] entries of signoff/padlib.toml | |
 | LEF | lef/write_lef.tcl | lef/lode_pads.lef (generated, committed, compared with build/lef) |
 | Verilog | verilog/lode_pads.v | |
 | sign-off | signoff/padlib.toml, signoff/pending | build/signoff/padlib/report.json |

@@ -1,6 +1,8 @@
 # klayout -b -r decks/esd_chain.lvs -rd input=GDS -rd cdl=CDL -rd report=REPORT
 #   -rd pad_pins=pad -rd grounds=iovss,vss -rd powers=iovdd,vdd
 
+# %include report.rb
+
 module EsdChain
   PRIMARY_CLASS = 'sg13_hv_nmos'
   RPPD_CLASS = 'rppd'
@@ -24,10 +26,6 @@ module EsdChain
 
   def self.net_names(net)
     net ? names(net.name) : []
-  end
-
-  def self.one_line(value)
-    value.to_s.gsub(/[\t\r\n]+/, ' ').strip
   end
 
   # ports of the first .SUBCKT of that name, or nil when there is none
@@ -182,43 +180,17 @@ raise "esd_chain.lvs: no -rd #{deck_missing.join(', -rd ')} given" unless deck_m
 
 deck_gds = $input
 deck_cdl = $cdl
-deck_report = $report
+deck_report_path = $report
 deck_pads = EsdChain.names($pad_pins)
 deck_grounds = EsdChain.names($grounds)
 deck_powers = EsdChain.names($powers)
-deck_lines = []
 deck_layout = RBA::Layout.new
 deck_top = nil
 deck_cell = File.basename(deck_gds, '.*')
-deck_bbox = RBA::DBox.new(0, 0, 0, 0)
+deck_report = DeckReport.new(deck_cell, RBA::DBox.new(0, 0, 0, 0))
 
-deck_finding = lambda do |rule, box, verdict, detail|
-  centre = box.center
-  cell = deck_cell
-  if deck_top
-    deck_top.each_inst do |instance|
-      if instance.dbbox.contains?(centre)
-        cell = instance.cell.name
-        break
-      end
-    end
-  end
-  raise "esd_chain.lvs: cell name '#{cell}' holds white space" if cell =~ /\s/ || cell.empty?
-
-  detail = EsdChain.one_line(detail)
-  raise "esd_chain.lvs: #{rule} finding without detail" if detail.empty?
-
-  coordinates = format('%.3f %.3f %.3f %.3f', box.left, box.bottom, box.right, box.top)
-  deck_lines << [rule, cell, coordinates, verdict, detail].join("\t")
-end
-
-deck_ran = lambda do |rule|
-  count = deck_lines.count { |line| line.start_with?("#{rule}\t") }
-  deck_finding.call(rule, deck_bbox, 'ran', "#{count} findings")
-end
-
-deck_not_run = lambda do |detail, box = deck_bbox|
-  deck_finding.call('esd_chain.inputs', box, 'not_run', detail)
+deck_not_run = lambda do |detail, box = deck_report.box|
+  deck_report.finding('esd_chain.inputs', box, 'not_run', detail)
 end
 
 # layout
@@ -230,7 +202,7 @@ begin
   if deck_tops.size == 1
     deck_top = deck_tops[0]
     deck_cell = deck_top.name
-    deck_bbox = deck_top.dbbox
+    deck_report.top(deck_layout, deck_top)
   elsif deck_tops.empty?
     deck_not_run.call("GDS #{deck_gds} holds no cell")
   else
@@ -332,8 +304,8 @@ if deck_top
   end
 end
 
-deck_ready = deck_top && deck_lines.empty?
-deck_ran.call('esd_chain.inputs')
+deck_ready = deck_top && deck_report.empty?
+deck_report.ran('esd_chain.inputs')
 
 # esd_chain.order
 if deck_ready
@@ -342,7 +314,7 @@ if deck_ready
   decided = signal_pads.all? { |net| walk.run(net) }
   if decided
     supply_pads.each do |net|
-      deck_finding.call('esd_chain.order', deck_bbox, 'info',
+      deck_report.finding('esd_chain.order', deck_report.box, 'info',
                         "pad net #{net.expanded_name} is a supply net, so no walk starts from it")
     end
     failures = walk ? walk.failures : {}
@@ -362,15 +334,15 @@ if deck_ready
             else
               box.to_dtype(deck_dbu)
             end
-      deck_finding.call('esd_chain.order', box, 'error',
+      deck_report.finding('esd_chain.order', box, 'error',
                         "gate of M#{device.expanded_name} (#{device.device_class.name}) on net " \
                         "#{net.expanded_name}: #{phrases.join(' and ')}")
     end
-    deck_ran.call('esd_chain.order')
+    deck_report.ran('esd_chain.order')
   else
-    deck_finding.call('esd_chain.order', deck_bbox, 'not_run',
+    deck_report.finding('esd_chain.order', deck_report.box, 'not_run',
                       "the walk from the pad nets passed #{EsdChain::PATH_LIMIT} steps, so the order is undecided")
   end
 end
 
-File.write(deck_report, deck_lines.join("\n") + "\n")
+deck_report.write(deck_report_path)

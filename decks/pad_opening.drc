@@ -1,3 +1,5 @@
+# %include report.rb
+
 deck = 'pad_opening'
 
 layers = {
@@ -31,45 +33,12 @@ raise "#{deck}: #{$input} has #{top_cells.size} top cells, not one" unless top_c
 
 top = top_cells.first
 dbu = layout.dbu
-top_box = top.bbox.empty? ? RBA::DBox.new(0, 0, 0, 0) : top.dbbox
+report = DeckReport.new(top.name, RBA::DBox.new)
+report.top(layout, top)
 
 flat
 verbose(false)
 source(top)
-
-# child instances for the cell field
-activ_index = layout.find_layer(*layers[:activ])
-children = []
-top.each_inst do |instance|
-  instance.cell_inst.each_cplx_trans do |trans|
-    box = instance.cell.bbox.transformed(trans).to_dtype(dbu)
-    activ_box = activ_index ? instance.cell.bbox(activ_index).transformed(trans).to_dtype(dbu) : RBA::DBox.new
-    children << [instance.cell.name, box, activ_box]
-  end
-end
-
-# Where child boxes overlap (a bond pad placed over its pad cell), the child
-# whose own Activ box holds the centre is named, since every finding is Activ.
-cell_of = lambda do |box|
-  centre = box.center
-  holders = children.select { |_, child_box, _| child_box.contains?(centre) }
-  owner = holders.find { |_, _, activ_box| !activ_box.empty? && activ_box.contains?(centre) } || holders.first
-  owner ? owner[0] : top.name
-end
-
-# report lines
-lines = []
-findings = Hash.new(0)
-coordinates = ->(box) { format('%.3f %.3f %.3f %.3f', box.left, box.bottom, box.right, box.top) }
-
-finding = lambda do |rule, box, verdict, detail|
-  lines << [rule, cell_of.call(box), coordinates.call(box), verdict, detail].join("\t")
-  findings[rule] += 1
-end
-
-ran = lambda do |rule|
-  lines << [rule, top.name, coordinates.call(top_box), 'ran', "#{findings[rule]} findings"].join("\t")
-end
 
 errors = lambda do |rule, layer, detail|
   polygons = layer.data.merged.each.sort_by do |polygon|
@@ -77,7 +46,7 @@ errors = lambda do |rule, layer, detail|
   end
   polygons.each do |polygon|
     text = detail.respond_to?(:call) ? detail.call(polygon) : detail
-    finding.call(rule, polygon.bbox.to_dtype(dbu), 'error', text)
+    report.finding(rule, polygon.bbox.to_dtype(dbu), 'error', text)
   end
 end
 
@@ -110,9 +79,9 @@ if blocked
   found << "#{pad_boxes.size} bond #{pad_boxes.size == 1 ? 'pad' : 'pads'}" unless pad_boxes.empty?
   found << "pad pin label #{labels.map(&:string).uniq.join(',')}" unless labels.empty?
   detail = "no Passiv #{layers[:passiv].join('/')} in a layout with #{found.join(' and ')}"
-  finding.call(rule, box, 'not_run', detail)
+  report.finding(rule, box, 'not_run', detail)
 end
-ran.call(rule)
+report.ran(rule)
 
 unless blocked
   # derivations under the opening
@@ -130,14 +99,14 @@ unless blocked
   rule = "#{deck}.activ"
   diffusion = activ - gate - tap
   errors.call(rule, diffusion, 'Activ that is neither gate nor tap under Passiv')
-  ran.call(rule)
+  report.ran(rule)
   diffusion.forget
   activ.forget
 
   # pad_opening.gate
   rule = "#{deck}.gate"
   errors.call(rule, gate, 'gate (GatPoly over Activ) under Passiv')
-  ran.call(rule)
+  report.ran(rule)
   gate.forget
 
   # pad_opening.tap
@@ -148,10 +117,10 @@ unless blocked
     "#{names.join(' and ')} under Passiv"
   end
   errors.call(rule, tap, kind)
-  ran.call(rule)
+  report.ran(rule)
   tap.forget
   ptap.forget
   ntap.forget
 end
 
-File.write($report, lines.map { |line| "#{line}\n" }.join)
+report.write($report)

@@ -71,3 +71,18 @@ proc jobs::collect {channel} {
     dict set status [dict get $job name] $code
     launch
 }
+
+# what an exit status says went wrong, or "" for a clean exit
+#   124 and 137 are the statuses of timeout(1) when it stops or kills the command
+proc jobs::failure {code timeout program} {
+    if {$code eq "0"} {
+        return ""
+    }
+    if {$code in {124 137}} {
+        return "time-out after $timeout s"
+    }
+    if {[string is integer -strict $code]} {
+        return "$program exited $code"
+    }
+    return "$program $code"
+}

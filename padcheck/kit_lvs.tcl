@@ -176,11 +176,9 @@ proc kit_lvs::main {argv} {
     set status [jobs::run $queue $jobs]
     foreach job $queue {
         dict with job {}
-        set code [dict get $status $name]
-        if {$code in {124 137}} {
-            set result [list error $output "time-out after $timeout s"]
-        } elseif {$code ne "0"} {
-            set result [list error $output "run_lvs.py exited $code"]
+        set failure [jobs::failure [dict get $status $name] $timeout run_lvs.py]
+        if {$failure ne ""} {
+            set result [list error $output $failure]
         } elseif {[catch {verdict $folder $cell} result]} {
             set result [list error $output $result]
         }

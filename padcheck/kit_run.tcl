@@ -9,8 +9,7 @@ namespace eval kit_run {
     variable report_name sg13g2_io.rpt
 }
 
-source [file join $kit_run::root spec read_kit_lef.tcl]
-source [file join $kit_run::root padcheck jobs.tcl]
+source [file join $kit_run::root padcheck padcheck.tcl]
 
 # health and findings of one padcheck run folder
 proc kit_run::outcome {folder} {
@@ -27,12 +26,12 @@ proc kit_run::outcome {folder} {
         return [list fail "$summary ends without a verdict" {}]
     }
     set findings {}
-    foreach report [lsort [glob -nocomplain -directory $folder *.rpt]] {
-        if {[file tail $report] eq "summary.rpt"} continue
-        foreach line [split [fileutil::cat $report] \n] {
-            lassign [split $line \t] rule cell box verdict detail
-            if {$verdict in {error warning info}} {
-                lappend findings [list $rule $cell $box $verdict $detail]
+    dict for {deck_file rules} $padcheck::decks {
+        set deck [file rootname $deck_file]
+        set result [padcheck::read_report [file join $folder $deck.rpt] $deck $rules]
+        foreach finding [dict get $result findings] {
+            if {[lindex $finding 3] in {error warning info}} {
+                lappend findings $finding
             }
         }
     }

@@ -149,17 +149,9 @@ proc padcheck::run_decks {gds cdl nets out} {
     foreach job $list {
         set name [dict get $job name]
         set result [read_report [file join $out $name.rpt] $name [dict get $job rules]]
-        set code [dict get $status $name]
-        set output [dict get $job output]
-        if {$code in {124 137}} {
-            set exit "timed out after $timeout s ($output)"
-        } elseif {[string is integer -strict $code]} {
-            set exit "klayout exited $code ($output)"
-        } else {
-            set exit "klayout $code"
-        }
-        if {$code ne "0"} {
-            dict set result problems [linsert [dict get $result problems] 0 "$name: $exit"]
+        set failure [jobs::failure [dict get $status $name] $timeout klayout]
+        if {$failure ne ""} {
+            dict set result problems [linsert [dict get $result problems] 0 "$name: $failure ([dict get $job output])"]
         }
         dict set results $name $result
     }

@@ -289,7 +289,7 @@ test padcheck-3.7 {a deck that exits nonzero fails health although its report is
 test padcheck-3.8 {a deck one second past its time-out fails health} -body {
     lassign [padcheck_test::check slow [padcheck_test::fake slow [padcheck_test::clean_reports] {} {pad_opening 2}] --timeout 1] status output
     list $status [padcheck_test::verdict $output]
-} -match glob -result {1 {PADCHECK FAIL: health failed, 2 problems, first: pad_opening: timed out after 1 s*}}
+} -match glob -result {1 {PADCHECK FAIL: health failed, 2 problems, first: pad_opening: time-out after 1 s*}}
 
 test padcheck-3.9 {a deck that leaves no report fails health} -body {
     lassign [padcheck_test::check silent [padcheck_test::fake silent [dict create pad_opening [padcheck_test::report pad_opening.drc]]]] status output

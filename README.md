@@ -20,7 +20,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, be
 
     tclsh padcheck/padcheck.tcl --gds FILE --cdl FILE --lef FILE [--plan FILE] --out DIR [--findings judge|report]
 
-With no arguments it checks build/padcheck/lode_pad_in_bonded.gds, which `make assembly` builds from lode_pad_in and lode_bondpad placed at (5, -70), where the kit's flow places its bond pad. The harness reads the LEF for the pad pins (SIGNAL pins with a TopMetal2 port), the grounds and the powers, and runs every deck of decks/ with `klayout -b -r` in its own folder under DIR, at most 600 s each. Each deck writes DIR/DECK.rpt and the harness writes DIR/summary.rpt, whose last line is the verdict.
+With no arguments it checks build/padcheck/lode_pad_in_bonded.gds, which `make assembly` builds from lode_pad_in and lode_bondpad placed at (5, -70), where the kit's flow places its bond pad. The harness reads the LEF for the pad pins (SIGNAL pins with a TopMetal2 port), the grounds and the powers, and runs each deck that padcheck.tcl lists with `klayout -b -r` in its own folder under DIR, at most 600 s each. Each deck writes DIR/DECK.rpt and the harness writes DIR/summary.rpt, whose last line is the verdict.
 
 | deck | rules | invariant |
 |---|---|---|
@@ -56,7 +56,7 @@ Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must
 | layout | cells/NAME/NAME.tcl with layout/padlib.tcl and layout/pins.tcl, finished by layout/finish.rb | build/gds/NAME.gds |
 | schematic | cells/NAME/NAME.cdl, written by hand in the kit's CDL form (M lines with the kit's MOS models, R lines with sub node, model, w and l) | |
 | kit LVS | padcheck/kit_lvs.tcl | build/kit_lvs/NAME/ |
-| QA decks | decks/*.drc, decks/*.lvs, run by padcheck/padcheck.tcl | build/padcheck/RUN/DECK.rpt and summary.rpt |
+| QA decks | decks/*.drc, decks/*.lvs with their report writer decks/report.rb, run by padcheck/padcheck.tcl | build/padcheck/RUN/DECK.rpt and summary.rpt |
 | assembly of a pad and its bond pad | padcheck/assemble.rb | build/padcheck/NAME_bonded.gds and .cdl |
 | padcheck on sg13g2_io | padcheck/kit_run.tcl | reports/sg13g2_io.rpt (generated, committed, compared with build/padcheck/kit) |
 | deck cases | tests/cases/*.rb, written at test time | |

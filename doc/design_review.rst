@@ -49,7 +49,7 @@ Findings of the first review
      - high
      - The ring plan used 24 mA and 1 ns where the first-cut driver peaks near 136 mA with 0.6 ns edges.
      - out_tran prints ipeak_ma and edge_ns; the proof ring plan takes the worst of them; bus8 uses the supply pairs the routine returns.
-     - Open: the routine in issue "Ring plan routine"; the plan-to-datasheet test with the proof ring.
+     - Partly: padcheck/ringplan.tcl returns the pads and pairs from a plan's peak_ma and edge_ns (tests/ringplan.test, fault ringplan_vddio_short). Open, no issue filed: the proof ring plan, its test against the datasheet, and bus8.
    * - R8
      - medium
      - The first driver_gates rule failed clean cells (single-input last stages, pull devices, swapped terminals, open-drain pads).
@@ -74,7 +74,7 @@ Findings of the first review
      - low
      - ceil(100 * 0.07) gives 8 in floating point, and the resonance differs from the reference by 0.5 %.
      - switching_pct in integer arithmetic; resonance held within 1 %.
-     - Open, issue "Ring plan routine".
+     - tcltest cases ringplan-2.1 (100 outputs at 7 % give 7) and ringplan-1.3 (1.4529 GHz, within 1 % of 1.46). The other figures are exact fractions of the plan's decimals as well (ringplan-3.2, exactly 200 mV on one pair).
    * - R13
      - medium
      - At ss the 1.65 V threshold is 55 % of 3.0 V and takes about 0.115 ns of the 0.20 ns mismatch limit.

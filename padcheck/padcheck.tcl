@@ -24,6 +24,7 @@ namespace eval padcheck {
 
 source [file join $padcheck::root spec read_kit_lef.tcl]
 source [file join $padcheck::root padcheck jobs.tcl]
+source [file join $padcheck::root padcheck ringplan.tcl]
 
 # pad pins, grounds and powers of every macro of a LEF
 #   a pad pin is a SIGNAL pin with a TopMetal2 port, where the bond pad lands
@@ -157,22 +158,35 @@ proc padcheck::run_decks {gds cdl nets out} {
     }
 }
 
+# the ring plan check runs in this process and writes its report as a deck does
+proc padcheck::run_plan {plan out} {
+    variable results
+    set path [file join $out ringplan.rpt]
+    file delete -force $path
+    set problems {}
+    if {[catch {ringplan::write $path [ringplan::check $plan]} message]} {
+        set problems [list "ringplan: crashed: $message"]
+    }
+    set result [read_report $path ringplan $ringplan::rules]
+    dict set result problems [concat $problems [dict get $result problems]]
+    dict set results ringplan $result
+}
+
 proc padcheck::plural {count word} {
     return "$count $word[expr {$count == 1 ? "" : "s"}]"
 }
 
 # summary text; its last line is the verdict
-proc padcheck::summary {title problems findings_mode} {
-    variable decks
+proc padcheck::summary {title checks problems findings_mode} {
     variable results
     set lines [list "padcheck $title"]
     lappend lines [format "%-13s %-7s %-6s %6s %8s %5s %8s" deck health rules error warning info not_run]
     set errors [dict create]
     set warnings 0
     set infos 0
-    foreach deck_file [dict keys $decks] {
-        set name [file rootname $deck_file]
-        set rules [dict get $decks $deck_file]
+    foreach check_file [dict keys $checks] {
+        set name [file rootname $check_file]
+        set rules [dict get $checks $check_file]
         if {![dict exists $results $name]} {
             lappend lines [format "%-13s %-7s" $name "not run"]
             continue
@@ -280,16 +294,23 @@ proc padcheck::main {argv} {
         lappend problems "input: $nets"
         set nets ""
     }
+    set checks $decks
     if {${--plan} ne ""} {
-        lappend problems "ringplan: the ring plan check (padcheck/ringplan.tcl) is not written yet, so --plan ${--plan} cannot be checked"
+        dict set checks ringplan.tcl $ringplan::rules
+        if {![file isfile ${--plan}] || ![file readable ${--plan}]} {
+            lappend problems "input: ring plan ${--plan} is missing or unreadable"
+        }
     }
 
     if {![llength $problems]} {
         run_decks [file normalize ${--gds}] [file normalize ${--cdl}] $nets $out
+        if {${--plan} ne ""} {
+            run_plan ${--plan} $out
+        }
     }
 
     set title "[file rootname [file tail ${--gds}]] (${--gds})"
-    set text [summary $title $problems ${--findings}]
+    set text [summary $title $checks $problems ${--findings}]
     set channel [open [file join $out summary.rpt] w]
     puts $channel $text
     close $channel

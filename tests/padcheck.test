@@ -9,6 +9,7 @@ namespace eval padcheck_test {
     variable scratch [::tcltest::makeDirectory lode_padcheck_[pid] [file dirname $probe]]
     variable our_lef [file join $root lef lode_pads.lef]
     variable kit_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_io lef sg13g2_io.lef]
+    variable exact_plan [file join $root tests cases ringplan_exact.plan]
 }
 
 source $padcheck_test::script
@@ -307,10 +308,11 @@ test padcheck-3.11 {a missing CDL fails health and no deck runs} -body {
     list $status [padcheck_test::verdict $output] [file exists [file join $padcheck_test::scratch runs no_cdl pad_opening]]
 } -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: input: CDL *none.cdl is missing or unreadable} 0}
 
-test padcheck-3.12 {a ring plan cannot be checked yet, which fails health} -body {
-    lassign [padcheck_test::check plan [padcheck_test::fake plan [padcheck_test::clean_reports]] --plan ring.plan] status output
-    list $status [padcheck_test::verdict $output]
-} -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: ringplan: *}}
+test padcheck-3.12 {a missing ring plan fails health and no deck runs} -body {
+    lassign [padcheck_test::check plan [padcheck_test::fake plan [padcheck_test::clean_reports]] \
+        --plan [file join $padcheck_test::scratch inputs none.plan]] status output
+    list $status [padcheck_test::verdict $output] [file exists [file join $padcheck_test::scratch runs plan pad_opening]]
+} -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: input: ring plan *none.plan is missing or unreadable} 0}
 
 test padcheck-3.13 {without klayout on PATH, health fails} -body {
     set bin [file join $padcheck_test::scratch bare]
@@ -342,6 +344,27 @@ test padcheck-3.16 {the decks get the LEF's nets and absolute paths} -body {
     set line [lindex [split [fileutil::cat [file join $padcheck_test::scratch runs echo esd_chain klayout.out]] \n] 0]
     list $status [lmap word $line {expr {[string match */* $word] ? [string index [lindex [split $word =] 1] 0] : $word}}]
 } -result {0 {-rd / -rd / -rd / -rd pad_pins=pad -rd grounds=iovss,vss -rd powers=iovdd,vdd}}
+
+test padcheck-3.17 {a ring plan that holds its pads passes, with its own row in the summary} -body {
+    lassign [padcheck_test::check plan_exact [padcheck_test::fake plan_exact [padcheck_test::clean_reports]] \
+        --plan $padcheck_test::exact_plan] status output
+    list $status [padcheck_test::verdict $output] [regexp -line {^ringplan +pass +4/4 +0 +0 +4 +0$} $output] \
+        [file exists [file join $padcheck_test::scratch runs plan_exact ringplan.rpt]]
+} -result {0 {PADCHECK PASS} 1 1}
+
+test padcheck-3.18 {a ring plan one VDDIO pad short fails the findings in ringplan.vddio} -body {
+    set short [padcheck_test::write [file join $padcheck_test::scratch inputs short.plan] \
+        [regsub { lode_pad_vddio} [fileutil::cat $padcheck_test::exact_plan] {}]]
+    lassign [padcheck_test::check plan_short [padcheck_test::fake plan_short [padcheck_test::clean_reports]] --plan $short] status output
+    list $status [padcheck_test::verdict $output] [regexp -line {^health: pass$} $output]
+} -result {1 {PADCHECK FAIL: 1 error in ringplan.vddio} 1}
+
+test padcheck-3.19 {a garbled ring plan is not run, which fails health} -body {
+    set garbled [padcheck_test::write [file join $padcheck_test::scratch inputs garbled.plan] \
+        [string map {"outputs 16" "outputs many"} [fileutil::cat $padcheck_test::exact_plan]]]
+    lassign [padcheck_test::check plan_garbled [padcheck_test::fake plan_garbled [padcheck_test::clean_reports]] --plan $garbled] status output
+    list $status [padcheck_test::verdict $output]
+} -match glob -result {1 {PADCHECK FAIL: health failed, 4 problems, first: ringplan: not run: garbled *outputs: 'many' is not a whole number}}
 
 # the kit run's reading of a padcheck folder
 

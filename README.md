@@ -31,7 +31,34 @@ pad_opening finds a bond pad as a TopMetal2 shape that holds a 40 um square. esd
 
 A report line has five tab-separated fields: rule, cell, box in um (x0 y0 x1 y1, three decimals), verdict (error, warning, info, not_run or ran) and detail. The cell is the child of the top cell that holds the finding. Every rule ends with one `ran` line that counts its findings.
 
-Health and findings are judged apart. Health fails on a missing tool or input, a deck that exits nonzero or times out, a missing or empty report, a line that does not parse, a rule without its ran line or with a wrong count, and any not_run line, which a deck writes when its inputs are missing (Passiv absent over a bond pad or pad pin, a pad pin of the schematic that the layout lacks). Findings fail on any error. `--findings report` keeps health as the verdict and reports the errors without judging them, which the kit run uses. `--plan` fails health until the ring plan check is written.
+Health and findings are judged apart. Health fails on a missing tool or input, a deck that exits nonzero or times out, a missing or empty report, a line that does not parse, a rule without its ran line or with a wrong count, and any not_run line, which a deck writes when its inputs are missing (Passiv absent over a bond pad or pad pin, a pad pin of the schematic that the layout lacks). Findings fail on any error. `--findings report` keeps health as the verdict and reports the errors without judging them, which the kit run uses.
+
+### Ring plan check
+
+    tclsh padcheck/ringplan.tcl --plan FILE [--report FILE]
+
+A ring plan is a file holding a Tcl dict. Lines that begin with # are comments.
+
+| key | meaning | unit |
+|---|---|---|
+| order | four lists of cell names, for the south, east, north and west sides | |
+| outputs | output pads in the ring, at most the output cells of the order | |
+| peak_ma | peak supply current of one switching output | mA |
+| switching_pct | whole percentage of the outputs that switch together | % |
+| edge_ns | output edge time (10 to 90 %) | ns |
+| wire_nh | bond-wire inductance of one supply pad | nH |
+| pad_pf | optional: capacitance on a signal pad's bond wire, for the resonance | pF |
+
+The order may hold every cell of this library but the bond pad, and every cell of sg13g2_io. lode_pad_vddio and sg13g2_IOPadIOVdd count as VDDIO pads, lode_pad_vss and sg13g2_IOPadIOVss as VSS pads, and lode_pad_bidir, lode_pad_opendrain and the kit's Out, TriOut and InOut pads as output cells. The switching outputs are outputs times switching_pct over 100, rounded up in whole numbers, so 100 outputs at 7 % give 7. The peak current is the switching outputs times peak_ma, di/dt is the peak current over edge_ns (mA/ns equals A/us), and L di/dt is wire_nh times di/dt on one pair of supply pads. The figures are computed as exact fractions of the decimal inputs, so a plan exactly at a limit is never pushed past it by rounding. A ring needs at least one pad of each kind even with no output switching. L di/dt of exactly 200 mV on a pair meets the limit, as in the count of "Output driver design", worked example 2, where the pairs needed are at least the wire inductance over the largest inductance that keeps the limit.
+
+| rule | error when |
+|---|---|
+| ringplan.inputs | never: a plan that is missing, is not a dict, lacks a key, has an unknown key or cell, or a value that is not a number or is not above 0 is a not_run line naming the key |
+| ringplan.vddio | the VDDIO pads are fewer than the peak current over the 200 mA pad rating, rounded up |
+| ringplan.vss | the VSS pads are fewer than the same count |
+| ringplan.noise | the lesser of the VDDIO and VSS counts is below L di/dt over the 200 mV noise limit, rounded up; with pad_pf an info line gives the bond wire's resonance, 1/(2 pi sqrt(LC)) |
+
+The rating and the noise limit are read from spec/limits.tcl. Each rule writes an info line with its figures when it passes. The report lines have the deck format with the plan's file name as the cell and a zero box. The command prints them and a last line `RINGPLAN PASS` or `RINGPLAN FAIL` with the reason, and exits 1 on an error or a not_run line. With `--plan`, padcheck runs the same check and writes DIR/ringplan.rpt, whose row in the summary is judged as a deck's.
 
 `make check` also runs padcheck/kit_run.tcl. It assembles each sg13g2_IOPad* cell of the kit with the bondpad_70x70 of the flow's ihp-sg13g2 platform, read from $FLOW_HOME at run time, runs padcheck on each with `--findings report`, and writes build/padcheck/kit/sg13g2_io.rpt. The committed copy in reports/ is compared with it by signoff's rebuilt check. Health must pass on every kit pad.
 
@@ -57,6 +84,7 @@ Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must
 | schematic | cells/NAME/NAME.cdl, written by hand in the kit's CDL form (M lines with the kit's MOS models, R lines with sub node, model, w and l) | |
 | kit LVS | padcheck/kit_lvs.tcl | build/kit_lvs/NAME/ |
 | QA decks | decks/*.drc, decks/*.lvs with their report writer decks/report.rb, run by padcheck/padcheck.tcl | build/padcheck/RUN/DECK.rpt and summary.rpt |
+| ring plan check | padcheck/ringplan.tcl | build/padcheck/RUN/ringplan.rpt with `--plan` |
 | assembly of a pad and its bond pad | padcheck/assemble.rb | build/padcheck/NAME_bonded.gds and .cdl |
 | padcheck on sg13g2_io | padcheck/kit_run.tcl | reports/sg13g2_io.rpt (generated, committed, compared with build/padcheck/kit) |
 | deck cases | tests/cases/*.rb, written at test time | |

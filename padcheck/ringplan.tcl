@@ -224,52 +224,62 @@ proc ringplan::figures {plan} {
     return $figures
 }
 
-# report lines of a plan: rule, cell, box, verdict, detail
-proc ringplan::report {plan name} {
-    set box "0.000 0.000 0.000 0.000"
+# findings of a plan: rule, verdict, detail
+proc ringplan::report {plan} {
     set figures [figures $plan]
     dict with figures {}
-    set lines {}
+    set findings {}
 
-    lappend lines [list ringplan.inputs $name $box info \
+    lappend findings [list ringplan.inputs info \
         "order holds $vddio VDDIO, $vss VSS, $vdd VDD, $corevss core VSS, $output output and $input input pads"]
-    lappend lines [list ringplan.inputs $name $box ran "1 findings"]
 
     set demand "[show $peak_ma] mA peak from $switching of [dict get $plan outputs] outputs at [dict get $plan switching_pct] %\
         and [show [dict get $plan peak_ma]] mA each, [show $rating_ma] mA per pad"
     foreach {rule kind have} [list ringplan.vddio VDDIO $vddio ringplan.vss VSS $vss] {
         set verdict [expr {$have < $pads ? "error" : "info"}]
-        lappend lines [list $rule $name $box $verdict "[plural $have "$kind pad"], $pads needed for $demand"]
-        lappend lines [list $rule $name $box ran "1 findings"]
+        lappend findings [list $rule $verdict "[plural $have "$kind pad"], $pads needed for $demand"]
     }
 
     set have [expr {min($vddio, $vss)}]
     set verdict [expr {$have < $pairs ? "error" : "info"}]
-    set found 1
-    lappend lines [list ringplan.noise $name $box $verdict \
+    lappend findings [list ringplan.noise $verdict \
         "[plural $have "VDDIO and VSS pair"], $pairs needed: L di/dt is [show $noise_mv] mV on one pair\
         ([show [dict get $plan wire_nh]] nH at [show $didt_a_per_us] A/us from [show $peak_ma] mA in\
         [show [dict get $plan edge_ns]] ns), at most [show $noise_max_mv] mV"]
     if {[dict exists $figures resonance_ghz]} {
-        incr found
-        lappend lines [list ringplan.noise $name $box info \
+        lappend findings [list ringplan.noise info \
             "[show [dict get $plan wire_nh]] nH with [show [dict get $plan pad_pf]] pF resonates at [format %.3f $resonance_ghz] GHz"]
     }
-    lappend lines [list ringplan.noise $name $box ran "$found findings"]
-    return $lines
+    return $findings
 }
 
-# report lines of a plan file; a plan that cannot be read is a not_run line
+# report lines of a plan file, each rule's findings closed by its ran line;
+# a plan that cannot be read is a not_run line, and no other rule runs
 proc ringplan::check {path} {
+    variable rules
     set name [file rootname [file tail $path]]
     if {$name eq "" || [regexp {\s} $name]} {
         set name ring_plan
     }
     if {[catch {read $path} plan]} {
-        set box "0.000 0.000 0.000 0.000"
-        return [list [list ringplan.inputs $name $box not_run $plan] [list ringplan.inputs $name $box ran "1 findings"]]
+        set findings [list [list ringplan.inputs not_run $plan]]
+        set ran ringplan.inputs
+    } else {
+        set findings [report $plan]
+        set ran $rules
     }
-    return [report $plan $name]
+
+    set box "0.000 0.000 0.000 0.000"
+    set lines {}
+    foreach rule $ran {
+        set own [lsearch -all -inline -index 0 $findings $rule]
+        foreach finding $own {
+            lassign $finding - verdict detail
+            lappend lines [list $rule $name $box $verdict $detail]
+        }
+        lappend lines [list $rule $name $box ran "[llength $own] findings"]
+    }
+    return $lines
 }
 
 proc ringplan::write {path lines} {

@@ -56,11 +56,9 @@ proc ringplan_test::pick {figures args} {
 # verdict of each rule
 proc ringplan_test::verdicts {args} {
     set verdicts {}
-    foreach line [ringplan::report [ringplan::parse [text {*}$args]] case] {
-        lassign $line rule - - verdict
-        if {$verdict ne "ran"} {
-            dict lappend verdicts $rule $verdict
-        }
+    foreach finding [ringplan::report [ringplan::parse [text {*}$args]]] {
+        lassign $finding rule verdict
+        dict lappend verdicts $rule $verdict
     }
     return $verdicts
 }

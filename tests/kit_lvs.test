@@ -12,25 +12,13 @@ namespace eval kit_lvs_test {
 
 source $kit_lvs_test::script
 source [file join $kit_lvs_test::root tests cases kit_lvs_cases.tcl]
+source [file join $kit_lvs_test::root tests exec.tcl]
 
 # exit status and output of padcheck/kit_lvs.tcl, run from the project root
 proc kit_lvs_test::run {args} {
     variable root
     variable script
-    set status 0
-    set here [pwd]
-    cd $root
-    set failed [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]
-    cd $here
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        set status [lindex $code 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
+    return [test_exec $root [info nameofexecutable] $script {*}$args]
 }
 
 # name and verdict of every cell line

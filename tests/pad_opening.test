@@ -14,23 +14,7 @@ namespace eval pad_opening_test {
     variable clean_ran {pad_opening.inputs 0 pad_opening.activ 0 pad_opening.gate 0 pad_opening.tap 0}
 }
 
-# exit status and output of a command run in folder
-proc pad_opening_test::execute {folder args} {
-    set status 0
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec {*}$args 2>@1} output options]
-    cd $here
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        set status [lindex $code 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
-}
+source [file join $pad_opening_test::root tests exec.tcl]
 
 # the case layouts, written once, and a garbled file beside them
 proc pad_opening_test::cases {} {
@@ -40,7 +24,7 @@ proc pad_opening_test::cases {} {
     variable written
     if {![info exists written]} {
         set folder [file join $scratch cases]
-        set written [list {*}[execute $root klayout -b -r $writer -rd out=$folder] $folder]
+        set written [list {*}[test_exec $root klayout -b -r $writer -rd out=$folder] $folder]
         set channel [open [file join $folder garbled.gds] wb]
         puts -nonewline $channel [binary format H* 8f03a15c0017e2410d]
         close $channel
@@ -71,7 +55,7 @@ proc pad_opening_test::run {key gds {changes {}} {omit {}}} {
                 lappend options -rd $name=$value
             }
         }
-        lassign [execute $folder klayout -b -r $deck {*}$options] status output
+        lassign [test_exec $folder klayout -b -r $deck {*}$options] status output
         set lines {}
         if {[file exists $report]} {
             set channel [open $report r]

@@ -14,6 +14,7 @@ namespace eval padcheck_test {
 
 source $padcheck_test::script
 source [file join $padcheck_test::root padcheck kit_run.tcl]
+source [file join $padcheck_test::root tests exec.tcl]
 
 proc padcheck_test::write {path text} {
     file mkdir [file dirname $path]
@@ -55,20 +56,7 @@ proc padcheck_test::problems {deck text} {
 # exit status and output of a command run from the project root
 proc padcheck_test::run {args} {
     variable root
-    set here [pwd]
-    cd $root
-    set status 0
-    set failed [catch {exec {*}$args 2>@1} output options]
-    cd $here
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        set status [lindex $code 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
+    return [test_exec $root {*}$args]
 }
 
 # a klayout that writes the report, exit status and delay set for each deck in a folder

@@ -13,6 +13,7 @@ namespace eval ringplan_test {
 
 source $ringplan_test::script
 source [file join $ringplan_test::root spec read_kit_lef.tcl]
+source [file join $ringplan_test::root tests exec.tcl]
 
 # an order of four sides holding the given pads, dealt round the sides
 proc ringplan_test::order {vddio vss outputs {inputs 0}} {
@@ -77,13 +78,11 @@ proc ringplan_test::write {name text} {
     return $path
 }
 
+# exit status and last line of the check
 proc ringplan_test::run {args} {
+    variable root
     variable script
-    set status 0
-    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
+    lassign [test_exec $root [info nameofexecutable] $script {*}$args] status output
     return [list $status [lindex [split $output \n] end]]
 }
 

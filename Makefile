@@ -2,7 +2,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef
 CELLS := lode_pad_in lode_bondpad
 GDS := $(CELLS:%=build/gds/%.gds)
-LAYOUT := layout/padlib.tcl layout/build_cell.tcl spec/kit_geometry.tcl
+LAYOUT := layout/padlib.tcl layout/build_cell.tcl layout/pins.tcl spec/kit_geometry.tcl
 
 # cells that the kit's LVS cannot compare (README, checks not run)
 KIT_LVS_NOT_RUN := lode_bondpad
@@ -11,7 +11,13 @@ KIT_LVS_NOT_RUN := lode_bondpad
 BOND_OFFSET := 5 -70
 ASSEMBLY := build/padcheck/lode_pad_in_bonded
 
-.PHONY: all gds lef assembly extract kit-lvs signoff tests test check clean
+# characterised cells and the views built from them
+CHARACTERISED := lode_pad_in
+LIBS := build/lib/lode_pads_typ_1p2V_3p3V_25C.lib build/lib/lode_pads_slow_1p08V_3p0V_125C.lib
+DATASHEETS := build/reports/datasheet_tt.csv build/reports/datasheet_ss.csv
+VERILOG := build/verilog/lode_pads.v
+
+.PHONY: all gds lef lib verilog update assembly extract kit-lvs signoff tests test check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -32,7 +38,7 @@ build/gds/%.gds: build/magic/%.gds layout/finish.rb
 
 lef: build/lef/lode_pads.lef
 
-build/lef/lode_pads.lef: lef/write_lef.tcl spec/kit_geometry.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl)
+build/lef/lode_pads.lef: lef/write_lef.tcl layout/pins.tcl spec/kit_geometry.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl)
 	@mkdir -p build/lef
 	tclsh lef/write_lef.tcl $@
 
@@ -45,8 +51,31 @@ $(ASSEMBLY).gds: build/gds/lode_pad_in.gds build/gds/lode_bondpad.gds padcheck/a
 		-rd cdl=cells/lode_pad_in/lode_pad_in.cdl -rd bond=build/gds/lode_bondpad.gds -rd bond_cell=lode_bondpad \
 		-rd bond_cdl=cells/lode_bondpad/lode_bondpad.cdl -rd at="$(BOND_OFFSET)" -rd out=$(@D)
 
-extract: gds
-	signoff extract signoff/padlib.toml $(CELLS)
+extract: $(CHARACTERISED:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/padlib.toml --out build/extract/$* $* >/dev/null
+	@test -s $@
+
+lib: $(LIBS)
+
+$(LIBS) $(DATASHEETS) &: char/characterise.tcl padcheck/jobs.tcl spec/limits.tcl layout/pins.tcl benches/in_dc.sp \
+		$(CHARACTERISED:%=build/extracted/%.spice)
+	@$(call timed,char,tclsh char/characterise.tcl)
+
+verilog: $(VERILOG)
+
+$(VERILOG): char/write_verilog.tcl build/lib/lode_pads_typ_1p2V_3p3V_25C.lib layout/pins.tcl \
+		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+	@mkdir -p $(@D)
+	tclsh char/write_verilog.tcl --lib build/lib/lode_pads_typ_1p2V_3p3V_25C.lib --out $@
+
+# built views over the committed ones, after a change that moves them
+update: lef lib verilog
+	cp build/lef/lode_pads.lef lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+	cp $(DATASHEETS) reports/
 
 kit-lvs: gds
 	@$(call timed,kit-lvs,tclsh padcheck/kit_lvs.tcl --out build/kit_lvs $(KIT_LVS_NOT_RUN:%=--not-run %) $(CELLS))
@@ -55,18 +84,19 @@ kit-lvs: gds
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: gds lef
+signoff: gds lef lib verilog
 	@$(call timed,signoff,signoff run signoff/padlib.toml)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-tests: gds
+tests: gds extract
 	@$(call timed,tests,tclsh tests/all.tcl)
 
 test: gds lef
 	@$(MAKE) --no-print-directory tests
 	@$(MAKE) --no-print-directory kit-lvs
 	@$(MAKE) --no-print-directory check
+	@$(MAKE) --no-print-directory lib verilog
 	@$(MAKE) --no-print-directory signoff
 
 check: gds lef assembly

@@ -64,7 +64,7 @@ Findings of the first review
      - high
      - 186 characterisation decks at 150 s each overrun the CI budget.
      - One deck timed per corner before the grids are fixed, rise and fall in one deck, 3 x 3 grids, budgets in core-minutes.
-     - Partly: .ci/run and make print the wall time of every step. Open: the timed deck, issue "lode_pad_in characterised".
+     - Partly: .ci/run and make print the wall time of every step, including the characterisation (step char). One extracted lode_pad_in deck with rise and fall was timed at each corner, and its times stand in the notes of doc/datasheet.rst. Open: the lode_pad_bidir deck, which sets that cell's grids.
    * - R11
      - high
      - The first-cut output devices did not fit their bands, and L 0.45 um is below the rated lengths at 3.3 V.

@@ -5,7 +5,7 @@ set cell_pins {
         size {80 180}
         bands 1
         pins {
-            pad {inout signal {Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} {5 0 75 3}}
+            pad {input signal {Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} {5 0 75 3}}
             p2c {output signal {Metal2} {39.8 178 40.2 180}}
         }
     }

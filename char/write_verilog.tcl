@@ -1,0 +1,508 @@
+namespace eval write_verilog {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable usage "usage: tclsh char/write_verilog.tcl --lib FILE.lib --out FILE.v \[--pins FILE\] \[--cdl DIR\]"
+    variable tokens {}
+    variable position 0
+}
+
+source [file join $write_verilog::root char liberty.tcl]
+
+proc write_verilog::options {arguments} {
+    variable root
+    variable usage
+    set options [dict create --pins [file join $root layout pins.tcl] --cdl [file join $root cells]]
+    if {[llength $arguments] % 2} {
+        error $usage
+    }
+    foreach {key value} $arguments {
+        if {$key ni {--lib --out --pins --cdl}} {
+            error $usage
+        }
+        dict set options $key $value
+    }
+    foreach key {--lib --out} {
+        if {![dict exists $options $key]} {
+            error $usage
+        }
+    }
+    return $options
+}
+
+# cell_pins and band_pins of a pins file
+proc write_verilog::pins {path} {
+    set interp [interp create]
+    try {
+        $interp eval [list source $path]
+        return [list [$interp eval {set cell_pins}] [$interp eval {set band_pins}]]
+    } on error message {
+        error "$path: $message"
+    } finally {
+        interp delete $interp
+    }
+}
+
+# ports of the .SUBCKT line of the cell's schematic, continuation lines joined
+proc write_verilog::cdl_ports {folder cell} {
+    set path [file join $folder $cell $cell.cdl]
+    if {![file exists $path]} {
+        error "$cell: no schematic $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    error "$cell: $path has no .SUBCKT $cell line"
+}
+
+# direction of every port, in the order of the ports
+proc write_verilog::directions {cell table band_pins ports} {
+    set known [dict create]
+    dict for {pin spec} [dict get $table pins] {
+        dict set known $pin [lindex $spec 0]
+    }
+    if {[dict get $table bands]} {
+        dict for {pin spec} $band_pins {
+            dict set known $pin inout
+        }
+    }
+
+    set directions [dict create]
+    foreach port $ports {
+        if {![dict exists $known $port]} {
+            error "$cell: CDL port $port names neither a signal pin nor a supply"
+        }
+        set direction [dict get $known $port]
+        if {$direction ni {input output inout}} {
+            error "$cell: pin $port has direction $direction"
+        }
+        dict set directions $port $direction
+    }
+    dict for {pin direction} $known {
+        if {$pin ni $ports} {
+            error "$cell: pin $pin is not a port of the CDL"
+        }
+    }
+    return $directions
+}
+
+# Liberty function to a Verilog expression
+proc write_verilog::expression {function} {
+    return [verilog_of [parse_function $function]]
+}
+
+# operators bind as in the Liberty reference, tightest first: not (! and '),
+# xor, and (& * and juxtaposition), or (| +). A node is {name N},
+# {constant 0|1}, {not NODE} or {and|or|xor NODE NODE ...}.
+proc write_verilog::parse_function {function} {
+    variable tokens
+    variable position
+    set tokens {}
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|\S} $function] {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            lappend tokens [list name $token]
+        } elseif {$token in {0 1}} {
+            lappend tokens [list constant $token]
+        } elseif {$token in {! ' & * | + ^ ( )}} {
+            lappend tokens [list $token $token]
+        } else {
+            error "function \"$function\" has $token, which is not supported"
+        }
+    }
+    set position 0
+    if {![llength $tokens]} {
+        error "function is empty"
+    }
+    set node [or_term $function]
+    if {$position < [llength $tokens]} {
+        error "function \"$function\" has [lindex $tokens $position 1] where it should end"
+    }
+    return $node
+}
+
+proc write_verilog::peek {} {
+    variable tokens
+    variable position
+    return [lindex $tokens $position 0]
+}
+
+proc write_verilog::or_term {function} {
+    variable position
+    set nodes [list [and_term $function]]
+    while {[peek] in {| +}} {
+        incr position
+        lappend nodes [and_term $function]
+    }
+    return [join_nodes or $nodes]
+}
+
+proc write_verilog::and_term {function} {
+    variable position
+    lassign [xor_term $function] node bare
+    set nodes [list $node]
+    while 1 {
+        if {[peek] in {& *}} {
+            incr position
+            lassign [xor_term $function] node bare
+        } elseif {[peek] in {name constant ! (}} {
+            # tools disagree on whether juxtaposition binds tighter than ^,
+            # so the mix is refused rather than guessed
+            set before $bare
+            lassign [xor_term $function] node bare
+            if {$before || $bare} {
+                error "function \"$function\" mixes juxtaposition and ^; write & and parentheses"
+            }
+        } else {
+            break
+        }
+        lappend nodes $node
+    }
+    return [join_nodes and $nodes]
+}
+
+# node and whether a ^ was read at this level
+proc write_verilog::xor_term {function} {
+    variable position
+    set nodes [list [not_term $function]]
+    while {[peek] eq "^"} {
+        incr position
+        lappend nodes [not_term $function]
+    }
+    return [list [join_nodes xor $nodes] [expr {[llength $nodes] > 1}]]
+}
+
+proc write_verilog::not_term {function} {
+    variable tokens
+    variable position
+    lassign [lindex $tokens $position] type text
+    incr position
+    switch -- $type {
+        ! {
+            return [list not [not_term $function]]
+        }
+        name - constant {
+            set node [list $type $text]
+        }
+        ( {
+            set node [or_term $function]
+            if {[peek] ne ")"} {
+                error "function \"$function\" lacks a )"
+            }
+            incr position
+        }
+        "" {
+            error "function \"$function\" ends where an operand should be"
+        }
+        default {
+            error "function \"$function\" has $text where an operand should be"
+        }
+    }
+    while {[peek] eq "'"} {
+        incr position
+        set node [list not $node]
+    }
+    return $node
+}
+
+proc write_verilog::join_nodes {operator nodes} {
+    if {[llength $nodes] == 1} {
+        return [lindex $nodes 0]
+    }
+    return [list $operator {*}$nodes]
+}
+
+# an operand that is a different operation goes in parentheses, because
+# Verilog ranks & above ^ where Liberty ranks ^ above &
+proc write_verilog::verilog_of {node {outer ""}} {
+    set kind [lindex $node 0]
+    switch -- $kind {
+        name {
+            return [lindex $node 1]
+        }
+        constant {
+            return 1'b[lindex $node 1]
+        }
+        not {
+            return ~[verilog_of [lindex $node 1] not]
+        }
+    }
+    set operator [dict get {and & or | xor ^} $kind]
+    set text [join [lmap operand [lrange $node 1 end] {verilog_of $operand $kind}] " $operator "]
+    if {$outer ne "" && $outer ne $kind} {
+        return ($text)
+    }
+    return $text
+}
+
+proc write_verilog::names_of {node} {
+    switch -- [lindex $node 0] {
+        name {
+            return [list [lindex $node 1]]
+        }
+        constant {
+            return {}
+        }
+    }
+    set names {}
+    foreach operand [lrange $node 1 end] {
+        lappend names {*}[names_of $operand]
+    }
+    return $names
+}
+
+# value of the last simple attribute called name, or "" without one
+proc write_verilog::attribute {statements name} {
+    set found [liberty::find $statements simple $name]
+    if {![llength $found]} {
+        return ""
+    }
+    return [lindex $found end 2]
+}
+
+proc write_verilog::numbers {text} {
+    set numbers {}
+    foreach item [split $text ,] {
+        set item [string trim $item]
+        if {![string is double -strict $item]} {
+            error "\"$item\" is not a number"
+        }
+        lappend numbers $item
+    }
+    return $numbers
+}
+
+# entry of the table at the middle of its own index_1 and index_2, three decimals
+proc write_verilog::middle {where timing table} {
+    set found [liberty::find $timing group $table]
+    if {[llength $found] != 1} {
+        error "$where has [expr {[llength $found] ? "more than one" : "no"}] $table"
+    }
+    set body [lindex $found 0 3]
+
+    set sizes {}
+    foreach index {index_1 index_2} {
+        set lists [liberty::find $body complex $index]
+        if {[llength $lists] != 1} {
+            error "$where: $table has no $index of its own"
+        }
+        if {[catch {numbers [join [lindex $lists 0 2] ,]} values]} {
+            error "$where: $table $index: $values"
+        }
+        lappend sizes [llength $values]
+    }
+    lassign $sizes rows columns
+
+    set found [liberty::find $body complex values]
+    if {[llength $found] != 1} {
+        error "$where: $table has no values"
+    }
+    set grid {}
+    foreach row [lindex $found 0 2] {
+        if {[catch {numbers $row} values]} {
+            error "$where: $table values: $values"
+        }
+        lappend grid $values
+    }
+    if {[llength $grid] != $rows || [llength [lsort -unique [lmap row $grid {llength $row}]]] != 1
+            || [llength [lindex $grid 0]] != $columns} {
+        error "$where: $table values are not $rows x $columns as its indexes are"
+    }
+    return [format %.3f [lindex $grid [expr {($rows - 1) / 2}] [expr {($columns - 1) / 2}]]]
+}
+
+# assign and specify lines of an output pin
+proc write_verilog::output {cell pin body directions} {
+    set where "$cell pin $pin"
+    set function [attribute $body function]
+    if {$function eq ""} {
+        error "$where has no function"
+    }
+    if {[catch {parse_function $function} node]} {
+        error "$where: $node"
+    }
+    foreach name [names_of $node] {
+        if {![dict exists $directions $name]} {
+            error "$where: function names $name, which is not a port"
+        }
+    }
+    set assign "    assign $pin = [verilog_of $node];"
+
+    set timings [liberty::find $body group timing]
+    if {![llength $timings]} {
+        error "$where has no timing group"
+    }
+    set paths {}
+    foreach timing $timings {
+        set timing [lindex $timing 3]
+        set type [attribute $timing timing_type]
+        if {$type ni {"" combinational}} {
+            error "$where: timing_type $type is not supported"
+        }
+        foreach condition {when sdf_cond} {
+            if {[llength [liberty::find $timing simple $condition]]} {
+                error "$where: a timing group with $condition is not supported"
+            }
+        }
+        set related [regexp -all -inline {\S+} [attribute $timing related_pin]]
+        if {![llength $related]} {
+            error "$where: a timing group has no related_pin"
+        }
+        foreach from $related {
+            if {![dict exists $directions $from]} {
+                error "$where: related_pin $from is not a port"
+            }
+            if {[dict exists $paths $from]} {
+                error "$where has two timing groups from $from"
+            }
+            set rise [middle "$where: timing from $from" $timing cell_rise]
+            set fall [middle "$where: timing from $from" $timing cell_fall]
+            dict set paths $from "        ($from => $pin) = ($rise, $fall);"
+        }
+    }
+    return [list $assign [dict values $paths]]
+}
+
+# pin groups of a Liberty cell by pin name, each checked against the ports
+proc write_verilog::pin_groups {cell body directions} {
+    set pins [dict create]
+    foreach statement $body {
+        lassign $statement kind name arguments members
+        if {$kind ne "group"} continue
+        if {$name ni {pin pg_pin leakage_power}} {
+            error "$cell: group $name ([join $arguments {, }]) is not supported"
+        }
+        if {$name ne "pin"} continue
+        foreach pin $arguments {
+            if {![dict exists $directions $pin]} {
+                error "$cell: Liberty pin $pin is not a port"
+            }
+            foreach unsupported {three_state x_function state_function internal_node} {
+                if {[llength [liberty::find $members simple $unsupported]]} {
+                    error "$cell pin $pin: $unsupported is not supported"
+                }
+            }
+            set direction [dict get $directions $pin]
+            if {$direction ne "output"} {
+                foreach kind {simple group} what {function timing} {
+                    if {[llength [liberty::find $members $kind $what]]} {
+                        error "$cell pin $pin: $what on an $direction pin is not supported"
+                    }
+                }
+            }
+            dict set pins $pin $members
+        }
+    }
+    return $pins
+}
+
+proc write_verilog::module {cell ports directions pins lib} {
+    set lines [list "`timescale 1ns/1ps" "" "`celldefine" "module $cell ([join $ports {, }]);"]
+    foreach port $ports {
+        lappend lines "    [dict get $directions $port] $port;"
+    }
+
+    set assigns {}
+    set paths {}
+    foreach port $ports {
+        if {[dict get $directions $port] ne "output"} continue
+        if {![dict exists $pins $port]} {
+            error "$cell pin $port: no pin group in $lib"
+        }
+        lassign [output $cell $port [dict get $pins $port] $directions] assign arcs
+        lappend assigns $assign
+        lappend paths {*}$arcs
+    }
+    if {[llength $assigns]} {
+        lappend lines "" {*}$assigns "" "    specify" {*}$paths "    endspecify"
+    }
+    lappend lines "endmodule" "`endcelldefine"
+    return $lines
+}
+
+proc write_verilog::model {options} {
+    set lib [dict get $options --lib]
+    lassign [pins [dict get $options --pins]] cell_pins band_pins
+
+    # library and its cells
+    set top [liberty::read $lib]
+    set libraries [liberty::find $top group library]
+    if {[llength $top] != 1 || [llength $libraries] != 1} {
+        error "$lib: expected exactly one library group"
+    }
+    set library [lindex $libraries 0 3]
+    if {![llength [liberty::find $library simple time_unit]]} {
+        error "$lib has no time_unit"
+    }
+    set unit [attribute $library time_unit]
+    if {$unit ne "1ns"} {
+        error "$lib: time_unit is \"$unit\", not \"1ns\""
+    }
+    set cells [dict create]
+    foreach group [liberty::find $library group cell] {
+        set name [lindex $group 2 0]
+        if {![dict exists $cell_pins $name]} {
+            error "$lib: cell $name is not a cell of [dict get $options --pins]"
+        }
+        if {[dict exists $cells $name]} {
+            error "$lib: cell $name is given twice"
+        }
+        dict set cells $name [lindex $group 3]
+    }
+    dict for {cell table} $cell_pins {
+        if {[dict exists $cells $cell]} continue
+        dict for {pin spec} [dict get $table pins] {
+            if {[lindex $spec 0] eq "output"} {
+                error "cell $cell has output $pin but no cell group in $lib"
+            }
+        }
+    }
+
+    # one module per cell
+    set lines [list "// generated by char/write_verilog.tcl from [file tail $lib]; do not edit"]
+    dict for {cell table} $cell_pins {
+        set ports [cdl_ports [dict get $options --cdl] $cell]
+        set directions [directions $cell $table $band_pins $ports]
+        set pins {}
+        if {[dict exists $cells $cell]} {
+            set pins [pin_groups $cell [dict get $cells $cell] $directions]
+        }
+        if {[llength $lines] > 1} {
+            lappend lines ""
+        }
+        lappend lines {*}[module $cell $ports $directions $pins $lib]
+    }
+    return [join $lines \n]\n
+}
+
+# written under a temporary name in the same folder, so a failed run leaves no output
+proc write_verilog::write {path text} {
+    set temporary [file join [file dirname $path] .[file tail $path].[pid]]
+    try {
+        set channel [open $temporary w]
+        fconfigure $channel -translation lf
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $temporary $path
+    } on error message {
+        catch {close $channel}
+        file delete $temporary
+        error $message
+    }
+}
+
+proc write_verilog::main {arguments} {
+    set options [options $arguments]
+    write [dict get $options --out] [model $options]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {write_verilog::main $argv} message]} {
+        puts stderr "write_verilog: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,130 @@
+lode_pad_in datasheet
+=====================
+
+lode_pad_in is a 3.3 V input pad of 80 x 180 um that abuts the kit's sg13g2_io cells. The pad is held by gate-grounded primary clamps (sg13_hv_nmos to iovss, sg13_hv_pmos to iovdd, 300 um each) and, behind a 250 ohm rppd, by secondary clamps of 20 um each. A Schmitt trigger on iovdd receives the pad, an iovdd inverter restores the polarity, and a thick-oxide inverter and a thin-oxide inverter on vdd bring the signal down to p2c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 40
+
+   * - pin
+     - direction
+     - function
+   * - pad
+     - input
+     - bond pad side, 0 to iovdd
+   * - p2c
+     - output
+     - pad, at the vdd level
+   * - iovdd, iovss
+     - supply
+     - pad ring supply, 3.3 V
+   * - vdd, vss
+     - supply
+     - core supply, 1.2 V
+
+Operating corners
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - vdd
+     - iovdd
+     - temperature
+     - Liberty
+   * - tt
+     - mos_tt, res_typ, cap_typ
+     - 1.2 V
+     - 3.3 V
+     - 25 C
+     - lib/lode_pads_typ_1p2V_3p3V_25C.lib
+   * - ss
+     - mos_ss, res_wcs, cap_wcs
+     - 1.08 V
+     - 3.0 V
+     - 125 C
+     - lib/lode_pads_slow_1p08V_3p0V_125C.lib
+
+Every figure of lode_pad_in is simulated in ngspice on the netlist that `signoff extract` writes from the layout (build/extracted/lode_pad_in.spice, with its wiring capacitance), with the kit's models of the corner.
+
+Figures
+-------
+
+The figures are written by char/characterise.tcl into reports/datasheet_tt.csv and reports/datasheet_ss.csv. Each row names the run that made it, as a folder under build/char (for example tt/slew0.5_load20), which holds the deck and its ngspice log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60
+
+   * - figure
+     - definition
+   * - p2c_v
+     - p2c at the operating point with the pad held at 0 and at iovdd (the swing at p2c)
+   * - iovdd_current_na, vdd_current_na
+     - current drawn from the supply at the same operating points
+   * - pad_current_na
+     - current into the pad from its driver at the same operating points (input leakage)
+   * - delay_rise_ns, delay_fall_ns
+     - pad at 50 % of iovdd to p2c at 50 % of vdd, pad driven by a straight ramp over the whole swing
+   * - slew_rise_ns, slew_fall_ns
+     - p2c from 10 to 90 % of vdd
+   * - pad_capacitance_pf
+     - charge delivered into the pad over the iovdd swing, on each edge
+   * - iovdd_energy_pj, vdd_energy_pj
+     - energy from the supply over one rising and one falling edge of the pad, less leakage and, for vdd, the energy that charges the load
+   * - vt_rise_v, vt_fall_v, hysteresis_v
+     - pad voltage at which p2c crosses 50 % of vdd in a dc sweep of the pad up and then down (benches/in_dc.sp), and their difference
+   * - max_rate_mhz
+     - highest pad toggle rate at which p2c still swings from 10 % to 90 % of vdd over the last two of four cycles
+   * - area_um2
+     - cell area
+   * - kit_*
+     - the same figure of the kit's sg13g2_IOPadIn, read from the kit's Liberty of the same corner; delays are interpolated in its tables at 0.5 ns and 20 fF (its loads start at 24 fF, so the load is extrapolated) and currents are its leakage per state over the supply
+
+The input slew is the 10 to 90 % time of the pad ramp, so the ramp takes 1.25 times the slew from rail to rail. The grid of the Liberty tables is 0.1, 0.5 and 2.0 ns of input slew by 5, 20 and 80 fF on p2c, and the datasheet quotes the point at 0.5 ns and 20 fF and the greatest value of the grid.
+
+.. csv-table:: Typical corner (tt)
+   :file: ../reports/datasheet_tt.csv
+   :header-rows: 1
+
+.. csv-table:: Slow corner (ss)
+   :file: ../reports/datasheet_ss.csv
+   :header-rows: 1
+
+Specification
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - judged on
+   * - in_vt_rise
+     - vt_rise_v at most 2.0 V (LVTTL VIH)
+     - benches/in_dc.sp at both corners, by `signoff run`
+   * - in_vt_fall
+     - vt_fall_v at least 0.8 V (LVTTL VIL)
+     - the same
+   * - in_hysteresis
+     - hysteresis_v at least 0.2 V
+     - the same
+
+The thresholds of the dc sweep are compared with a 100 us transient ramp of the pad at tt in test char-6.1, and must agree within 10 mV.
+
+The maximum input rate is bounded by the delays and slews of the same edge and load. A pulse at the pad reaches p2c narrowed by the difference of the fall and rise delays, and p2c must still get from 50 % to the far rail and back, which takes about the mean of the two slews. The rate therefore cannot exceed 1 / (2 (abs(delay_fall - delay_rise) + (slew_rise + slew_fall) / 2)). Test char-7.1 requires the measured rate at tt to lie between two thirds of this bound and the bound itself, with the delays and slews of the typical Liberty at 0.1 ns and 20 fF.
+
+ESD
+---
+
+The clamps are sized for a 2 kV HBM target. The kit's models do not simulate snapback, so ESD robustness is a design target and is not measured.
+
+Notes
+-----
+
+The pad threshold of the delays is 50 % of iovdd, so it lies at 1.65 V at tt and at 1.5 V at ss. The Schmitt trigger switches above it on the rise and below it on the fall, so the fall delay also holds the time the ramp takes from 50 % of iovdd down to vt_fall_v, which grows with the input slew.
+
+One timing deck (slew 0.5 ns, load 20 fF, 32 ns of simulated time) took 1.2 s at tt and 1.2 to 1.6 s at ss in ngspice alone ("Total elapsed time" of three runs each of build/char/tt/slew0.5_load20/deck.sp and build/char/ss/slew0.5_load20/deck.sp, on an 8-core machine running nothing else). A whole characterisation of both corners (18 timing decks, 2 operating-point decks, 2 dc sweeps and 11 rounds of the rate search) took 41 s of wall time with 8 jobs (`make lib`, step char).

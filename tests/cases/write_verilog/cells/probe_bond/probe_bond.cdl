@@ -1,0 +1,2 @@
+.SUBCKT probe_bond pad
+.ENDS

@@ -1,0 +1,323 @@
+package require tcltest
+namespace import ::tcltest::*
+
+namespace eval char_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable locked [file join $root signoff padlib.limits.toml]
+    close [file tempfile probe]
+    file delete $probe
+    variable scratch [::tcltest::makeDirectory lode_char_[pid] [file dirname $probe]]
+}
+
+source [file join $char_test::root char characterise.tcl]
+source [file join $char_test::root tests exec.tcl]
+package require csv
+
+# ngspice output of one timing deck, with the named values replaced
+proc char_test::output {args} {
+    set values [dict create delay_rise 9.4e-10 slew_rise 1.9e-10 delay_fall 1.56e-09 slew_fall 2.5e-10 \
+        p2c_high 1.2 p2c_low 1e-07 pad_charge_rise -2.2e-12 pad_charge_fall 2.2e-12 \
+        iovdd_charge_rise 4e-13 iovdd_charge_fall -8e-13 vdd_charge_rise -6e-14 vdd_charge_fall -4e-14]
+    foreach {name value} $args {
+        dict set values $name $value
+    }
+    set lines {"Circuit: lode_pad_in pad to p2c" "  Measurements for Transient Analysis"}
+    dict for {name value} $values {
+        if {$value ne "-"} {
+            lappend lines [format "%-20s=  %s targ=  1e-09 trig=  0" $name $value]
+        }
+    }
+    return [join $lines \n]
+}
+
+# supply currents with the pad low and high
+proc char_test::static {} {
+    return [dict create iovdd_low -2.8e-11 iovdd_high -3.7e-13 vdd_low -1.0e-10 vdd_high -5.2e-11]
+}
+
+proc char_test::point {args} {
+    set corner [char::corner tt]
+    set values [char::parse [output {*}$args] [char::timing_figures]]
+    return [char::timing_point $corner 0.5 0.02 $values [static]]
+}
+
+proc char_test::fails {script} {
+    list [catch {uplevel 1 $script} message] $message
+}
+
+# lib = [...] of each [[corner]] of the locked limits
+proc char_test::locked_libs {} {
+    variable locked
+    set channel [open $locked r]
+    set text [read $channel]
+    close $channel
+    set libs [dict create]
+    foreach {- name lib} [regexp -all -inline {\[\[corner\]\]\s*\nname = "(\w+)"[^\[]*?lib = \["lib/([^"]+)\.lib"\]} $text] {
+        dict set libs $name $lib
+    }
+    return $libs
+}
+
+test char-1.1 {a whole timing output parses} -body {
+    dict get [char::parse [char_test::output] [char::timing_figures]] delay_fall
+} -result 1.56e-09
+
+test char-1.2 {a missing measurement fails, named} -body {
+    char_test::fails {char::parse [char_test::output slew_fall -] [char::timing_figures]}
+} -result {1 {slew_fall: not measured}}
+
+test char-1.3 {a garbled value fails, named} -body {
+    char_test::fails {char::parse [char_test::output delay_rise 9.4e-1x0] [char::timing_figures]}
+} -result {1 {delay_rise: unreadable value '9.4e-1x0'}}
+
+test char-1.4 {a value of nan fails} -body {
+    char_test::fails {char::parse [char_test::output p2c_low nan] [char::timing_figures]}
+} -result {1 {p2c_low: unreadable value 'nan'}}
+
+test char-1.5 {a failed measure fails on ngspice's error line} -body {
+    set text [char_test::output]
+    append text "\nError: measure  delay_fall  trig(TRIG) : out of interval"
+    char_test::fails {char::parse $text [char::timing_figures]}
+} -result {1 {ngspice: Error: measure  delay_fall  trig(TRIG) : out of interval}}
+
+test char-1.6 {a time step too small fails} -body {
+    set text "doAnalyses: TRAN:  Timestep too small; time = 3.8e-09, timestep = 1.25e-22: trouble with node \"xdut.x1.dt\"\n[char_test::output]"
+    lindex [char_test::fails {char::parse $text [char::timing_figures]}] 0
+} -result 1
+
+test char-1.7 {a value measured twice fails} -body {
+    set text "[char_test::output]\ndelay_rise = 1e-09"
+    char_test::fails {char::parse $text [char::timing_figures]}
+} -result {1 {delay_rise: measured twice}}
+
+test char-1.8 {an empty output fails on the first figure} -body {
+    char_test::fails {char::parse "" [char::timing_figures]}
+} -result {1 {delay_rise: not measured}}
+
+test char-2.1 {a delay just above zero passes and one just below fails} -body {
+    list [format %g [dict get [char_test::point delay_rise 1e-15] delay_rise]] \
+        [lindex [char_test::fails {char_test::point delay_rise -1e-15}] 0]
+} -result {1e-06 1}
+
+test char-2.2 {a delay just short of the hold passes and one at the hold fails} -body {
+    set hold [expr {$char::hold_ns * 1e-9}]
+    list [expr {[dict get [char_test::point delay_fall [expr {$hold - 1e-12}]] delay_fall] < $char::hold_ns}] \
+        [lindex [char_test::fails {char_test::point delay_fall $hold}] 0]
+} -result {1 1}
+
+test char-2.3 {a zero slew fails} -body {
+    lindex [char_test::fails {char_test::point slew_rise 0}] 0
+} -result 1
+
+test char-2.4 {p2c high just inside 1 % of vdd passes, just outside fails} -body {
+    list [dict exists [char_test::point p2c_high 1.1881] delay_rise] \
+        [lindex [char_test::fails {char_test::point p2c_high 1.1879}] 0]
+} -result {1 1}
+
+test char-2.5 {p2c low just inside 1 % of vdd passes, just outside fails} -body {
+    list [dict exists [char_test::point p2c_low 0.0119] delay_rise] \
+        [lindex [char_test::fails {char_test::point p2c_low 0.0121}] 0]
+} -result {1 1}
+
+test char-2.6 {a pad charge of the wrong sign fails} -body {
+    lindex [char_test::fails {char_test::point pad_charge_rise 2.2e-12}] 0
+} -result 1
+
+test char-2.7 {capacitance is charge over the iovdd swing} -body {
+    format %.4f [dict get [char_test::point pad_charge_rise -3.3e-12] capacitance_rise]
+} -result 1.0000
+
+test char-2.8 {vdd energy on the rise loses the load's CV2 and the leakage} -body {
+    # 1.2 V * 60 fC = 72 fJ, less 20 fF * 1.2 V ^ 2 = 28.8 fJ, less 62.4 pW over the window
+    lassign [char::edges 0.5] ramp rise fall stop
+    set window [expr {($fall - $rise) * 1e-9}]
+    set expected [expr {(72e-15 - 28.8e-15 - 1.2 * 5.2e-11 * $window) * 1e12}]
+    expr {abs([dict get [char_test::point] energy_vdd_rise] - $expected) < 1e-9}
+} -result 1
+
+test char-2.9 {iovdd energy on the fall is the charge it delivers, at vddio} -body {
+    lassign [char::edges 0.5] ramp rise fall stop
+    set window [expr {($stop - $fall) * 1e-9}]
+    set expected [expr {(3.3 * 8e-13 - 3.3 * 2.8e-11 * $window) * 1e12}]
+    expr {abs([dict get [char_test::point] energy_iovdd_fall] - $expected) < 1e-9}
+} -result 1
+
+test char-3.1 {greatest takes the larger value and its place, in either order} -body {
+    list [char::greatest {0.68 0.69}] [char::greatest {0.69 0.68}]
+} -result {{0.69 1} {0.69 0}}
+
+test char-3.2 {greatest of nothing fails} -body {
+    char_test::fails {char::greatest {}}
+} -result {1 {no value to choose from}}
+
+test char-3.3 {the pad capacitance in Liberty is the greater of rise and fall, in either order} -body {
+    set result [dict create corner [char::corner tt] static [dict create] points [dict create]]
+    set lines {}
+    foreach {rise fall} {0.70 0.71 0.71 0.70} {
+        set points [dict create]
+        foreach slew $char::slews {
+            foreach load $char::loads {
+                dict set points [char::point_name $slew $load] [dict create capacitance_rise $rise capacitance_fall $fall \
+                    delay_rise 1 delay_fall 1 slew_rise 1 slew_fall 1 energy_iovdd_rise 1 energy_iovdd_fall 1 \
+                    energy_vdd_rise 1 energy_vdd_fall 1]
+            }
+        }
+        set static [dict create]
+        foreach net {iovdd vdd} {
+            foreach state {low high} {
+                dict set static leakage_${net}_$state 1
+            }
+        }
+        dict set result points $points
+        dict set result static $static
+        regexp {\n\s*capacitance : ([0-9.]+);} [char::liberty $result] -> capacitance
+        lappend lines $capacitance
+    }
+    set lines
+} -result {0.71 0.71}
+
+test char-4.1 {Liberty names of the corners are the locked ones} -body {
+    set names {}
+    foreach corner {tt ss} {
+        lappend names [expr {[dict get [char::corner $corner] library] eq [dict get [char_test::locked_libs] $corner]}]
+    }
+    list [dict size [char_test::locked_libs]] {*}$names
+} -result {2 1 1}
+
+test char-4.2 {a corner that spec/limits.tcl lacks fails} -body {
+    char_test::fails {char::corner nokit}
+} -result {1 {no corner nokit in spec/limits.tcl}}
+
+test char-4.3 {the pad ramp covers the whole swing in slew / 0.8} -body {
+    set deck [char::timing_deck [char::corner tt] 0.5 0.02 netlist.spice]
+    regexp {vpad pad 0 pwl\(0 0 ([0-9.]+)n 0 ([0-9.]+)n 3.3 } $deck -> start end
+    format %.4f [expr {$end - $start}]
+} -result 0.6250
+
+test char-4.4 {the ss deck takes the kit's ss, wcs and 125 C sections} -body {
+    set deck [char::timing_deck [char::corner ss] 0.5 0.02 netlist.spice]
+    list [regexp {cornerMOShv.lib mos_ss\n} $deck] [regexp {cornerRES.lib res_wcs\n} $deck] \
+        [regexp {cornerCAP.lib cap_wcs\n} $deck] [regexp {\n.temp 125\n} $deck] [regexp {viovdd iovdd 0 3.0\n} $deck]
+} -result {1 1 1 1 1}
+
+test char-5.1 {a missing netlist fails the run, named} -body {
+    test_exec $char_test::root [info nameofexecutable] char/characterise.tcl \
+        --netlist [file join $char_test::scratch missing.spice] --out [file join $char_test::scratch run] \
+        --lib [file join $char_test::scratch lib] --reports [file join $char_test::scratch reports]
+} -match glob -result "1 {char: characterisation failed:\nno netlist */missing.spice; run signoff extract first}"
+
+test char-5.2 {an unknown option fails with the usage} -body {
+    lindex [test_exec $char_test::root [info nameofexecutable] char/characterise.tcl --corner tt] 0
+} -result 1
+
+test char-5.3 {a run that ngspice cannot read fails with its point named} -body {
+    set netlist [file join $char_test::scratch garbled.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt lode_pad_in pad p2c iovdd iovss vdd vss\nM1 p2c pad vss vss nokit_nmos w=1u l=0.13u\n.ends"
+    close $channel
+    lassign [test_exec $char_test::root [info nameofexecutable] char/characterise.tcl --corners tt --jobs 4 \
+        --netlist $netlist --out [file join $char_test::scratch garbled] \
+        --lib [file join $char_test::scratch lib] --reports [file join $char_test::scratch reports]] status output
+    list $status [regexp {tt/slew0.5_load20: } $output] [file exists [file join $char_test::scratch lib]]
+} -result {1 1 0}
+
+# thresholds of the dc sweep against a slow transient ramp, at tt; the
+# hysteresis of about 0.5 V makes a swapped rise and fall miss by far more
+test char-6.1 {dc thresholds agree with a 100 us transient ramp within 10 mV} -body {
+    set corner [char::corner tt]
+    set netlist [file join $char_test::root build extracted lode_pad_in.spice]
+    set folder [file join $char_test::scratch ramp]
+    set jobs [list \
+        [char::job $folder in_dc [char::bench_deck $corner [file join $char_test::root benches in_dc.sp] $netlist] {vt_rise_v vt_fall_v}] \
+        [char::job $folder in_ramp [char::bench_deck $corner [file join $char_test::root tests cases in_ramp.sp] $netlist] {vt_rise_v vt_fall_v}]]
+    set results [char::simulate $jobs 2]
+    set differ {}
+    foreach figure {vt_rise_v vt_fall_v} {
+        set dc [dict get $results in_dc $figure]
+        set ramp [dict get $results in_ramp $figure]
+        if {abs($dc - $ramp) > 0.01} {
+            lappend differ "$figure dc $dc ramp $ramp"
+        }
+    }
+    set differ
+} -result {}
+
+# committed datasheet rows of a corner as figure/condition to value
+proc char_test::sheet {corner} {
+    variable root
+    set channel [open [file join $root reports datasheet_$corner.csv] r]
+    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    set rows [dict create]
+    foreach line $lines {
+        lassign [csv::split $line] figure condition value
+        dict set rows $figure/$condition $value
+    }
+    return $rows
+}
+
+# a table of the committed typical Liberty at its grid point
+proc char_test::entry {name slew load} {
+    variable root
+    set library [liberty::read [file join $root lib lode_pads_typ_1p2V_3p3V_25C.lib]]
+    set cell [lindex [liberty::find [lindex $library 0 3] group cell] 0 3]
+    set pin [lsearch -inline -index 2 [liberty::find $cell group pin] p2c]
+    lassign [char::kit_table $pin lode_pad_in $name] index_1 index_2 values
+    return [lindex $values [lsearch -real $index_1 $slew] [lsearch -real $index_2 $load]]
+}
+
+test char-7.1 {the maximum input rate lies within two thirds of the pulse-width bound and the bound} -body {
+    set rise [char_test::entry cell_rise 0.1 0.02]
+    set fall [char_test::entry cell_fall 0.1 0.02]
+    set slew [expr {([char_test::entry rise_transition 0.1 0.02] + [char_test::entry fall_transition 0.1 0.02]) / 2.0}]
+    set bound [expr {1e3 / (2.0 * (abs($fall - $rise) + $slew))}]
+    set rate [dict get [char_test::sheet tt] {max_rate_mhz/slew 0.1 ns, load 20 fF}]
+    list [expr {$rate <= $bound}] [expr {$rate >= $bound * 2.0 / 3.0}]
+} -result {1 1}
+
+test char-7.2 {datasheet supply currents at vddio equal the Liberty leakage of the same state} -body {
+    variable root
+    set library [liberty::read [file join $char_test::root lib lode_pads_typ_1p2V_3p3V_25C.lib]]
+    set cell [lindex [liberty::find [lindex $library 0 3] group cell] 0 3]
+    set sheet [char_test::sheet tt]
+    set differ {}
+    foreach group [liberty::find $cell group leakage_power] {
+        set body [lindex $group 3]
+        set when [lindex [liberty::find $body simple when] 0 2]
+        if {$when eq ""} continue
+        set net [lindex [liberty::find $body simple related_pg_pin] 0 2]
+        set state [dict get {!pad low pad high} $when]
+        set supply [dict get {iovdd 3.3 vdd 1.2} $net]
+        set current [dict get $sheet "${net}_current_na/pad $state"]
+        set leakage [lindex [liberty::find $body simple value] 0 2]
+        if {abs($current * $supply * 1000.0 - $leakage) > 0.01 * abs($leakage) + 1e-3} {
+            lappend differ "$net pad $state: $current nA against $leakage pW"
+        }
+    }
+    set differ
+} -result {}
+
+test char-8.1 {interpolation picks the pair around the point} -body {
+    # x squared: a wrong pair gives 1.5 in place of 2.5
+    char::interpolate {0 1 2} {0 1} {{0 0} {1 1} {4 4}} 1.5 0.5
+} -result 2.5
+
+test char-8.2 {interpolation runs on past either end along the outer pair} -body {
+    list [char::interpolate {0 1 2} {0 1} {{0 0} {1 1} {4 4}} -1 0] \
+        [char::interpolate {0 1 2} {0 1} {{0 0} {1 1} {4 4}} 3 0] \
+        [char::interpolate {0 1} {0 1 2} {{0 1 4} {0 1 4}} 0 1.5]
+} -result {-1.0 7.0 2.5}
+
+test char-8.3 {a table index of one entry fails} -body {
+    char_test::fails {char::interpolate {0} {0 1} {{1 2}} 0 0}
+} -result {1 {a table index needs two entries, not 1}}
+
+test char-8.4 {the kit's typical rise delay at 0.5 ns and 20 fF matches a reading by hand} -body {
+    # rows 0.48 and 0.6 ns, columns 24 and 48 fF of the kit's table, 20 fF
+    # lying below the first: 0.0829293 - (0.101697 - 0.0829293) / 6 at 0.48 ns
+    set rows [char::kit_figures [char::corner tt]]
+    set rise [lindex [lsearch -inline -index 0 $rows kit_delay_rise_ns] 2]
+    expr {abs($rise - (0.0829293 - (0.101697 - 0.0829293) / 6.0)) < 2e-6}
+} -result 1
+
+cleanupTests

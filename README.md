@@ -8,7 +8,9 @@ lode-padcheck is a set of pad-specific QA decks for IHP SG13G2 and a small 3.3 V
 |---|---|
 | `make check` | builds every cell and its views, assembles lode_pad_in with its bond pad, runs padcheck on the assembly and then on every pad of the kit's sg13g2_io |
 | `make kit-lvs` | compares every cell of the Makefile's CELLS with its schematic in the kit's KLayout LVS (run_lvs.py) |
-| `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
+| `make lib verilog` | extracts the characterised cells with `signoff extract`, characterises them at tt and ss and writes the Liberty files, the datasheet figures and the Verilog model under build/ |
+| `make update` | copies the built LEF, Liberty, Verilog and datasheet figures over the committed ones, after a change that moves them |
+| `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check`, `make lib verilog` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, benches and decks are still missing, the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending, which `make test` prints.
 
@@ -70,6 +72,32 @@ The rating and the noise limit are read from spec/limits.tcl. Each rule writes a
 
 kit_lvs.tcl prints such a cell as `not run` with this reason, and fails it if its schematic ever gains a device line.
 
+## Characterisation
+
+    tclsh char/characterise.tcl [--netlist FILE] [--bench FILE] [--out DIR] [--lib DIR] [--reports DIR] [--corners LIST] [--jobs N]
+
+The characteriser simulates lode_pad_in on build/extracted/lode_pad_in.spice, the netlist that `signoff extract` writes and that signoff's models checks simulate again, at each corner of spec/limits.tcl with the kit's model sections of that corner (mos, res, cap, hbt, dio). It writes one ngspice deck per table point into its own folder under build/char/CORNER/, with a rising and then a falling pad edge, and runs up to one ngspice per core (`--jobs`, default the core count), each with `set num_threads=1`. The pad is driven by a straight ramp over the whole iovdd swing that takes the slew over 0.8, and each edge is followed by 15 ns before the next.
+
+| table | index_1 (pad slew, ns) | index_2 (load on p2c, pF) |
+|---|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power | 0.1, 0.5, 2.0 | 0.005, 0.02, 0.08 |
+
+Delays run from the pad at 50 % of iovdd to p2c at 50 % of vdd, slews from 10 to 90 % of vdd. The pad capacitance is the charge into the pad over the swing on each edge, and the Liberty gives the greatest of the grid. Energies are taken from iovdd and vdd over each edge, less their leakage over the window and, on the rise, the load's CV2 from vdd. Leakage comes from operating points with the pad at 0 and at iovdd. The same run takes the thresholds from benches/in_dc.sp, and finds the highest pad toggle rate at which p2c still swings from 10 to 90 % of vdd by 10 bisection steps of the half period between 0.2 and 100 ns.
+
+A run fails, naming the corner and point, when ngspice exits nonzero or prints an error, when a measurement is missing, repeated or not a number, when a delay or slew is not between 0 and the 15 ns hold, when p2c has not settled within 1 % of its rail before the next edge, or when a pad charge has the wrong sign. Nothing is written then. It writes build/lib/lode_pads_typ_1p2V_3p3V_25C.lib, build/lib/lode_pads_slow_1p08V_3p0V_125C.lib and build/reports/datasheet_CORNER.csv, whose rows name their run folder. The datasheet also holds the kit's sg13g2_IOPadIn figures of the same corner, read from the kit's Liberty.
+
+`tclsh char/write_verilog.tcl --lib FILE --out FILE` writes the Verilog model from the typical Liberty: ports in the order of each cell's CDL, directions from layout/pins.tcl, `assign` statements from the Liberty functions, and specify delays from cell_rise and cell_fall at the middle entry of each table (0.5 ns, 20 fF). It fails on anything it cannot translate, such as a three-state pin or a sequential cell.
+
+The committed Liberty files, Verilog and datasheet figures are compared with the built ones by signoff's rebuilt check. doc/datasheet.rst describes the figures.
+
+### Benches
+
+| bench | cell | prints | rows |
+|---|---|---|---|
+| benches/in_dc.sp | lode_pad_in | vt_rise_v and vt_fall_v, the pad voltage at which p2c crosses half of vdd in a dc sweep of the pad up and then down, and hysteresis_v, their difference | in_vt_rise, in_vt_fall, in_hysteresis |
+
+`signoff sim signoff/padlib.toml in_dc` runs a bench at both corners and prints its figures against the rows. Each sweep starts from the solution of the point before, which keeps the up and down sweeps on their own branches.
+
 ## Tools
 
 Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must hold ihp-sg13g2, PYTHON_EXE must name a Python with the klayout module for the kit's run_lvs.py, and FLOW_HOME must hold the flow's ihp-sg13g2 platform, whose bondpad_70x70 the kit run of padcheck places.
@@ -90,7 +118,11 @@ Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must
 | deck cases | tests/cases/*.rb, written at test time | |
 | faults | tests/faults/*.patch, the [[fault]] entries of signoff/padlib.toml | |
 | LEF | lef/write_lef.tcl | lef/lode_pads.lef (generated, committed, compared with build/lef) |
-| Verilog | verilog/lode_pads.v | |
+| extracted netlist | `signoff extract` | build/extracted/NAME.spice |
+| Liberty | char/characterise.tcl | lib/*.lib (generated, committed, compared with build/lib) |
+| datasheet | char/characterise.tcl, doc/datasheet.rst | reports/datasheet_CORNER.csv (generated, committed, compared with build/reports) |
+| Verilog | char/write_verilog.tcl, with char/liberty.tcl | verilog/lode_pads.v (generated, committed, compared with build/verilog) |
+| spec benches | benches/*.sp, judged by the rows of signoff/padlib.limits.toml | |
 | sign-off | signoff/padlib.toml, signoff/pending | build/signoff/padlib/report.json |
 | design review | doc/design_review.rst | |
 
@@ -100,7 +132,7 @@ Built files go to build/, which is never committed.
 
 | cell | size (um) | pins | state |
 |---|---|---|---|
-| lode_pad_in | 80 x 180 | pad p2c iovdd iovss vdd vss | drawn; not characterised |
+| lode_pad_in | 80 x 180 | pad p2c iovdd iovss vdd vss | drawn and characterised at tt and ss |
 | lode_bondpad | 70 x 70 | pad | drawn |
 
 The other cells of the library are listed in signoff/padlib.toml and stand in signoff/pending until they are drawn.
@@ -111,7 +143,7 @@ The pad pin (x 5 to 75, y 0 to 3, Metal2 to TopMetal2) feeds a primary GGNMOS (2
 
 | pin | direction | layer |
 |---|---|---|
-| pad | inout | Metal2 to TopMetal2 |
+| pad | input | Metal2 to TopMetal2 |
 | p2c | output | Metal2 |
 | iovdd, iovss, vdd, vss | supply | the kit's bands, Metal3 to TopMetal2 |
 

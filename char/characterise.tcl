@@ -77,12 +77,13 @@ proc char::header {corner title netlist} {
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=[dict get $corner vdd] vddio=[dict get $corner vddio]"
     lappend lines ".include [file normalize $netlist]"
-    lappend lines ".option klu method=gear reltol=1e-3"
     return [join $lines \n]
 }
 
+# supplies and the options of the characteriser's own decks; a bench deck
+# brings its own supplies and runs with ngspice's defaults, as signoff runs it
 proc char::supplies {corner} {
-    return [join [list "" "vvdd vdd 0 [dict get $corner vdd]" "vvss vss 0 0" \
+    return [join [list ".option klu method=gear reltol=1e-3" "" "vvdd vdd 0 [dict get $corner vdd]" "vvss vss 0 0" \
         "viovdd iovdd 0 [dict get $corner vddio]" "viovss iovss 0 0"] \n]
 }
 
@@ -738,15 +739,11 @@ proc char::bracket {index value} {
     return [list $lower [lindex $index $lower] [lindex $index [expr {$lower + 1}]]]
 }
 
+# index_1, index_2 and values of a timing table of an output pin
 proc char::kit_table {pin group name} {
     foreach timing [liberty::find [lindex $pin 3] group timing] {
         foreach table [liberty::find [lindex $timing 3] group $name] {
-            set body [lindex $table 3]
-            set index_1 [split [lindex [liberty::find $body complex index_1] 0 2 0] ,]
-            set index_2 [split [lindex [liberty::find $body complex index_2] 0 2 0] ,]
-            set values [lmap row [lindex [liberty::find $body complex values] 0 2] {split $row ,}]
-            return [list [lmap value $index_1 {string trim $value}] [lmap value $index_2 {string trim $value}] \
-                [lmap row $values {lmap value $row {string trim $value}}]]
+            return [liberty::table [lindex $table 3] "$group $name"]
         }
     }
     error "the kit's $group has no $name table"

@@ -43,6 +43,53 @@ proc liberty::find {statements kind name} {
     return $found
 }
 
+# index_1, index_2 and the rows of values of a table group's body, as
+# numbers; where begins each error message
+proc liberty::table {body where} {
+    set sizes {}
+    set indexes {}
+    foreach index {index_1 index_2} {
+        set lists [find $body complex $index]
+        if {[llength $lists] != 1} {
+            error "$where has no $index of its own"
+        }
+        if {[catch {numbers [join [lindex $lists 0 2] ,]} values]} {
+            error "$where $index: $values"
+        }
+        lappend indexes $values
+    }
+    lassign [lmap values $indexes {llength $values}] rows columns
+
+    set found [find $body complex values]
+    if {[llength $found] != 1} {
+        error "$where has no values"
+    }
+    set grid {}
+    foreach row [lindex $found 0 2] {
+        if {[catch {numbers $row} values]} {
+            error "$where values: $values"
+        }
+        lappend grid $values
+    }
+    if {[llength $grid] != $rows || [llength [lsort -unique [lmap row $grid {llength $row}]]] != 1
+            || [llength [lindex $grid 0]] != $columns} {
+        error "$where values are not $rows x $columns as its indexes are"
+    }
+    return [list {*}$indexes $grid]
+}
+
+proc liberty::numbers {text} {
+    set numbers {}
+    foreach item [split $text ,] {
+        set item [string trim $item]
+        if {![string is double -strict $item]} {
+            error "\"$item\" is not a number"
+        }
+        lappend numbers $item
+    }
+    return $numbers
+}
+
 proc liberty::fail {line detail} {
     return -code error -errorcode [list LIBERTY $line $detail] "line $line: $detail"
 }

@@ -264,55 +264,14 @@ proc write_verilog::attribute {statements name} {
     return [lindex $found end 2]
 }
 
-proc write_verilog::numbers {text} {
-    set numbers {}
-    foreach item [split $text ,] {
-        set item [string trim $item]
-        if {![string is double -strict $item]} {
-            error "\"$item\" is not a number"
-        }
-        lappend numbers $item
-    }
-    return $numbers
-}
-
 # entry of the table at the middle of its own index_1 and index_2, three decimals
 proc write_verilog::middle {where timing table} {
     set found [liberty::find $timing group $table]
     if {[llength $found] != 1} {
         error "$where has [expr {[llength $found] ? "more than one" : "no"}] $table"
     }
-    set body [lindex $found 0 3]
-
-    set sizes {}
-    foreach index {index_1 index_2} {
-        set lists [liberty::find $body complex $index]
-        if {[llength $lists] != 1} {
-            error "$where: $table has no $index of its own"
-        }
-        if {[catch {numbers [join [lindex $lists 0 2] ,]} values]} {
-            error "$where: $table $index: $values"
-        }
-        lappend sizes [llength $values]
-    }
-    lassign $sizes rows columns
-
-    set found [liberty::find $body complex values]
-    if {[llength $found] != 1} {
-        error "$where: $table has no values"
-    }
-    set grid {}
-    foreach row [lindex $found 0 2] {
-        if {[catch {numbers $row} values]} {
-            error "$where: $table values: $values"
-        }
-        lappend grid $values
-    }
-    if {[llength $grid] != $rows || [llength [lsort -unique [lmap row $grid {llength $row}]]] != 1
-            || [llength [lindex $grid 0]] != $columns} {
-        error "$where: $table values are not $rows x $columns as its indexes are"
-    }
-    return [format %.3f [lindex $grid [expr {($rows - 1) / 2}] [expr {($columns - 1) / 2}]]]
+    lassign [liberty::table [lindex $found 0 3] "$where: $table"] index_1 index_2 grid
+    return [format %.3f [lindex $grid [expr {([llength $index_1] - 1) / 2}] [expr {([llength $index_2] - 1) / 2}]]]
 }
 
 # assign and specify lines of an output pin

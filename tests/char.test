@@ -11,6 +11,7 @@ namespace eval char_test {
 
 source [file join $char_test::root char characterise.tcl]
 source [file join $char_test::root tests exec.tcl]
+source [file join $char_test::root tests toml.tcl]
 package require csv
 
 # ngspice output of one timing deck, with the named values replaced
@@ -48,12 +49,11 @@ proc char_test::fails {script} {
 # lib = [...] of each [[corner]] of the locked limits
 proc char_test::locked_libs {} {
     variable locked
-    set channel [open $locked r]
-    set text [read $channel]
-    close $channel
     set libs [dict create]
-    foreach {- name lib} [regexp -all -inline {\[\[corner\]\]\s*\nname = "(\w+)"[^\[]*?lib = \["lib/([^"]+)\.lib"\]} $text] {
-        dict set libs $name $lib
+    foreach table [toml_tables $locked corner] {
+        if {[regexp {^\["lib/([^"]+)\.lib"\]$} [dict get $table lib] -> lib]} {
+            dict set libs [dict get $table name] $lib
+        }
     }
     return $libs
 }

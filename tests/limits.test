@@ -7,29 +7,11 @@ namespace eval limits_test {
     source [file join $root spec limits.tcl]
 }
 
-# [[spec]] and [[corner]] tables of the locked file, as lists of dicts
-proc limits_test::tables {path kind} {
-    set channel [open $path r]
-    set tables {}
-    set inside 0
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> name]} {
-            if {$inside} {lappend tables $current}
-            set inside [expr {$name eq $kind}]
-            set current [dict create]
-        } elseif {$inside && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            dict set current $key [string trim $value \"]
-        }
-    }
-    if {$inside} {lappend tables $current}
-    close $channel
-    return $tables
-}
+source [file join $limits_test::root tests toml.tcl]
 
 proc limits_test::row {name} {
     variable locked
-    foreach table [tables $locked spec] {
+    foreach table [toml_tables $locked spec] {
         if {[dict get $table name] eq $name} {
             return $table
         }
@@ -70,7 +52,7 @@ test limits-1.2 {power_seq bound of the lock equals spec/limits.tcl} -body {
 
 test limits-1.3 {corners of the lock equal spec/limits.tcl} -body {
     set differ {}
-    foreach table [limits_test::tables $limits_test::locked corner] {
+    foreach table [toml_tables $limits_test::locked corner] {
         set name [dict get $table name]
         set ours [dict get $limits_test::limits corners $name]
         regexp {vddio\s*=\s*([0-9.]+)} [dict get $table params] -> vddio

@@ -76,7 +76,7 @@ kit_lvs.tcl prints such a cell as `not run` with this reason, and fails it if it
 
     tclsh char/characterise.tcl [--netlist FILE] [--bench FILE] [--out DIR] [--lib DIR] [--reports DIR] [--corners LIST] [--jobs N]
 
-The characteriser simulates lode_pad_in on build/extracted/lode_pad_in.spice, the netlist that `signoff extract` writes and that signoff's models checks simulate again, at each corner of spec/limits.tcl with the kit's model sections of that corner (mos, res, cap, hbt, dio). It writes one ngspice deck per table point into its own folder under build/char/CORNER/, with a rising and then a falling pad edge, and runs up to one ngspice per core (`--jobs`, default the core count), each with `set num_threads=1`. The pad is driven by a straight ramp over the whole iovdd swing that takes the slew over 0.8, and each edge is followed by 15 ns before the next.
+The characteriser simulates lode_pad_in on build/extracted/lode_pad_in.spice, the netlist that `signoff extract` writes and that signoff's models checks simulate again, at each corner of spec/limits.tcl with the kit's model sections of that corner (mos, res, cap, hbt, dio). It writes one ngspice deck per table point into its own folder under build/char/CORNER/, with a rising and then a falling pad edge, and runs up to one ngspice per core (`--jobs`, default the core count), each with `set num_threads=1`. Its own decks run with KLU, gear integration and reltol 1e-3, and bench decks with ngspice's defaults, as signoff runs them. The pad is driven by a straight ramp over the whole iovdd swing that takes the slew over 0.8, and each edge is followed by 15 ns before the next.
 
 | table | index_1 (pad slew, ns) | index_2 (load on p2c, pF) |
 |---|---|---|

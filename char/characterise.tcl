@@ -19,7 +19,7 @@ namespace eval char {
     variable reference {0.5 0.02}
 
     # each edge is followed by this long a hold, in ns, before the next one
-    variable hold_ns 15
+    variable hold_ns 6
     variable lead_ns 0.5
 
     # a settled output lies within this share of its rail
@@ -29,6 +29,10 @@ namespace eval char {
     variable rate_span {0.2 100.0}
     variable rate_steps 10
     variable rate_cycles 4
+
+    # toggling before the two judged cycles, so that the first edge's
+    # delay never lands in them
+    variable rate_settle_ns 10
 
     variable kit_libs [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_io lib]
     variable kit_cell sg13g2_IOPadIn
@@ -128,7 +132,7 @@ proc char::timing_deck {corner slew load netlist} {
     lappend lines "xdut pad p2c iovdd iovss vdd vss lode_pad_in"
     lappend lines "cload p2c 0 ${load}p"
     lappend lines ""
-    lappend lines ".tran 5p [expr {$stop + 0.1}]n 0 20p"
+    lappend lines ".tran 1p [expr {$stop + 0.1}]n 0 5p"
     lappend lines ".measure tran delay_rise trig v(pad) val=$pad_mid rise=1 targ v(p2c) val=$mid rise=1"
     lappend lines ".measure tran slew_rise trig v(p2c) val=$low rise=1 targ v(p2c) val=$high rise=1"
     lappend lines ".measure tran delay_fall trig v(pad) val=$pad_mid fall=1 targ v(p2c) val=$mid fall=1"
@@ -180,12 +184,13 @@ proc char::rate_deck {corner half netlist} {
     variable slews
     variable reference
     variable rate_cycles
+    variable rate_settle_ns
     set vdd [dict get $corner vdd]
     set vddio [dict get $corner vddio]
     set ramp [expr {[lindex $slews 0] / 0.8}]
     set period [expr {2.0 * $half}]
-    set stop [expr {$rate_cycles * $period + 1.0}]
-    set from [expr {$stop - 2.0 * $period}]
+    set from [expr {1.0 + max(($rate_cycles - 2) * $period, $rate_settle_ns)}]
+    set stop [expr {$from + 2.0 * $period}]
     set title "lode_pad_in toggled at [dict get $corner name], half period $half ns"
     set lines [list [header $corner $title $netlist] [supplies $corner]]
     lappend lines "vpad pad 0 pulse(0 $vddio 1n ${ramp}n ${ramp}n [expr {$half - $ramp}]n ${period}n)"

@@ -78,7 +78,7 @@ The figures are written by char/characterise.tcl into reports/datasheet_tt.csv a
    * - vt_rise_v, vt_fall_v, hysteresis_v
      - pad voltage at which p2c crosses 50 % of vdd in a dc sweep of the pad up and then down (benches/in_dc.sp), and their difference
    * - max_rate_mhz
-     - highest pad toggle rate at which p2c still swings from 10 % to 90 % of vdd over the last two of four cycles
+     - highest pad toggle rate at which p2c still swings from 10 % to 90 % of vdd over two cycles that follow at least two cycles and 10 ns of toggling
    * - area_um2
      - cell area
    * - kit_*
@@ -93,6 +93,8 @@ The input slew is the 10 to 90 % time of the pad ramp, so the ramp takes 1.25 ti
 .. csv-table:: Slow corner (ss)
    :file: ../reports/datasheet_ss.csv
    :header-rows: 1
+
+Against the kit's sg13g2_IOPadIn at the same corner, lode_pad_in has the same area, a longer delay and a larger pad capacitance. The kit's pad passes through one thick-oxide inverter on vdd, while lode_pad_in adds the Schmitt trigger and an iovdd inverter before its level-down stage. Its primary clamps are MOS fingers 300 um wide whose drains sit on the pad, where the kit uses diodes, and the Schmitt input adds gate capacitance behind the rppd.
 
 Specification
 -------------
@@ -127,4 +129,4 @@ Notes
 
 The pad threshold of the delays is 50 % of iovdd, so it lies at 1.65 V at tt and at 1.5 V at ss. The Schmitt trigger switches above it on the rise and below it on the fall, so the fall delay also holds the time the ramp takes from 50 % of iovdd down to vt_fall_v, which grows with the input slew.
 
-One timing deck (slew 0.5 ns, load 20 fF, 32 ns of simulated time) took 1.2 s at tt and 1.2 to 1.6 s at ss in ngspice alone ("Total elapsed time" of three runs each of build/char/tt/slew0.5_load20/deck.sp and build/char/ss/slew0.5_load20/deck.sp, on an 8-core machine running nothing else). A whole characterisation of both corners (18 timing decks, 2 operating-point decks, 2 dc sweeps and 11 rounds of the rate search) took 41 s of wall time with 8 jobs (`make lib`, step char).
+One timing deck (slew 0.5 ns, load 20 fF, 14 ns of simulated time at a time step of at most 5 ps) took 2.25 to 2.27 s at tt and 2.20 to 2.49 s at ss in ngspice alone ("Total elapsed time" of three runs each of build/char/tt/slew0.5_load20/deck.sp and build/char/ss/slew0.5_load20/deck.sp, on an 8-core machine running nothing else). A whole characterisation of both corners (18 timing decks, 2 operating-point decks, 2 dc sweeps and 11 rounds of the rate search) took 54 s of wall time with 8 jobs (`make lib`, step char).

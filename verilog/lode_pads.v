@@ -13,7 +13,7 @@ module lode_pad_in (pad, p2c, iovdd, iovss, vdd, vss);
     assign p2c = pad;
 
     specify
-        (pad => p2c) = (0.948, 1.563);
+        (pad => p2c) = (0.526, 0.726);
     endspecify
 endmodule
 `endcelldefine

@@ -58,21 +58,31 @@ Mcp1 pad_int iovdd iovdd iovdd sg13_hv_pmos w=10u l=0.5u ng=1
 Mcp2 pad_int iovdd iovdd iovdd sg13_hv_pmos w=10u l=0.5u ng=1
 
 * schmitt trigger on iovdd
-Mp1 mid_p pad_int iovdd iovdd sg13_hv_pmos w=2u l=0.5u ng=1
-Mp2 sn pad_int mid_p iovdd sg13_hv_pmos w=4u l=0.5u ng=1
-Mp3 iovss sn mid_p iovdd sg13_hv_pmos w=1.5u l=0.5u ng=1
-Mn1 mid_n pad_int iovss iovss sg13_hv_nmos w=2u l=0.6u ng=1
-Mn2 sn pad_int mid_n iovss sg13_hv_nmos w=2u l=0.6u ng=1
-Mn3 iovdd sn mid_n iovss sg13_hv_nmos w=0.8u l=0.6u ng=1
+Mp1_1 mid_p pad_int iovdd iovdd sg13_hv_pmos w=10u l=0.5u ng=1
+Mp1_2 mid_p pad_int iovdd iovdd sg13_hv_pmos w=10u l=0.5u ng=1
+Mp2_1 sn pad_int mid_p iovdd sg13_hv_pmos w=10u l=0.5u ng=1
+Mp2_2 sn pad_int mid_p iovdd sg13_hv_pmos w=10u l=0.5u ng=1
+Mp3 iovss sn mid_p iovdd sg13_hv_pmos w=4u l=0.5u ng=1
+Mn1_1 mid_n pad_int iovss iovss sg13_hv_nmos w=6.5u l=0.6u ng=1
+Mn1_2 mid_n pad_int iovss iovss sg13_hv_nmos w=6.5u l=0.6u ng=1
+Mn2_1 sn pad_int mid_n iovss sg13_hv_nmos w=6.5u l=0.6u ng=1
+Mn2_2 sn pad_int mid_n iovss sg13_hv_nmos w=6.5u l=0.6u ng=1
+Mn3 iovdd sn mid_n iovss sg13_hv_nmos w=6u l=0.6u ng=1
 
 * buffer on iovdd
-Mbp rx sn iovdd iovdd sg13_hv_pmos w=2u l=0.5u ng=1
-Mbn rx sn iovss iovss sg13_hv_nmos w=2u l=0.6u ng=1
+Mbp_1 rx sn iovdd iovdd sg13_hv_pmos w=6.5u l=0.5u ng=1
+Mbp_2 rx sn iovdd iovdd sg13_hv_pmos w=6.5u l=0.5u ng=1
+Mbn_1 rx sn iovss iovss sg13_hv_nmos w=6.5u l=0.6u ng=1
+Mbn_2 rx sn iovss iovss sg13_hv_nmos w=6.5u l=0.6u ng=1
 
 * level down to vdd
-Mdhp rx_n rx vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1
-Mdhn rx_n rx vss iovss sg13_hv_nmos w=1u l=0.6u ng=1
-Mdlp p2c rx_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Mdln p2c rx_n vss iovss sg13_lv_nmos w=1u l=0.13u ng=1
+Mdhp_1 rx_n rx vdd vdd sg13_hv_pmos w=7.5u l=0.5u ng=1
+Mdhp_2 rx_n rx vdd vdd sg13_hv_pmos w=7.5u l=0.5u ng=1
+Mdhp_3 rx_n rx vdd vdd sg13_hv_pmos w=7.5u l=0.5u ng=1
+Mdhp_4 rx_n rx vdd vdd sg13_hv_pmos w=7.5u l=0.5u ng=1
+Mdhn rx_n rx vss iovss sg13_hv_nmos w=6u l=0.6u ng=1
+Mdlp p2c rx_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+Mdln_1 p2c rx_n vss iovss sg13_lv_nmos w=2.7u l=0.13u ng=1
+Mdln_2 p2c rx_n vss iovss sg13_lv_nmos w=2.7u l=0.13u ng=1
 
 .ENDS

@@ -1,15 +1,15 @@
 lassign [dict get $cell_pins lode_pad_in size] width height
 set pins [dict get $cell_pins lode_pad_in pins]
 
-# receiver sizes
+# sizes in um, a transistor width summed over its fingers
 set sizes {
     rppd_l 1.66
     clamp_n_w 20 clamp_p_w 20
-    schmitt_n_w 2 schmitt_p1_w 2 schmitt_p2_w 4
-    feedback_n_w 0.8 feedback_p_w 1.5
-    buffer_n_w 2 buffer_p_w 2
-    down_hv_n_w 1 down_hv_p_w 6
-    down_lv_n_w 1 down_lv_p_w 2
+    schmitt_n_w 13 schmitt_p_w 20
+    feedback_n_w 6 feedback_p_w 4
+    buffer_n_w 13 buffer_p_w 13
+    down_hv_n_w 6 down_hv_p_w 30
+    down_lv_n_w 5.4 down_lv_p_w 6
 }
 dict with sizes {}
 
@@ -75,18 +75,18 @@ padlib::rect m2 5 3 9 102.3
 padlib::rect m2 71 3 75 64.0
 
 # receiver pmos row on iovdd
+#   its stubs stay left of x 40.8, because the pad_int stubs of clamp_n and the
+#   receiver nmos stubs come down into the same channel from there on
 padlib::rect nwell 13.3 85.3 66.7 101.9
 set stubs [padlib::device_row hvp 14.0 86.0 66.0 101.2 iovdd [list \
     [list name clamp_p x 16.6 flavour hvp nf 2 w [expr {$clamp_p_w / 2.0}] l 0.5 \
         nets {pad_int iovdd pad_int} gate iovdd side up] \
-    [list name schmitt_p2 x 22.6 flavour hvp nf 1 w $schmitt_p2_w l 0.5 \
-        nets {sn mid_p} gate pad_int side up] \
-    [list name schmitt_p1 x 27.0 flavour hvp nf 1 w $schmitt_p1_w l 0.5 \
-        nets {mid_p iovdd} gate pad_int side up] \
-    [list name feedback_p x 31.4 flavour hvp nf 1 w $feedback_p_w l 0.5 \
+    [list name schmitt_p x 21.5 flavour hvp nf 4 w [expr {$schmitt_p_w / 2.0}] l 0.5 \
+        nets {iovdd mid_p sn mid_p iovdd} gate pad_int side up] \
+    [list name feedback_p x 30.4 flavour hvp nf 1 w $feedback_p_w l 0.5 \
         nets {mid_p iovss} gate sn side up] \
-    [list name buffer_p x 35.8 flavour hvp nf 1 w $buffer_p_w l 0.5 \
-        nets {rx iovdd} gate sn side up]]]
+    [list name buffer_p x 34.8 flavour hvp nf 2 w [expr {$buffer_p_w / 2.0}] l 0.5 \
+        nets {iovdd rx iovdd} gate sn side up]]]
 padlib::route $stubs $lower_tracks
 padlib::ring_to_m3 14.0 66.0 86.0 86.8
 
@@ -94,16 +94,16 @@ padlib::ring_to_m3 14.0 66.0 86.0 86.8
 set devices [list \
     [list name clamp_n x 41.0 flavour hvn nf 2 w [expr {$clamp_n_w / 2.0}] l 0.6 \
         nets {pad_int iovss pad_int} gate iovss side down] \
-    [list name schmitt_n x 47.0 flavour hvn nf 2 w $schmitt_n_w l 0.6 \
-        nets {sn mid_n iovss} gate pad_int side down] \
-    [list name feedback_n x 53.6 flavour hvn nf 1 w $feedback_n_w l 0.6 \
+    [list name schmitt_n x 45.8 flavour hvn nf 4 w [expr {$schmitt_n_w / 2.0}] l 0.6 \
+        nets {iovss mid_n sn mid_n iovss} gate pad_int side down] \
+    [list name feedback_n x 55.1 flavour hvn nf 1 w $feedback_n_w l 0.6 \
         nets {mid_n iovdd} gate sn side down] \
-    [list name buffer_n x 58.6 flavour hvn nf 1 w $buffer_n_w l 0.6 \
-        nets {rx iovss} gate sn side down] \
-    [list name down_hv_n x 18.0 flavour hvn nf 1 w $down_hv_n_w l 0.6 \
+    [list name buffer_n x 59.6 flavour hvn nf 2 w [expr {$buffer_n_w / 2.0}] l 0.6 \
+        nets {iovss rx iovss} gate sn side down] \
+    [list name down_hv_n x 30.0 flavour hvn nf 1 w $down_hv_n_w l 0.6 \
         nets {rx_n vss} gate rx side up] \
-    [list name down_lv_n x 28.0 flavour lvn nf 1 w $down_lv_n_w l 0.13 \
-        nets {p2c vss} gate rx_n side up]]
+    [list name down_lv_n x 35.0 flavour lvn nf 2 w [expr {$down_lv_n_w / 2.0}] l 0.13 \
+        nets {vss p2c vss} gate rx_n side up]]
 set stubs [padlib::device_row hvn 14.0 112.6 66.0 127.8 iovss $devices]
 set lower {}
 set upper {}
@@ -117,10 +117,10 @@ padlib::ring_to_m3 14.0 66.0 127.0 127.8
 # level-down pmos row on vdd
 padlib::rect nwell 13.3 149.3 66.7 162.7
 set stubs [padlib::device_row lvp 14.0 150.0 66.0 162.0 vdd [list \
-    [list name down_hv_p x 44.0 flavour hvp nf 1 w $down_hv_p_w l 0.5 \
-        nets {rx_n vdd} gate rx side down] \
-    [list name down_lv_p x 54.0 flavour lvp nf 1 w $down_lv_p_w l 0.13 \
-        nets {p2c vdd} gate rx_n side down]]]
+    [list name down_lv_p x 41.0 flavour lvp nf 1 w $down_lv_p_w l 0.13 \
+        nets {p2c vdd} gate rx_n side down] \
+    [list name down_hv_p x 46.0 flavour hvp nf 4 w [expr {$down_hv_p_w / 4.0}] l 0.5 \
+        nets {vdd rx_n vdd rx_n vdd} gate rx side down]]]
 padlib::route $stubs $upper_tracks
 padlib::ring_to_m3 14.0 66.0 161.2 162.0
 

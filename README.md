@@ -76,7 +76,7 @@ kit_lvs.tcl prints such a cell as `not run` with this reason, and fails it if it
 
     tclsh char/characterise.tcl [--netlist FILE] [--bench FILE] [--out DIR] [--lib DIR] [--reports DIR] [--corners LIST] [--jobs N]
 
-The characteriser simulates lode_pad_in on build/extracted/lode_pad_in.spice, the netlist that `signoff extract` writes and that signoff's models checks simulate again, at each corner of spec/limits.tcl with the kit's model sections of that corner (mos, res, cap, hbt, dio). It writes one ngspice deck per table point into its own folder under build/char/CORNER/, with a rising and then a falling pad edge, and runs up to one ngspice per core (`--jobs`, default the core count), each with `set num_threads=1`. Its own decks run with KLU, gear integration and reltol 1e-3, and bench decks with ngspice's defaults, as signoff runs them. The pad is driven by a straight ramp over the whole iovdd swing that takes the slew over 0.8, and each edge is followed by 15 ns before the next.
+The characteriser simulates lode_pad_in on build/extracted/lode_pad_in.spice, the netlist that `signoff extract` writes and that signoff's models checks simulate again, at each corner of spec/limits.tcl with the kit's model sections of that corner (mos, res, cap, hbt, dio). It writes one ngspice deck per table point into its own folder under build/char/CORNER/, with a rising and then a falling pad edge, and runs up to one ngspice per core (`--jobs`, default the core count), each with `set num_threads=1`. Its own decks run with KLU, gear integration and reltol 1e-3, and bench decks with ngspice's defaults, as signoff runs them. The pad is driven by a straight ramp over the whole iovdd swing that takes the slew over 0.8, and each edge is followed by 6 ns before the next. The time step is held to 5 ps, because a longer one made a 60 ps output slew read 14 % long.
 
 | table | index_1 (pad slew, ns) | index_2 (load on p2c, pF) |
 |---|---|---|
@@ -84,7 +84,7 @@ The characteriser simulates lode_pad_in on build/extracted/lode_pad_in.spice, th
 
 Delays run from the pad at 50 % of iovdd to p2c at 50 % of vdd, slews from 10 to 90 % of vdd. The pad capacitance is the charge into the pad over the swing on each edge, and the Liberty gives the greatest of the grid. Energies are taken from iovdd and vdd over each edge, less their leakage over the window and, on the rise, the load's CV2 from vdd. Leakage comes from operating points with the pad at 0 and at iovdd. The same run takes the thresholds from benches/in_dc.sp, and finds the highest pad toggle rate at which p2c still swings from 10 to 90 % of vdd by 10 bisection steps of the half period between 0.2 and 100 ns.
 
-A run fails, naming the corner and point, when ngspice exits nonzero or prints an error, when a measurement is missing, repeated or not a number, when a delay or slew is not between 0 and the 15 ns hold, when p2c has not settled within 1 % of its rail before the next edge, or when a pad charge has the wrong sign. Nothing is written then. It writes build/lib/lode_pads_typ_1p2V_3p3V_25C.lib, build/lib/lode_pads_slow_1p08V_3p0V_125C.lib and build/reports/datasheet_CORNER.csv, whose rows name their run folder. The datasheet also holds the kit's sg13g2_IOPadIn figures of the same corner, read from the kit's Liberty.
+A run fails, naming the corner and point, when ngspice exits nonzero or prints an error, when a measurement is missing, repeated or not a number, when a delay or slew is not between 0 and the 6 ns hold, when p2c has not settled within 1 % of its rail before the next edge, or when a pad charge has the wrong sign. Nothing is written then. It writes build/lib/lode_pads_typ_1p2V_3p3V_25C.lib, build/lib/lode_pads_slow_1p08V_3p0V_125C.lib and build/reports/datasheet_CORNER.csv, whose rows name their run folder. The datasheet also holds the kit's sg13g2_IOPadIn figures of the same corner, read from the kit's Liberty.
 
 `tclsh char/write_verilog.tcl --lib FILE --out FILE` writes the Verilog model from the typical Liberty: ports in the order of each cell's CDL, directions from layout/pins.tcl, `assign` statements from the Liberty functions, and specify delays from cell_rise and cell_fall at the middle entry of each table (0.5 ns, 20 fF). It fails on anything it cannot translate, such as a three-state pin or a sequential cell.
 

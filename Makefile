@@ -59,13 +59,13 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 
 lib: $(LIBS)
 
-$(LIBS) $(DATASHEETS) &: char/characterise.tcl padcheck/jobs.tcl spec/limits.tcl layout/pins.tcl benches/in_dc.sp \
+$(LIBS) $(DATASHEETS) &: char/characterise.tcl char/liberty.tcl char/files.tcl padcheck/jobs.tcl spec/limits.tcl layout/pins.tcl benches/in_dc.sp \
 		$(CHARACTERISED:%=build/extracted/%.spice)
 	@$(call timed,char,tclsh char/characterise.tcl)
 
 verilog: $(VERILOG)
 
-$(VERILOG): char/write_verilog.tcl build/lib/lode_pads_typ_1p2V_3p3V_25C.lib layout/pins.tcl \
+$(VERILOG): char/write_verilog.tcl char/liberty.tcl char/files.tcl build/lib/lode_pads_typ_1p2V_3p3V_25C.lib layout/pins.tcl \
 		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	@mkdir -p $(@D)
 	tclsh char/write_verilog.tcl --lib build/lib/lode_pads_typ_1p2V_3p3V_25C.lib --out $@

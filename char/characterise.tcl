@@ -5,6 +5,7 @@ source [file join $root padcheck jobs.tcl]
 source [file join $root spec limits.tcl]
 source [file join $root layout pins.tcl]
 source [file join $root char liberty.tcl]
+source [file join $root char files.tcl]
 
 namespace eval char {
     variable root $::root
@@ -794,14 +795,6 @@ proc char::kit_figures {corner} {
     return $rows
 }
 
-proc char::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path.part w]
-    puts $channel $text
-    close $channel
-    file rename -force $path.part $path
-}
-
 proc char::usage {} {
     return "char: usage: tclsh char/characterise.tcl \[--netlist FILE\] \[--bench FILE\] \[--out DIR\] \[--lib DIR\] \[--reports DIR\] \[--corners LIST\] \[--jobs N\]"
 }
@@ -849,8 +842,9 @@ proc char::main {arguments} {
             puts stderr "char: $name: $message"
             return 1
         }
-        write [file join [dict get $options --lib] [dict get $corner library].lib] $library
-        write [file join [dict get $options --reports] datasheet_$name.csv] $sheet
+        file mkdir [dict get $options --lib] [dict get $options --reports]
+        files::replace [file join [dict get $options --lib] [dict get $corner library].lib] "$library\n"
+        files::replace [file join [dict get $options --reports] datasheet_$name.csv] "$sheet\n"
         set log [file join [dict get $options --out] $name [point_name {*}$char::reference] run.log]
         set channel [open $log r]
         regexp {Total elapsed time \(seconds\) = ([0-9.]+)} [read $channel] -> seconds

@@ -6,6 +6,7 @@ namespace eval write_verilog {
 }
 
 source [file join $write_verilog::root char liberty.tcl]
+source [file join $write_verilog::root char files.tcl]
 
 proc write_verilog::options {arguments} {
     variable root
@@ -439,24 +440,9 @@ proc write_verilog::model {options} {
 }
 
 # written under a temporary name in the same folder, so a failed run leaves no output
-proc write_verilog::write {path text} {
-    set temporary [file join [file dirname $path] .[file tail $path].[pid]]
-    try {
-        set channel [open $temporary w]
-        fconfigure $channel -translation lf
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $temporary $path
-    } on error message {
-        catch {close $channel}
-        file delete $temporary
-        error $message
-    }
-}
-
 proc write_verilog::main {arguments} {
     set options [options $arguments]
-    write [dict get $options --out] [model $options]
+    files::replace [dict get $options --out] [model $options]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -360,15 +360,16 @@ proc char::simulate {jobs limit} {
     return $results
 }
 
-proc char::job {folder name deck wanted} {
-    set run [file join $folder $name]
+# a deck in out/corner/name, run as the job corner/name
+proc char::job {out corner name deck wanted} {
+    set run [file join $out $corner $name]
     file mkdir $run
     foreach {file text} [list deck.sp $deck .spiceinit [spiceinit]] {
         set channel [open [file join $run $file] w]
         puts $channel $text
         close $channel
     }
-    return [dict create name $name folder $run output [file join $run run.log] \
+    return [dict create name $corner/$name folder $run output [file join $run run.log] \
         command {ngspice -b deck.sp} wanted $wanted]
 }
 
@@ -382,21 +383,16 @@ proc char::run {corners netlist bench out limit} {
     set jobs {}
     foreach name $corners {
         set corner [corner $name]
-        set folder [file join $out $name]
-        file delete -force $folder
-        lappend jobs [job $folder static [static_deck $corner $netlist] [static_figures]]
-        lappend jobs [job $folder in_dc [bench_deck $corner $bench $netlist] {vt_rise_v vt_fall_v hysteresis_v}]
+        file delete -force [file join $out $name]
+        lappend jobs [job $out $name static [static_deck $corner $netlist] [static_figures]]
+        lappend jobs [job $out $name in_dc [bench_deck $corner $bench $netlist] {vt_rise_v vt_fall_v hysteresis_v}]
         foreach slew $slews {
             foreach load $loads {
-                lappend jobs [job $folder [point_name $slew $load] [timing_deck $corner $slew $load $netlist] [timing_figures]]
+                lappend jobs [job $out $name [point_name $slew $load] [timing_deck $corner $slew $load $netlist] [timing_figures]]
             }
         }
     }
-    set named {}
-    foreach job $jobs {
-        lappend named [dict replace $job name "[file tail [file dirname [dict get $job folder]]]/[dict get $job name]"]
-    }
-    set raw [simulate $named $limit]
+    set raw [simulate $jobs $limit]
 
     set results [dict create]
     foreach name $corners {
@@ -482,8 +478,7 @@ proc char::rate_round {halves netlist out limit} {
     dict for {name list} $halves {
         set corner [corner $name]
         foreach half $list {
-            set job [job [file join $out $name] [rate_name $half] [rate_deck $corner $half $netlist] {p2c_min p2c_max}]
-            lappend jobs [dict replace $job name $name/[rate_name $half]]
+            lappend jobs [job $out $name [rate_name $half] [rate_deck $corner $half $netlist] {p2c_min p2c_max}]
         }
     }
     set raw [simulate $jobs $limit]
@@ -746,13 +741,13 @@ proc char::bracket {index value} {
 }
 
 # index_1, index_2 and values of a timing table of an output pin
-proc char::kit_table {pin group name} {
+proc char::timing_table {pin group name} {
     foreach timing [liberty::find [lindex $pin 3] group timing] {
         foreach table [liberty::find [lindex $timing 3] group $name] {
             return [liberty::table [lindex $table 3] "$group $name"]
         }
     }
-    error "the kit's $group has no $name table"
+    error "$group has no $name table"
 }
 
 # the kit's input pad at the same corner, from its Liberty
@@ -778,7 +773,7 @@ proc char::kit_figures {corner} {
     set output [lsearch -inline -index 2 $pins p2c]
     foreach {table figure} {cell_rise kit_delay_rise_ns cell_fall kit_delay_fall_ns} {
         lappend rows [list $figure "$condition, interpolated" \
-            [interpolate {*}[kit_table $output $kit_cell $table] $slew $load] ns $source]
+            [interpolate {*}[timing_table $output $kit_cell $table] $slew $load] ns $source]
     }
     set pad [lsearch -inline -index 2 $pins pad]
     lappend rows [list kit_pad_capacitance_pf "" [lindex [liberty::find [lindex $pad 3] simple capacitance] 0 2] pF $source]

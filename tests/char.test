@@ -226,15 +226,14 @@ test char-5.3 {a run that ngspice cannot read fails with its point named} -body 
 test char-6.1 {dc thresholds agree with a 100 us transient ramp within 10 mV} -body {
     set corner [char::corner tt]
     set netlist [file join $char_test::root build extracted lode_pad_in.spice]
-    set folder [file join $char_test::scratch ramp]
     set jobs [list \
-        [char::job $folder in_dc [char::bench_deck $corner [file join $char_test::root benches in_dc.sp] $netlist] {vt_rise_v vt_fall_v}] \
-        [char::job $folder in_ramp [char::bench_deck $corner [file join $char_test::root tests cases in_ramp.sp] $netlist] {vt_rise_v vt_fall_v}]]
+        [char::job $char_test::scratch ramp in_dc [char::bench_deck $corner [file join $char_test::root benches in_dc.sp] $netlist] {vt_rise_v vt_fall_v}] \
+        [char::job $char_test::scratch ramp in_ramp [char::bench_deck $corner [file join $char_test::root tests cases in_ramp.sp] $netlist] {vt_rise_v vt_fall_v}]]
     set results [char::simulate $jobs 2]
     set differ {}
     foreach figure {vt_rise_v vt_fall_v} {
-        set dc [dict get $results in_dc $figure]
-        set ramp [dict get $results in_ramp $figure]
+        set dc [dict get $results ramp/in_dc $figure]
+        set ramp [dict get $results ramp/in_ramp $figure]
         if {abs($dc - $ramp) > 0.01} {
             lappend differ "$figure dc $dc ramp $ramp"
         }
@@ -262,7 +261,7 @@ proc char_test::entry {name slew load} {
     set library [liberty::read [file join $root lib lode_pads_typ_1p2V_3p3V_25C.lib]]
     set cell [lindex [liberty::find [lindex $library 0 3] group cell] 0 3]
     set pin [lsearch -inline -index 2 [liberty::find $cell group pin] p2c]
-    lassign [char::kit_table $pin lode_pad_in $name] index_1 index_2 values
+    lassign [char::timing_table $pin lode_pad_in $name] index_1 index_2 values
     return [lindex $values [lsearch -real $index_1 $slew] [lsearch -real $index_2 $load]]
 }
 

@@ -4,9 +4,6 @@ CELLS := lode_pad_in lode_bondpad
 GDS := $(CELLS:%=build/gds/%.gds)
 LAYOUT := layout/padlib.tcl layout/build_cell.tcl layout/pins.tcl spec/kit_geometry.tcl
 
-# cells that the kit's LVS cannot compare (README, checks not run)
-KIT_LVS_NOT_RUN := lode_bondpad
-
 # bond pad below a pad cell, where the kit's flow places it (place_bondpad in its pad.tcl)
 BOND_OFFSET := 5 -70
 ASSEMBLY := build/padcheck/lode_pad_in_bonded
@@ -78,7 +75,7 @@ update: lef lib verilog
 	cp $(DATASHEETS) reports/
 
 kit-lvs: gds
-	@$(call timed,kit-lvs,tclsh padcheck/kit_lvs.tcl --out build/kit_lvs $(KIT_LVS_NOT_RUN:%=--not-run %) $(CELLS))
+	@$(call timed,kit-lvs,tclsh padcheck/kit_lvs.tcl --out build/kit_lvs --pending signoff/pending $(CELLS))
 
 # each step prints its wall time, which the budgets are held to
 timed = start=$$(date +%s); $(2); status=$$?; \

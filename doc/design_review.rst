@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the design review of the first plan is kept here with the case that failed, its severity, the fix taken into the design, and the test or run that covers it. A finding whose covering check does not exist yet is marked open, with the issue that will add it where one has been filed, and its missing parts stand in signoff/pending.
+Each finding of the design review of the first plan is kept here with the case that failed, its severity, the fix taken into the design, and the test or run that covers it. A finding whose covering check does not exist yet is marked open, with the work under way that will add it or "no issue filed", and its missing parts stand in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - high
      - A supply pad cannot bring 200 mA from the pad pin to its own bands on Metal1 and Metal2 alone, and cutting TopMetal2 bands broke the rail check on the clean ring.
      - TopMetal2 strap of at least 12.5 um; crossed TopMetal2 bands cut to 3.9 um edge stubs as in the kit; the rail check judges Metal3 to TopMetal1 continuity and TopMetal2 edge coverage.
-     - Partly: the kit's supply-pad stubs and the vdd plate are read into spec/kit_geometry.tcl (tests spec-1.4, spec-1.5). Open, no issue filed: lode_pad_vddio, lode_pad_vdd, decks via_stack and pitch_rails.
+     - Partly: the kit's supply-pad stubs and the vdd plate are read into spec/kit_geometry.tcl (tests spec-1.4, spec-1.5). Under way: lode_pad_vddio with its RC rail clamp. Open, no issue filed: lode_pad_vdd, decks via_stack and pitch_rails.
    * - R2
      - high
      - Magic's 5 nm grid writes a filler drawn 1 nm wide as 5000 database units, so a generator patch plants nothing.
@@ -29,12 +29,12 @@ Findings of the first review
      - high
      - With iovdd up and vdd at 0 the level shifters can enable the driver.
      - Power-on control on iovdd forces OE and both pulls off while vdd is low.
-     - Open, no issue filed: spec row power_seq and fault power_on_removed, with lode_pad_bidir.
+     - Under way: spec row power_seq on the schematic of lode_pad_bidir, and then on its layout with fault power_on_removed.
    * - R4
      - medium
      - A disable arc on a capacitive load is moved only by leakage and never reaches 50 %.
      - Disable arcs are measured the way signoff times three_state_disable, confirmed on a draft cell first, else a 'tool:' row and an own bench.
-     - Open, no issue filed: lode_pad_bidir characterisation.
+     - Open: lode_pad_bidir characterisation. The work under way sizes and draws the cell and leaves its logic, liberty and arcs items pending, and no issue has been filed for its characterisation yet.
    * - R5
      - medium
      - sg13g2_io cells hold no Passiv, so the opening check passes them unseen, and a crashed deck looks like a finding.
@@ -59,7 +59,7 @@ Findings of the first review
      - medium
      - A Metal3 resistor tying vss to iovss in lode_pad_vss is an ideal element that LVS refuses and that carries too little current.
      - lode_pad_vss bonds iovss only, lode_pad_corevss bonds vss, and no net tie is drawn.
-     - Open, no issue filed: signoff lvs of both cells and of the ring.
+     - Under way: signoff lvs of lode_pad_vss. Open, no issue filed: lode_pad_corevss and the ring.
    * - R10
      - high
      - 186 characterisation decks at 150 s each overrun the CI budget.
@@ -69,7 +69,7 @@ Findings of the first review
      - high
      - The first-cut output devices did not fit their bands, and L 0.45 um is below the rated lengths at 3.3 V.
      - Rated gate lengths (0.6 um NMOS, 0.5 um PMOS), a 16 mA driver, band height budgets.
-     - For lode_pad_in: signoff drc and lvs pass with 300 um of GGNMOS at L 0.6 um and 300 um of GGPMOS at L 0.5 um in the first two bands. Open, no issue filed: lode_pad_bidir at its stated sizes.
+     - For lode_pad_in: signoff drc and lvs pass with 300 um of GGNMOS at L 0.6 um and 300 um of GGPMOS at L 0.5 um in the first two bands. Under way: lode_pad_bidir at its stated sizes, sized on its schematic and then drawn.
    * - R12
      - low
      - ceil(100 * 0.07) gives 8 in floating point, and the resonance differs from the reference by 0.5 %.
@@ -79,7 +79,7 @@ Findings of the first review
      - medium
      - At ss the 1.65 V threshold is 55 % of 3.0 V and takes about 0.115 ns of the 0.20 ns mismatch limit.
      - The output stage is balanced at ss against that threshold, the offset is stated in the datasheet, and the limit is kept.
-     - Open, no issue filed: spec row out_mismatch at ss, with lode_pad_bidir.
+     - Under way: spec row out_mismatch at ss, on the schematic of lode_pad_bidir and then on its layout.
 
 Cases of the second review
 --------------------------
@@ -129,7 +129,7 @@ These were found by running the kit's tools on the landed input pad (L1, L2) and
      - high
      - The kit's KLayout LVS read the X-line schematic of lode_pad_in as a circuit with no device and failed it, while signoff's LVS passed the same layout.
      - Every schematic is written in the kit's CDL form, with M lines and R lines carrying the sub node, model, w and l.
-     - ``make kit-lvs`` in ``make test``, which compares every cell of the Makefile's CELLS (lode_pad_in matches, lode_bondpad is listed as not run in the README). Tests kit_lvs-2.1 to kit_lvs-2.4 fail lode_pad_in with a secondary clamp removed, the rppd moved to another net, the rppd body on iovdd, and X lines; kit_lvs-3.12 finds no X line in cells/.
+     - ``make kit-lvs`` in ``make test``, which compares every cell of the Makefile's CELLS (lode_pad_in matches, and lode_bondpad is not run under its row of signoff/pending). Tests kit_lvs-2.1 to kit_lvs-2.4 fail lode_pad_in with a secondary clamp removed, the rppd moved to another net, the rppd body on iovdd, and X lines; kit_lvs-3.12 finds no X line in cells/.
    * - L2
      - medium
      - spec/limits.tcl gave power_seq 1 uA, which a 1 us iovdd ramp exceeds through the pad's junction capacitance alone, while the locked row holds 1 mA.

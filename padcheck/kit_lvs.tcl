@@ -1,12 +1,12 @@
-# tclsh padcheck/kit_lvs.tcl --out DIR [--gds DIR] [--jobs N] [--timeout S] [--not-run CELL] CELL[=CDL] ...
+# tclsh padcheck/kit_lvs.tcl --out DIR --pending FILE [--gds DIR] [--jobs N] [--timeout S] CELL[=CDL] ...
 
 package require fileutil
 
 namespace eval kit_lvs {
-    variable usage "usage: tclsh padcheck/kit_lvs.tcl --out DIR \[--gds DIR\] \[--jobs N\] \[--timeout S\] \[--not-run CELL\] CELL\[=CDL\] ..."
+    variable usage "usage: tclsh padcheck/kit_lvs.tcl --out DIR --pending FILE \[--gds DIR\] \[--jobs N\] \[--timeout S\] CELL\[=CDL\] ..."
     variable match_line {INFO : Congratulations! Netlists match.}
     variable mismatch_line {ERROR : Netlists don't match}
-    variable not_run_reason "no device, and the kit's deck purges such a circuit from the layout netlist; signoff lvs stands in, see the README's checks not run"
+    variable prefix padcheck:kit_lvs:
 }
 
 # rows of the "Important Summary" table that run_lvs.py logs
@@ -81,6 +81,34 @@ proc kit_lvs::verdict {folder cell} {
     return -code error "$report: status $status with $errors errors, and $deck_log has $matched match and $mismatched mismatch lines"
 }
 
+# cell and "FILE:LINE: reason" of every row of the pending list that skips a cell
+proc kit_lvs::skipped {path cells} {
+    variable prefix
+    if {![file exists $path]} {
+        return -code error "kit_lvs: no pending list $path"
+    }
+    set rows [dict create]
+    set number 0
+    foreach line [split [fileutil::cat $path] \n] {
+        incr number
+        if {[string first $prefix $line] != 0} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*?)\s*$} $line -> key reason]} {
+            return -code error "kit_lvs: $path:$number: row has no reason: $line"
+        }
+        set cell [string range $key [string length $prefix] end]
+        if {$cell ni $cells} {
+            return -code error "kit_lvs: $path:$number: $key names no cell of this run"
+        }
+        if {[dict exists $rows $cell]} {
+            return -code error "kit_lvs: $path:$number: a second row for $cell"
+        }
+        dict set rows $cell "$path:$number: $reason"
+    }
+    return $rows
+}
+
 # true when a CDL holds a device line of any kind
 proc kit_lvs::has_devices {cdl} {
     regexp -line -nocase {^\s*[mrcdqxl]\S*\s} [fileutil::cat $cdl]
@@ -88,29 +116,28 @@ proc kit_lvs::has_devices {cdl} {
 
 proc kit_lvs::main {argv} {
     variable usage
-    variable not_run_reason
     set timeout 600
     set jobs ""
     set queue {}
     set results [dict create]
 
     set out ""
+    set pending ""
     set gds_dir build/gds
-    set not_run {}
     set cells {}
     while {[llength $argv]} {
         set argv [lassign $argv word]
         switch -glob -- $word {
             --out { set argv [lassign $argv out] }
+            --pending { set argv [lassign $argv pending] }
             --gds { set argv [lassign $argv gds_dir] }
             --jobs { set argv [lassign $argv jobs] }
             --timeout { set argv [lassign $argv timeout] }
-            --not-run { set argv [lassign $argv cell]; lappend not_run $cell }
             -* { return -code error $usage }
             default { lappend cells $word }
         }
     }
-    if {$out eq "" || ![llength $cells]} {
+    if {$out eq "" || $pending eq "" || ![llength $cells]} {
         return -code error $usage
     }
     if {$jobs eq ""} {
@@ -136,6 +163,8 @@ proc kit_lvs::main {argv} {
         return -code error "kit_lvs: timeout (coreutils) is not on PATH"
     }
 
+    set not_run [skipped $pending [lmap word $cells {lindex [split $word =] 0}]]
+
     set names {}
     foreach word $cells {
         set cell [lindex [split $word =] 0]
@@ -150,13 +179,13 @@ proc kit_lvs::main {argv} {
         }
         lappend names $name
         set gds [file join $gds_dir $cell.gds]
-        if {$cell in $not_run} {
+        if {[dict exists $not_run $cell]} {
             if {![file exists $cdl]} {
                 dict set results $name [list error $cdl "no schematic"]
             } elseif {[has_devices $cdl]} {
                 dict set results $name [list error $cdl "listed as not run, but it holds devices"]
             } else {
-                dict set results $name [list "not run" $cdl $not_run_reason]
+                dict set results $name [list "not run" $cdl [dict get $not_run $cell]]
             }
             continue
         }

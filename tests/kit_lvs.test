@@ -8,17 +8,35 @@ namespace eval kit_lvs_test {
     file delete $probe
     variable scratch [::tcltest::makeDirectory lode_kit_lvs_[pid] [file dirname $probe]]
     variable runs [dict create]
+    variable pending [file join $root signoff pending]
+    variable empty [file join $scratch empty_pending]
+    close [open $empty w]
 }
 
 source $kit_lvs_test::script
 source [file join $kit_lvs_test::root tests cases kit_lvs_cases.tcl]
 source [file join $kit_lvs_test::root tests exec.tcl]
 
-# exit status and output of padcheck/kit_lvs.tcl, run from the project root
+# exit status and output of padcheck/kit_lvs.tcl, run from the project root,
+# with a pending list that skips nothing unless the caller names one
 proc kit_lvs_test::run {args} {
     variable root
     variable script
+    variable empty
+    if {"--pending" ni $args} {
+        set args [list --pending $empty {*}$args]
+    }
     return [test_exec $root [info nameofexecutable] $script {*}$args]
+}
+
+# a pending list in the scratch folder with the given lines
+proc kit_lvs_test::pending_file {name lines} {
+    variable scratch
+    set path [file join $scratch $name.pending]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
 }
 
 # name and verdict of every cell line
@@ -43,7 +61,8 @@ proc kit_lvs_test::real {key args} {
 }
 
 proc kit_lvs_test::clean {} {
-    real clean --not-run lode_bondpad lode_pad_in lode_bondpad
+    variable pending
+    real clean --pending $pending lode_pad_in lode_bondpad
 }
 
 # the case schematics, written once; the run of all of them is shared by the tests
@@ -100,6 +119,17 @@ test kit_lvs-1.1 {lode_pad_in matches, and lode_bondpad is listed as not run} -b
     lassign [kit_lvs_test::clean] status output
     list $status [kit_lvs_test::verdicts $output] [regexp -line {^kit-lvs: 1 matched, 0 failed, 1 not run$} $output]
 } -result {0 {lode_pad_in match lode_bondpad {not run}} 1}
+
+test kit_lvs-1.3 {the not-run line gives the reason of the cell's row in signoff/pending} -body {
+    lassign [kit_lvs_test::clean] status output
+    set channel [open $kit_lvs_test::pending r]
+    set rows [split [read $channel] \n]
+    close $channel
+    set number [expr {[lsearch -glob $rows {padcheck:kit_lvs:lode_bondpad *}] + 1}]
+    regexp {^\S+\s+(.*)$} [lindex $rows $number-1] -> reason
+    set line [lsearch -inline -regexp [split $output \n] {^lode_bondpad\s}]
+    list [expr {$number > 0}] [string match "*(*/signoff/pending:$number: $reason)" $line]
+} -result {1 1}
 
 test kit_lvs-1.2 {a match line names the summary log it read} -body {
     lassign [kit_lvs_test::clean] status output
@@ -259,7 +289,8 @@ test kit_lvs-4.5 {a mismatch fails the run whether it comes first or last} -body
 } -result {1 {good match bad mismatch} 1 {bad mismatch good match} 0 {good match fine match}}
 
 test kit_lvs-4.6 {a cell listed as not run whose schematic has devices fails} -body {
-    lassign [kit_lvs_test::run --out [file join $kit_lvs_test::scratch listed] --not-run lode_pad_in lode_pad_in] status output
+    set pending [kit_lvs_test::pending_file listed {{padcheck:kit_lvs:lode_pad_in  a reason}}]
+    lassign [kit_lvs_test::run --out [file join $kit_lvs_test::scratch listed] --pending $pending lode_pad_in] status output
     list $status [kit_lvs_test::verdicts $output] [regexp {listed as not run, but it holds devices} $output]
 } -result {1 {lode_pad_in error} 1}
 
@@ -278,5 +309,37 @@ test kit_lvs-4.9 {a job count of 0, a run with no cell and two runs of one name 
         [lindex [kit_lvs_test::run --out [file join $kit_lvs_test::scratch empty]] 0] \
         [kit_lvs_test::run --out [file join $kit_lvs_test::scratch twice] lode_pad_in lode_pad_in]
 } -result {{2 {kit_lvs: --jobs must be a whole number of at least 1, not '0'}} 2 {2 {kit_lvs: two runs named lode_pad_in}}}
+
+test kit_lvs-5.1 {a row for a cell that is not in the run fails before any cell} -body {
+    kit_lvs_test::run --out [file join $kit_lvs_test::scratch extra_row] --pending $kit_lvs_test::pending lode_pad_in
+} -match glob -result {2 {kit_lvs: */signoff/pending:*: padcheck:kit_lvs:lode_bondpad names no cell of this run}}
+
+test kit_lvs-5.2 {lode_bondpad without its row is run, and the kit's deck fails it} -body {
+    lassign [kit_lvs_test::run --out [file join $kit_lvs_test::scratch no_row] lode_bondpad] status output
+    list $status [kit_lvs_test::verdicts $output]
+} -result {1 {lode_bondpad mismatch}}
+
+test kit_lvs-5.3 {a row with no reason fails, with or without trailing blanks} -body {
+    lmap {name line} {bare padcheck:kit_lvs:lode_bondpad blanks {padcheck:kit_lvs:lode_bondpad   }} {
+        set pending [kit_lvs_test::pending_file $name [list {padlib:drc:lode_pad_vss  not drawn yet} $line]]
+        kit_lvs_test::run --out [file join $kit_lvs_test::scratch $name] --pending $pending lode_bondpad
+    }
+} -match glob -result {{2 {kit_lvs: *bare.pending:2: row has no reason: padcheck:kit_lvs:lode_bondpad}} {2 {kit_lvs: *blanks.pending:2: row has no reason: *}}}
+
+test kit_lvs-5.4 {two rows for one cell fail} -body {
+    set pending [kit_lvs_test::pending_file twice {{padcheck:kit_lvs:lode_bondpad  one} {padcheck:kit_lvs:lode_bondpad  two}}]
+    kit_lvs_test::run --out [file join $kit_lvs_test::scratch twice_rows] --pending $pending lode_bondpad
+} -match glob -result {2 {kit_lvs: *twice.pending:2: a second row for lode_bondpad}}
+
+test kit_lvs-5.5 {a missing pending list fails, and so does a run that names none} -body {
+    list [kit_lvs_test::run --out [file join $kit_lvs_test::scratch no_list] --pending [file join $kit_lvs_test::scratch none] lode_bondpad] \
+        [lindex [test_exec $kit_lvs_test::root [info nameofexecutable] $kit_lvs_test::script --out [file join $kit_lvs_test::scratch unnamed] lode_bondpad] 0]
+} -match glob -result {{2 {kit_lvs: no pending list */none}} 2}
+
+test kit_lvs-5.6 {rows of other checks and a row for another prefix are not read as skips} -body {
+    set pending [kit_lvs_test::pending_file other_rows {{padlib:lvs:lode_bondpad  a reason} {padcheck:kit_lvsx:lode_bondpad  a reason} {}}]
+    lassign [kit_lvs_test::run --out [file join $kit_lvs_test::scratch other_rows] --pending $pending lode_bondpad] status output
+    list $status [kit_lvs_test::verdicts $output]
+} -result {1 {lode_bondpad mismatch}}
 
 cleanupTests

@@ -68,9 +68,9 @@ The rating and the noise limit are read from spec/limits.tcl. Each rule writes a
 
 | check | cell | reason | stands in |
 |---|---|---|---|
-| kit's KLayout LVS (`make kit-lvs`) | lode_bondpad | The cell has no device. The kit's deck calls `purge` on the layout netlist after its RF MOS model mapping, which removes a circuit with no device, so the layout side is empty and the comparison fails ("Netlists don't match" in the run's log). Passing `--ignore_top_ports_mismatch` would only compare two empty netlists. | signoff's lvs, which matches its one port |
+| kit's KLayout LVS (`make kit-lvs`) | lode_bondpad | row padcheck:kit_lvs:lode_bondpad of signoff/pending | signoff's lvs, which matches its one port |
 
-kit_lvs.tcl prints such a cell as `not run` with this reason, and fails it if its schematic ever gains a device line.
+kit_lvs.tcl takes the cells it does not run from the rows of signoff/pending whose key begins with `padcheck:kit_lvs:`, and prints each as `not run` with the row's reason. A row without a reason, two rows for one cell, or a row for a cell that is not in the Makefile's CELLS stops the run. A listed cell whose schematic gains a device line fails, and a cell without a row is run.
 
 ## Characterisation
 

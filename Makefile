@@ -14,7 +14,7 @@ LIBS := build/lib/lode_pads_typ_1p2V_3p3V_25C.lib build/lib/lode_pads_slow_1p08V
 DATASHEETS := build/reports/datasheet_tt.csv build/reports/datasheet_ss.csv
 VERILOG := build/verilog/lode_pads.v
 
-.PHONY: all gds lef lib verilog update assembly extract kit-lvs signoff tests test check clean
+.PHONY: all gds lef lib verilog update assembly extract kit-lvs power-on kit-compare signoff tests test check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -67,12 +67,30 @@ $(VERILOG): char/write_verilog.tcl char/liberty.tcl char/files.tcl build/lib/lod
 	@mkdir -p $(@D)
 	tclsh char/write_verilog.tcl --lib build/lib/lode_pads_typ_1p2V_3p3V_25C.lib --out $@
 
+# lode_pad_bidir on its schematic: shifter flips by dc sweep against power_seq's
+# slow ramp, and the reference bench beside the kit's output pads
+BIDIR := cells/lode_pad_bidir/lode_pad_bidir.cdl char/netlist.tcl char/characterise.tcl char/files.tcl \
+	padcheck/jobs.tcl spec/limits.tcl
+
+power-on: build/reports/power_on.csv
+
+build/reports/power_on.csv: char/power_on.tcl benches/power_seq.sp $(BIDIR)
+	@mkdir -p $(@D)
+	@$(call timed,power-on,tclsh char/power_on.tcl --report $@)
+
+kit-compare: build/reports/kit_compare.csv
+
+build/reports/kit_compare.csv: char/kit_compare.tcl benches/out_tran.sp benches/out_dc.sp $(BIDIR)
+	@mkdir -p $(@D)
+	@$(call timed,kit-compare,tclsh char/kit_compare.tcl --report $@)
+
 # built views over the committed ones, after a change that moves them
-update: lef lib verilog
+update: lef lib verilog power-on kit-compare
 	cp build/lef/lode_pads.lef lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) reports/
+	cp build/reports/power_on.csv build/reports/kit_compare.csv reports/
 
 kit-lvs: gds
 	@$(call timed,kit-lvs,tclsh padcheck/kit_lvs.tcl --out build/kit_lvs --pending signoff/pending $(CELLS))
@@ -81,7 +99,7 @@ kit-lvs: gds
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: gds lef lib verilog
+signoff: gds lef lib verilog power-on kit-compare
 	@$(call timed,signoff,signoff run signoff/padlib.toml)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -94,6 +112,7 @@ test: gds lef
 	@$(MAKE) --no-print-directory kit-lvs
 	@$(MAKE) --no-print-directory check
 	@$(MAKE) --no-print-directory lib verilog
+	@$(MAKE) --no-print-directory power-on kit-compare
 	@$(MAKE) --no-print-directory signoff
 
 check: gds lef assembly

@@ -790,6 +790,27 @@ proc char::kit_figures {corner} {
     return $rows
 }
 
+# a command line's options over their defaults; --jobs, where there is one,
+# must be a whole number above 0
+proc char::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "an option lacks its value"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "unknown option $key"
+        }
+        dict set defaults $key $value
+    }
+    if {[dict exists $defaults --jobs]} {
+        set jobs [dict get $defaults --jobs]
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "--jobs must be a whole number above 0"
+        }
+    }
+    return $defaults
+}
+
 proc char::usage {} {
     return "char: usage: tclsh char/characterise.tcl \[--netlist FILE\] \[--bench FILE\] \[--out DIR\] \[--lib DIR\] \[--reports DIR\] \[--corners LIST\] \[--jobs N\]"
 }
@@ -804,19 +825,9 @@ proc char::main {arguments} {
         --reports [file join $root build reports] \
         --corners [dict keys [dict get $char::limits corners]] \
         --jobs [exec nproc]]
-    if {[llength $arguments] % 2} {
+    if {[catch {options $options $arguments} options]} {
+        puts stderr "char: $options"
         puts stderr [usage]
-        return 1
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            puts stderr [usage]
-            return 1
-        }
-        dict set options $key $value
-    }
-    if {![string is integer -strict [dict get $options --jobs]] || [dict get $options --jobs] < 1} {
-        puts stderr "char: --jobs must be a whole number above 0"
         return 1
     }
 

@@ -29,7 +29,7 @@ Findings of the first review
      - high
      - With iovdd up and vdd at 0 the level shifters can enable the driver.
      - Power-on control on iovdd forces OE and both pulls off while vdd is low.
-     - Under way: spec row power_seq on the schematic of lode_pad_bidir, and then on its layout with fault power_on_removed.
+     - On the schematic of lode_pad_bidir: power_seq/schematic, power_seq_release/schematic and power_seq_release_vdd/schematic pass at tt and ss, and fault power_on_removed fails power_seq/schematic (doc/lode_pad_bidir.rst, Power-on control). Under way: the same rows on its layout.
    * - R4
      - medium
      - A disable arc on a capacitive load is moved only by leakage and never reaches 50 %.
@@ -49,7 +49,7 @@ Findings of the first review
      - high
      - The ring plan used 24 mA and 1 ns where the first-cut driver peaks near 136 mA with 0.6 ns edges.
      - out_tran prints ipeak_ma and edge_ns; the proof ring plan takes the worst of them; bus8 uses the supply pairs the routine returns.
-     - Partly: padcheck/ringplan.tcl returns the pads and pairs from a plan's peak_ma and edge_ns (tests/ringplan.test, fault ringplan_vddio_short). Open, no issue filed: the proof ring plan, its test against the datasheet, and bus8.
+     - Partly: padcheck/ringplan.tcl returns the pads and pairs from a plan's peak_ma and edge_ns (tests/ringplan.test, fault ringplan_vddio_short), and out_tran prints ipeak_ma and edge_ns (91.2 mA and 0.80 ns at tt on the schematic of lode_pad_bidir). Open, no issue filed: the proof ring plan, its test against the datasheet, and bus8.
    * - R8
      - medium
      - The first driver_gates rule failed clean cells (single-input last stages, pull devices, swapped terminals, open-drain pads).
@@ -69,7 +69,7 @@ Findings of the first review
      - high
      - The first-cut output devices did not fit their bands, and L 0.45 um is below the rated lengths at 3.3 V.
      - Rated gate lengths (0.6 um NMOS, 0.5 um PMOS), a 16 mA driver, band height budgets.
-     - For lode_pad_in: signoff drc and lvs pass with 300 um of GGNMOS at L 0.6 um and 300 um of GGPMOS at L 0.5 um in the first two bands. Under way: lode_pad_bidir at its stated sizes, sized on its schematic and then drawn.
+     - For lode_pad_in: signoff drc and lvs pass with 300 um of GGNMOS at L 0.6 um and 300 um of GGPMOS at L 0.5 um in the first two bands. lode_pad_bidir is sized on its schematic at the rated lengths (output NMOS 200 um, output PMOS 550 um, 100 um of each clamp). Under way: its layout, where signoff drc and lvs judge those sizes.
    * - R12
      - low
      - ceil(100 * 0.07) gives 8 in floating point, and the resonance differs from the reference by 0.5 %.
@@ -79,7 +79,7 @@ Findings of the first review
      - medium
      - At ss the 1.65 V threshold is 55 % of 3.0 V and takes about 0.115 ns of the 0.20 ns mismatch limit.
      - The output stage is balanced at ss against that threshold, the offset is stated in the datasheet, and the limit is kept.
-     - Under way: spec row out_mismatch at ss, on the schematic of lode_pad_bidir and then on its layout.
+     - On the schematic of lode_pad_bidir: out_mismatch/schematic passes, 0.038 ns at ss and 0.069 ns at tt (doc/lode_pad_bidir.rst). Under way: the row on its layout.
 
 Cases of the second review
 --------------------------
@@ -96,8 +96,8 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - pending rows
    * - S1
      - The power-on control releases near 0.6 V of vdd, where the level shifters' pull-downs cannot yet flip a latch that woke in the wrong state, so the pad can drive with c2p_en low. The power_seq bench never ramps vdd up after iovdd.
-     - Accepted from the reasoning; not simulated, since no shifter is drawn.
-     - padlib rows of lode_pad_bidir (release only above the vdd at which every shifter flips, at each corner, and below 1.08 V) and padlib:spec:power_seq (a slow vdd ramp with the latches preset wrong).
+     - Yes, on the schematic of lode_pad_bidir: benches/power_seq.sp ramps vdd over 100 us with iovdd up after setting every shifter wrong, and the release stands 0.157 V (tt) and 0.129 V (ss) above the greatest flip (doc/lode_pad_bidir.rst, Power-on control).
+     - padlib:spec:power_seq, padlib:spec:power_seq_release and padlib:spec:power_seq_release_vdd, for the layout of lode_pad_bidir.
    * - S2
      - In the core supply pads vdd Metal3 (y 160 to 178) and vdd Metal4 (y 140 to 155.8) never overlap, and the same holds mirrored for vss, so a straight band stack holds no Via3.
      - Yes, from the band table in spec/kit_geometry.tcl. The band generator already joins each net's Metal3 and Metal4 by a Metal4 tongue reaching into the gap, but that carries only the bands' own current.

@@ -9,8 +9,10 @@ lode-padcheck is a set of pad-specific QA decks for IHP SG13G2 and a small 3.3 V
 | `make check` | builds every cell and its views, assembles lode_pad_in with its bond pad, runs padcheck on the assembly and then on every pad of the kit's sg13g2_io |
 | `make kit-lvs` | compares every cell of the Makefile's CELLS with its schematic in the kit's KLayout LVS (run_lvs.py) |
 | `make lib verilog` | extracts the characterised cells with `signoff extract`, characterises them at tt and ss and writes the Liberty files, the datasheet figures and the Verilog model under build/ |
-| `make update` | copies the built LEF, Liberty, Verilog and datasheet figures over the committed ones, after a change that moves them |
-| `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check`, `make lib verilog` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
+| `make power-on` | sweeps vdd through each level shifter of lode_pad_bidir's schematic and compares the flips and the release with the slow vdd ramp of benches/power_seq.sp, at tt and ss |
+| `make kit-compare` | runs the reference bench and the DC points of lode_pad_bidir's schematic beside the kit's sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA, at tt and ss |
+| `make update` | copies the built LEF, Liberty, Verilog, datasheet figures, power-on figures and kit comparison over the committed ones, after a change that moves them |
+| `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check`, `make lib verilog`, `make power-on kit-compare` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, benches and decks are still missing, the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending, which `make test` prints.
 
@@ -96,7 +98,11 @@ The committed Liberty files, Verilog and datasheet figures are compared with the
 |---|---|---|---|
 | benches/in_dc.sp | lode_pad_in | vt_rise_v and vt_fall_v, the pad voltage at which p2c crosses half of vdd in a dc sweep of the pad up and then down, and hysteresis_v, their difference | in_vt_rise, in_vt_fall, in_hysteresis |
 
-`signoff sim signoff/padlib.toml in_dc` runs a bench at both corners and prints its figures against the rows. Each sweep starts from the solution of the point before, which keeps the up and down sweeps on their own branches.
+| benches/out_dc.sp | lode_pad_bidir | iol_ma at 0.4 V and ioh_ma at VDDIO - 0.4 V with the driver enabled, leak_ua with the driver and pulls off (pad at 0 and at VDDIO), iovdd_quiet_ua in the same state with the pad at 0, pull_up_ua and pull_down_ua against the opposite rail | out_iol, out_ioh, out_leak |
+| benches/out_tran.sp | lode_pad_bidir | tpd_rise_ns, tpd_fall_ns and mismatch_ns from c2p at 0.6 V to pad at 1.65 V on 3 pF, 0.5 nH and 15 pF, edge_ns, swing_v, ipeak_ma (peak iovdd or iovss current), and max_rate_mhz from 8 bisection steps of the half period between 0.5 and 20 ns | out_mismatch, out_mismatch_stretch |
+| benches/power_seq.sp | lode_pad_bidir | ipeak_ma for each of four power sequences and each held pad level, the vdd at which each shifter leaves its wrong state, release_v and release_margin_v | power_seq, power_seq_release, power_seq_release_vdd |
+
+The last two rows of power_seq are the project's own, in signoff/padlib.toml. `signoff sim signoff/padlib.toml BENCH` runs a bench at both corners and prints its figures against the rows, and `--schematic` holds it to the schematic while a cell has no layout (lode_pad_bidir's [[cell]] sets `layout = ""` until it is drawn). The transient benches run with gear integration, because trapezoidal integration rings on the bond wire and on the driver gates. Each dc sweep starts from the solution of the point before, which keeps the up and down sweeps of in_dc on their own branches.
 
 ## Tools
 
@@ -123,6 +129,8 @@ Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must
 | datasheet | char/characterise.tcl, doc/datasheet.rst | reports/datasheet_CORNER.csv (generated, committed, compared with build/reports) |
 | Verilog | char/write_verilog.tcl, with char/liberty.tcl | verilog/lode_pads.v (generated, committed, compared with build/verilog) |
 | spec benches | benches/*.sp, judged by the rows of signoff/padlib.limits.toml | |
+| power-on figures | char/power_on.tcl | reports/power_on.csv (generated, committed, compared with build/reports) |
+| kit output pad comparison | char/kit_compare.tcl | reports/kit_compare.csv (generated, committed, compared with build/reports) |
 | sign-off | signoff/padlib.toml, signoff/pending | build/signoff/padlib/report.json |
 | design review | doc/design_review.rst | |
 
@@ -134,6 +142,7 @@ Built files go to build/, which is never committed.
 |---|---|---|---|
 | lode_pad_in | 80 x 180 | pad p2c iovdd iovss vdd vss | drawn and characterised at tt and ss |
 | lode_bondpad | 70 x 70 | pad | drawn |
+| lode_pad_bidir | 80 x 180 (to be drawn) | pad c2p c2p_en pu_en pd_en p2c iovdd iovss vdd vss | schematic, held to out_dc, out_tran and power_seq at tt and ss; not drawn yet |
 
 The other cells of the library are listed in signoff/padlib.toml and stand in signoff/pending until they are drawn.
 
@@ -146,6 +155,14 @@ The pad pin (x 5 to 75, y 0 to 3, Metal2 to TopMetal2) feeds a primary GGNMOS (2
 | pad | input | Metal2 to TopMetal2 |
 | p2c | output | Metal2 |
 | iovdd, iovss, vdd, vss | supply | the kit's bands, Metal3 to TopMetal2 |
+
+### lode_pad_bidir
+
+The schematic (cells/lode_pad_bidir/lode_pad_bidir.cdl) holds the input path of lode_pad_in, four level shifters from vdd to iovdd, the power-on control, the NAND and NOR decode with separate ngate_p and ngate_n, two-stage gate chains, an output NMOS of 200 um and an output PMOS of 550 um, 100 um of each primary clamp, and pulls of about 50 kohm. doc/lode_pad_bidir.rst gives its design, its figures on the schematic, the power-on study and the comparison with the kit's output pads.
+
+`tclsh char/power_on.tcl [--cdl FILE] [--bench FILE] [--out DIR] [--report FILE] [--corners LIST] [--jobs N]` writes one dc sweep deck per shifter and corner under build/power_on/CORNER/, runs benches/power_seq.sp on the same netlist, and fails when a flip or the release differs by more than 0.02 V between the sweep and the ramp, when a sweep never set its shifter wrong, or when a figure is missing.
+
+`tclsh char/kit_compare.tcl [--corners LIST] [--jobs N] [--out DIR] [--report FILE]` copies the kit's sg13g2_io SPICE netlist into each run folder, drops its dantenna instances there (ngspice stops with a time step too small on their internal nodes) and prints the diodes it left out. The transient is one data cycle, bounded by `stop after` a count of time points, and a kit figure that cannot be measured is printed as not measured with the error. It exits 1 only when a figure of lode_pad_bidir is missing.
 
 ### lode_bondpad
 

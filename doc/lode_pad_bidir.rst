@@ -299,4 +299,5 @@ Checks of the figures
 ---------------------
 
 - Test drive-3.1 (tests/drive.test) simulates one 12.5 um finger of the output NMOS at tt with 3.3 V on its gate and 0.4 V on its drain, 0.1939 mA per um, and requires out_iol at tt to be 200 um times that within 5 %. The bench gives 38.78 mA against 38.78 mA.
+- Tests kit_compare-8.1 to 8.4 hold the kit's figures of reports/kit_compare.csv at tt to its Liberty (delays at 0.1 ns and 15 pF within 10 %, where swapped edges miss, and the rising edge taken on to 18 pF), to the mean charging current of each edge (every pad's peak supply current lies between one and two times it), and to the sink currents of the design review of the first plan.
 - ``make power-on`` fails when a flip or the release differs by more than 0.02 V between the sweep and the ramp. The largest difference is 0.0064 V, on the release at ss.

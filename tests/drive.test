@@ -14,16 +14,7 @@ namespace eval drive_test {
 
 source [file join $drive_test::root char characterise.tcl]
 source [file join $drive_test::root char netlist.tcl]
-
-# measured within share of expected, either side; both must be numbers
-proc drive_test::agrees {measured expected share} {
-    foreach value [list $measured $expected] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "not a current: '$value'"
-        }
-    }
-    return [expr {abs($measured - $expected) <= $share * $expected}]
-}
+source [file join $drive_test::root tests figures.tcl]
 
 # total width in um of the devices on a gate net, from the schematic
 proc drive_test::width {cdl gate model} {
@@ -43,17 +34,17 @@ proc drive_test::fails {script} {
 }
 
 test drive-1.1 {agreement just inside the share passes and just past it fails, above and below} -body {
-    list [drive_test::agrees 10.49 10 0.05] [drive_test::agrees 10.51 10 0.05] \
-        [drive_test::agrees 9.51 10 0.05] [drive_test::agrees 9.49 10 0.05]
+    list [figure_within 10.49 10 0.05] [figure_within 10.51 10 0.05] \
+        [figure_within 9.51 10 0.05] [figure_within 9.49 10 0.05]
 } -result {1 0 1 0}
 
 test drive-1.2 {a factor of 2 either way fails} -body {
-    list [drive_test::agrees 20 10 0.05] [drive_test::agrees 5 10 0.05]
+    list [figure_within 20 10 0.05] [figure_within 5 10 0.05]
 } -result {0 0}
 
-test drive-1.3 {a missing or garbled current fails} -body {
-    list [drive_test::fails {drive_test::agrees "" 10 0.05}] [drive_test::fails {drive_test::agrees 10 1x0 0.05}]
-} -result {{1 {not a current: ''}} {1 {not a current: '1x0'}}}
+test drive-1.3 {a missing or garbled figure fails} -body {
+    list [drive_test::fails {figure_within "" 10 0.05}] [drive_test::fails {figure_within 10 1x0 0.05}]
+} -result {{1 {not a figure: ''}} {1 {not a figure: '1x0'}}}
 
 test drive-2.1 {the schematic's output NMOS is 200 um on ngate_n} -body {
     drive_test::width $drive_test::cdl ngate_n sg13_hv_nmos
@@ -82,7 +73,7 @@ test drive-3.1 {out_iol at tt is the NMOS width times its current per um} -body 
     set measured [dict get $results tt/out_dc iol_ma]
     puts [format "drive-3.1: %.4f mA per um times %g um gives %.2f mA; out_dc gives iol_ma %.2f mA" \
         $per_um [drive_test::width $drive_test::cdl ngate_n sg13_hv_nmos] $expected $measured]
-    list [drive_test::agrees $measured $expected $drive_test::share] [expr {$measured >= 16}]
+    list [figure_within $measured $expected $drive_test::share] [expr {$measured >= 16}]
 } -result {1 1}
 
 cleanupTests

@@ -398,4 +398,72 @@ test kit_compare-7.4 {the copy in a run folder is the kit's netlist less its dan
     list $status [expr {$copy eq [join [lreplace [split $kit \n] 1 1] \n]}] [regexp {\nXd anode cathode dantenna } $kit]
 } -result {0 1 1}
 
+# the kit's figures of the committed comparison, which signoff's rebuilt check
+# holds equal to a fresh run, against the kit's Liberty and a hand calculation
+source [file join $kit_compare_test::root tests figures.tcl]
+
+proc kit_compare_test::committed {corner figure pad} {
+    variable root
+    set channel [open [file join $root reports kit_compare.csv] r]
+    set rows [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    foreach line $rows {
+        lassign [csv::split $line] row_corner row_figure row_pad value
+        if {$row_corner eq $corner && $row_figure eq $figure && $row_pad eq $pad} {
+            return $value
+        }
+    }
+    error "reports/kit_compare.csv has no $figure of $pad at $corner"
+}
+
+# a table of the kit's typical Liberty for c2p to pad of a cell
+proc kit_compare_test::kit_table {cell name} {
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_io lib sg13g2_io_typ_1p2V_3p3V_25C.lib]
+    set cells [liberty::find [lindex [liberty::read $path] 0 3] group cell]
+    set pins [liberty::find [lindex [lsearch -inline -index 2 $cells $cell] 3] group pin]
+    return [char::timing_table [lsearch -inline -index 2 $pins pad] $cell $name]
+}
+
+test kit_compare-8.1 {the kit's delays at tt are its Liberty's at 0.1 ns and 15 pF within 10 %, and swapped edges are not} -body {
+    set pad sg13g2_IOPadOut16mA
+    set rise [kit_compare_test::committed tt tpd_rise_ns $pad]
+    set fall [kit_compare_test::committed tt tpd_fall_ns $pad]
+    set table_rise [char::interpolate {*}[kit_compare_test::kit_table $pad cell_rise] 0.1 15]
+    set table_fall [char::interpolate {*}[kit_compare_test::kit_table $pad cell_fall] 0.1 15]
+    list [figure_within $rise $table_rise 0.1] [figure_within $fall $table_fall 0.1] \
+        [expr {[figure_within $rise $table_fall 0.1] && [figure_within $fall $table_rise 0.1]}]
+} -result {1 1 0}
+
+test kit_compare-8.2 {the kit's rising edge at tt is its Liberty's rise_transition, taken on to 18 pF, within 10 %} -body {
+    set pad sg13g2_IOPadOut16mA
+    lassign [kit_compare_test::kit_table $pad rise_transition] slews loads values
+    set at12 [char::interpolate $slews $loads $values 0.1 12]
+    set at15 [char::interpolate $slews $loads $values 0.1 15]
+    set at18 [expr {$at15 + ($at15 - $at12)}]
+    figure_within [kit_compare_test::committed tt edge_ns $pad] $at18 0.1
+} -result 1
+
+# the mean current that moves 18 pF over 80 % of VDDIO in edge_ns; a peak is
+# at least that, and a peak of twice that or more is not one edge's charge
+test kit_compare-8.3 {every pad's peak supply current at tt lies between one and two times its edge's mean charging current} -body {
+    lmap pad {lode_pad_bidir sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA} {
+        set mean [expr {18.0 * 0.8 * 3.3 / [kit_compare_test::committed tt edge_ns $pad]}]
+        set ratio [expr {[kit_compare_test::committed tt ipeak_ma $pad] / $mean}]
+        expr {$ratio >= 1.0 && $ratio < 2.0}
+    }
+} -result {1 1 1}
+
+# figures of "Design review of the first plan", findings at the first landing,
+# L3: 6.7 mA for the 16 mA pad at tt, 4.1 mA for it at ss and 7.6 mA for the
+# 30 mA pad at ss, all at 0.4 V
+test kit_compare-8.4 {the kit's sink current at 0.4 V is the design review's within 5 %} -body {
+    list [figure_within [kit_compare_test::committed tt iol_ma sg13g2_IOPadOut16mA] 6.7 0.05] \
+        [figure_within [kit_compare_test::committed ss iol_ma sg13g2_IOPadOut16mA] 4.1 0.05] \
+        [figure_within [kit_compare_test::committed ss iol_ma sg13g2_IOPadOut30mA] 7.6 0.05]
+} -result {1 1 1}
+
+test kit_compare-8.5 {a figure the comparison lacks fails, named} -body {
+    kit_compare_test::fails {kit_compare_test::committed tt tpd_rise_ns nokit_pad}
+} -result {1 {reports/kit_compare.csv has no tpd_rise_ns of nokit_pad at tt}}
+
 cleanupTests

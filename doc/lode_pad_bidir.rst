@@ -226,7 +226,7 @@ The peak pad current of each case was printed by the power_seq run of ``make pow
 
 While vdd falls, the control turns the enabled driver off, and the edge on ngate_p or ngate_n couples into the held pad through the output devices' gate to drain capacitance for about a nanosecond. vdd is still above the release voltage there, so the row does not judge it, and the bench prints it as ipeak_low_vddfall_ma and ipeak_high_vddfall_ma.
 
-The fault power_on_removed (tests/faults/power_on_removed.patch) ties por to iovdd. signoff's faults check plants it and the item power_seq/schematic fails with 100.5 mA at tt, because both latch nodes of every shifter rise with iovdd and enable the driver against the held pad.
+The fault power_on_removed (tests/faults/power_on_removed.patch) ties por to iovdd. signoff's faults check plants it and the item power_seq/schematic fails with 100.5 mA at tt. The shifters then wake with iovdd in a state that enables the driver high, against the pad held at 0, and while vdd ramps up from the wrong state the driver drives against both pads until the shifters flip.
 
 Kit output pads on the same bench
 ---------------------------------

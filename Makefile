@@ -1,6 +1,6 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef
-CELLS := lode_pad_in lode_bondpad
+CELLS := lode_pad_in lode_pad_bidir lode_bondpad
 GDS := $(CELLS:%=build/gds/%.gds)
 LAYOUT := layout/padlib.tcl layout/build_cell.tcl layout/pins.tcl spec/kit_geometry.tcl
 
@@ -14,7 +14,7 @@ LIBS := build/lib/lode_pads_typ_1p2V_3p3V_25C.lib build/lib/lode_pads_slow_1p08V
 DATASHEETS := build/reports/datasheet_tt.csv build/reports/datasheet_ss.csv
 VERILOG := build/verilog/lode_pads.v
 
-.PHONY: all gds lef lib verilog update assembly extract kit-lvs power-on kit-compare signoff tests test check clean
+.PHONY: all gds lef lib verilog update assembly extract kit-lvs power-on kit-compare out-tran-time signoff tests test check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -57,7 +57,7 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 lib: $(LIBS)
 
 $(LIBS) $(DATASHEETS) &: char/characterise.tcl char/liberty.tcl char/files.tcl padcheck/jobs.tcl spec/limits.tcl layout/pins.tcl benches/in_dc.sp \
-		$(CHARACTERISED:%=build/extracted/%.spice)
+		$(CHARACTERISED:%=build/extracted/%.spice) build/reports/kit_compare.csv
 	@$(call timed,char,tclsh char/characterise.tcl)
 
 verilog: $(VERILOG)
@@ -80,9 +80,20 @@ build/reports/power_on.csv: char/power_on.tcl benches/power_seq.sp $(BIDIR)
 
 kit-compare: build/reports/kit_compare.csv
 
-build/reports/kit_compare.csv: char/kit_compare.tcl benches/out_tran.sp benches/out_dc.sp $(BIDIR)
+build/reports/kit_compare.csv: char/kit_compare.tcl benches/out_tran.sp benches/out_dc.sp $(BIDIR) \
+		build/extracted/lode_pad_bidir.spice
 	@mkdir -p $(@D)
-	@$(call timed,kit-compare,tclsh char/kit_compare.tcl --report $@)
+	@$(call timed,kit-compare,tclsh char/kit_compare.tcl --netlist build/extracted/lode_pad_bidir.spice --report $@)
+
+# one run of out_tran on lode_pad_bidir's extracted netlist at each corner,
+# timed in the step lines, so that its characterisation grid is budgeted
+# from a measured run
+out-tran-time: build/gds/lode_pad_bidir.gds
+	@mkdir -p build/out_tran_time
+	@$(call timed,out-tran-tt,signoff sim signoff/padlib.toml out_tran --corner tt \
+		--out build/out_tran_time/tt >build/out_tran_time/tt.log 2>&1 || { tail -5 build/out_tran_time/tt.log; false; })
+	@$(call timed,out-tran-ss,signoff sim signoff/padlib.toml out_tran --corner ss \
+		--out build/out_tran_time/ss >build/out_tran_time/ss.log 2>&1 || { tail -5 build/out_tran_time/ss.log; false; })
 
 # built views over the committed ones, after a change that moves them
 update: lef lib verilog power-on kit-compare
@@ -113,6 +124,7 @@ test: gds lef
 	@$(MAKE) --no-print-directory check
 	@$(MAKE) --no-print-directory lib verilog
 	@$(MAKE) --no-print-directory power-on kit-compare
+	@$(MAKE) --no-print-directory out-tran-time
 	@$(MAKE) --no-print-directory signoff
 
 check: gds lef assembly

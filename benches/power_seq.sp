@@ -12,9 +12,11 @@ vssio iovss 0 0
 
 * up to 30 us the inputs set every shifter wrong: driver and both pulls
 * enabled and c2p against the held pad. after that they disable all, until
-* the driver is enabled towards the held level for the power-down at 137 us
+* the driver is enabled towards the held level for the power-down at 137 us;
+* that enable rises over 0.5 us, since with a 0.1 us edge ngspice stops on
+* the time step at the oe shifter's flip on the schematic at tt
 vwrong wrong 0 pwl(0 1 30u 1 30.1u 0)
-vlate late 0 pwl(0 0 137u 0 137.1u 1)
+vlate late 0 pwl(0 0 137u 0 137.5u 1)
 bc2plow c2plow 0 v=v(vdd)*v(wrong)
 bc2phigh c2phigh 0 v=v(vdd)*(1-v(wrong))
 ben c2p_en 0 v=v(vdd)*max(v(wrong), v(late))

@@ -27,6 +27,8 @@ namespace eval kit_compare {
         tpd_fall_ns ns
         mismatch_ns ns
         edge_ns ns
+        swing_v V
+        max_rate_mhz MHz
         ipeak_ma mA
         iol_ma mA
         ioh_ma mA
@@ -253,6 +255,9 @@ proc kit_compare::tran_deck {corner pad ports netlist bench} {
     lappend lines "meas tran tpd_fall trig v(c2p) val=$c2p fall=1 targ v(pad) val=$level fall=1"
     lappend lines "meas tran edge_rise trig v(pad) val=$ten rise=1 targ v(pad) val=$ninety rise=1"
     lappend lines "meas tran edge_fall trig v(pad) val=$ninety fall=1 targ v(pad) val=$ten fall=1"
+    # the swing: the pad just before data falls, less the pad at the end
+    set before [format %g [expr {$lead_ns + $half_ns - 0.05}]]
+    lappend lines "meas tran pad_high find v(pad) at=${before}n" "meas tran pad_low find v(pad) at=${stop}n"
     foreach net {iovdd iovss} source {vddio vssio} {
         lappend lines "meas tran ${net}_max max i($source) from=0 to=${stop}n"
         lappend lines "meas tran ${net}_min min i($source) from=0 to=${stop}n"
@@ -262,7 +267,23 @@ proc kit_compare::tran_deck {corner pad ports netlist bench} {
 }
 
 proc kit_compare::tran_wanted {} {
-    return {sim_points sim_end tpd_rise tpd_fall edge_rise edge_fall iovdd_max iovdd_min iovss_max iovss_min}
+    return {sim_points sim_end tpd_rise tpd_fall edge_rise edge_fall pad_high pad_low iovdd_max iovdd_min iovss_max iovss_min}
+}
+
+# the rate search of benches/out_tran.sp, run as the bench itself on our pad
+proc kit_compare::rate_wanted {} {
+    return {max_rate_mhz}
+}
+
+proc kit_compare::rate_figures {measures} {
+    set rate [value $measures max_rate_mhz]
+    if {$rate eq ""} {
+        return [dict create max_rate_mhz [unmeasured [missing $measures max_rate_mhz]]]
+    }
+    if {$rate <= 0} {
+        return [dict create max_rate_mhz [unmeasured "the rate search gave $rate MHz, not above zero"]]
+    }
+    return [dict create max_rate_mhz [measured $rate]]
 }
 
 # operating points of the dc bench that the pad's ports allow
@@ -453,6 +474,18 @@ proc kit_compare::tran_figures {measures bench} {
         dict set figures edge_ns [measured [expr {max($rise, $fall) * 1e9}] $caveat]
     }
 
+    # the swing is the pad high just before data falls less the pad low at
+    # the end of the run, so it needs the whole run
+    set high [value $measures pad_high]
+    set low [value $measures pad_low]
+    if {$ending ne ""} {
+        dict set figures swing_v [unmeasured "the swing needs the whole run, and the $ending"]
+    } elseif {$high eq "" || $low eq ""} {
+        dict set figures swing_v [unmeasured [missing $measures {pad_high pad_low}]]
+    } else {
+        dict set figures swing_v [measured [expr {$high - $low}]]
+    }
+
     set names {iovdd_max iovdd_min iovss_max iovss_min}
     set currents [lmap name $names {value $measures $name}]
     if {$ending ne ""} {
@@ -578,7 +611,7 @@ proc kit_compare::report {results corners pads} {
 }
 
 proc kit_compare::usage {} {
-    return "kit_compare: usage: tclsh char/kit_compare.tcl \[--out DIR\] \[--report FILE\] \[--corners LIST\] \[--jobs N\] \[--cdl FILE\] \[--kit FILE\] \[--tran-bench FILE\] \[--dc-bench FILE\]"
+    return "kit_compare: usage: tclsh char/kit_compare.tcl \[--out DIR\] \[--report FILE\] \[--corners LIST\] \[--jobs N\] \[--cdl FILE\] \[--netlist FILE\] \[--kit FILE\] \[--tran-bench FILE\] \[--dc-bench FILE\]"
 }
 
 # options, or an error that the caller answers with exit 2
@@ -591,6 +624,7 @@ proc kit_compare::options {arguments} {
         --corners [dict keys [dict get $char::limits corners]] \
         --jobs [exec nproc] \
         --cdl [file join $root cells lode_pad_bidir lode_pad_bidir.cdl] \
+        --netlist "" \
         --kit $kit_netlist \
         --tran-bench [file join $root benches out_tran.sp] \
         --dc-bench [file join $root benches out_dc.sp]]
@@ -613,9 +647,17 @@ proc kit_compare::run {options} {
     set tran [tran_bench [dict get $options --tran-bench]]
     set dc [dc_bench [dict get $options --dc-bench]]
 
-    # our schematic through netlist::from_cdl, the kit's netlist as a copy
-    set cdl [dict get $options --cdl]
-    set texts [dict create $ours [netlist::from_cdl $cdl]]
+    # ours from its extracted netlist if one is given, else its schematic
+    # through netlist::from_cdl; the kit's netlist as a copy
+    set extracted [dict get $options --netlist]
+    if {$extracted ne ""} {
+        if {![file readable $extracted]} {
+            error "no netlist $extracted; run signoff extract first"
+        }
+        set texts [dict create $ours [contents $extracted]]
+    } else {
+        set texts [dict create $ours [netlist::from_cdl [dict get $options --cdl]]]
+    }
     set files [dict create $ours $ours.spice]
     set kit [dict get $options --kit]
     if {![file readable $kit]} {
@@ -655,6 +697,12 @@ proc kit_compare::run {options} {
             set ports [dict get $cells $pad ports]
             lappend jobs [char::job $out $name $pad/tran [tran_deck $corner $pad $ports $netlist $tran] [tran_wanted]]
             lappend jobs [char::job $out $name $pad/dc [dc_deck $corner $pad $ports $netlist $dc] [dc_wanted $ports]]
+            if {$pad eq $ours} {
+                # the bench itself, under a title that names the pad first
+                set deck [split [char::bench_deck $corner [dict get $options --tran-bench] $netlist] \n]
+                set deck [join [lreplace $deck 0 0 "$pad rate search of [file tail [dict get $options --tran-bench]] at $name"] \n]
+                lappend jobs [char::job $out $name $pad/rate $deck [rate_wanted]]
+            }
         }
     }
     set status [jobs::run $jobs [dict get $options --jobs]]
@@ -681,6 +729,8 @@ proc kit_compare::run {options} {
             } else {
                 lappend runs "[dict get $job name]: [format %.0f $points] of [budget] time points, to [format %.4g [expr {$end * 1e9}]] ns"
             }
+        } elseif {$deck eq "rate"} {
+            set figures [rate_figures [measures $text [rate_wanted]]]
         } else {
             set figures [dc_figures [measures $text [dc_wanted $ports]] $pad $ports]
         }
@@ -692,6 +742,12 @@ proc kit_compare::run {options} {
         }
         dict for {name figure} $figures {
             dict set results $corner $pad $name $figure
+        }
+    }
+    foreach name $corners {
+        foreach pad $kit_pads {
+            dict set results $name $pad max_rate_mhz [inapplicable \
+                "the rate search of benches/out_tran.sp runs many cycles, and ngspice stops on the kit's netlist within one"]
         }
     }
     return [dict create results $results pads $pads files $files dropped $dropped cells $cells runs $runs broken $broken]
@@ -722,7 +778,11 @@ proc kit_compare::main {arguments} {
     puts "kit_compare: $ours against the kit's [join $kit_pads { and }] at [join $corners {, }]"
     puts ""
     puts "Netlists, one copy in each run folder $out/CORNER/PAD:"
-    puts "  $ours: [dict get $files $ours], made from [file normalize [dict get $options --cdl]] by netlist::from_cdl (M and R lines made X lines)"
+    if {[dict get $options --netlist] ne ""} {
+        puts "  $ours: [dict get $files $ours], a copy of [file normalize [dict get $options --netlist]]"
+    } else {
+        puts "  $ours: [dict get $files $ours], made from [file normalize [dict get $options --cdl]] by netlist::from_cdl (M and R lines made X lines)"
+    }
     foreach pad $kit_pads {
         puts "  $pad: [dict get $files $pad], a copy of $kit"
     }

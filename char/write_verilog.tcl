@@ -384,6 +384,72 @@ proc write_verilog::module {cell ports directions pins lib} {
     return $lines
 }
 
+# a cell not characterised yet: its model table gives each driven pin a
+# Liberty function, and optionally three_state, pull_up and pull_down, each
+# a Liberty expression; the pulls drive weakly while true, so the driver
+# wins over them, and there is no specify block, since no delay is known
+proc write_verilog::untimed {cell ports directions model} {
+    set lines [list "`timescale 1ns/1ps" "" "`celldefine" "module $cell ([join $ports {, }]);"]
+    foreach port $ports {
+        lappend lines "    [dict get $directions $port] $port;"
+    }
+    lappend lines "" "    // untimed: from the model table of layout/pins.tcl, until $cell has a Liberty"
+    dict for {port direction} $directions {
+        if {$direction eq "output" && ![dict exists $model $port]} {
+            error "$cell: output $port has no entry in the model table"
+        }
+    }
+    dict for {pin entry} $model {
+        set where "$cell model pin $pin"
+        if {![dict exists $directions $pin] || [dict get $directions $pin] ni {output inout}} {
+            error "$where: not an output or inout port"
+        }
+        if {[llength $entry] % 2} {
+            error "$where: entry is not a list of keys and values"
+        }
+        dict for {key value} $entry {
+            if {$key ni {function three_state pull_up pull_down}} {
+                error "$where: unknown key $key"
+            }
+        }
+        if {![dict exists $entry function]} {
+            error "$where has no function"
+        }
+        set nodes {}
+        foreach key {function three_state pull_up pull_down} {
+            if {![dict exists $entry $key]} continue
+            if {[catch {parse_function [dict get $entry $key]} node]} {
+                error "$where $key: $node"
+            }
+            foreach name [names_of $node] {
+                if {![dict exists $directions $name]} {
+                    error "$where $key names $name, which is not a port"
+                }
+            }
+            dict set nodes $key [verilog_of $node]
+        }
+        if {[dict exists $nodes three_state]} {
+            lappend lines "    assign $pin = ([dict get $nodes three_state]) ? 1'bz : ([dict get $nodes function]);"
+        } else {
+            lappend lines "    assign $pin = [dict get $nodes function];"
+        }
+        # drive strengths are for simulators; synthesis, which does not
+        # read them, sees the driver alone
+        if {[dict exists $nodes pull_up] || [dict exists $nodes pull_down]} {
+            lappend lines "`ifndef SYNTHESIS"
+            if {[dict exists $nodes pull_up]} {
+                lappend lines "    bufif1 (weak1, weak0) ($pin, 1'b1, [dict get $nodes pull_up]);"
+            }
+            if {[dict exists $nodes pull_down]} {
+                lappend lines "    bufif1 (weak1, weak0) ($pin, 1'b0, [dict get $nodes pull_down]);"
+            }
+            lappend lines "`endif"
+        }
+    }
+    lappend lines "endmodule" "`endcelldefine"
+    return $lines
+}
+
 proc write_verilog::model {options} {
     set lib [dict get $options --lib]
     lassign [pins [dict get $options --pins]] cell_pins band_pins
@@ -414,7 +480,7 @@ proc write_verilog::model {options} {
         dict set cells $name [lindex $group 3]
     }
     dict for {cell table} $cell_pins {
-        if {[dict exists $cells $cell]} continue
+        if {[dict exists $cells $cell] || [dict exists $table model]} continue
         dict for {pin spec} [dict get $table pins] {
             if {[lindex $spec 0] eq "output"} {
                 error "cell $cell has output $pin but no cell group in $lib"
@@ -434,7 +500,11 @@ proc write_verilog::model {options} {
         if {[llength $lines] > 1} {
             lappend lines ""
         }
-        lappend lines {*}[module $cell $ports $directions $pins $lib]
+        if {![dict exists $cells $cell] && [dict exists $table model]} {
+            lappend lines {*}[untimed $cell $ports $directions [dict get $table model]]
+        } else {
+            lappend lines {*}[module $cell $ports $directions $pins $lib]
+        }
     }
     return [join $lines \n]\n
 }

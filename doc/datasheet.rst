@@ -130,3 +130,33 @@ Notes
 The pad threshold of the delays is 50 % of iovdd, so it lies at 1.65 V at tt and at 1.5 V at ss. The Schmitt trigger switches above it on the rise and below it on the fall, so the fall delay also holds the time the ramp takes from 50 % of iovdd down to vt_fall_v, which grows with the input slew.
 
 One timing deck (slew 0.5 ns, load 20 fF, 14 ns of simulated time at a time step of at most 5 ps) took 2.25 to 2.27 s at tt and 2.20 to 2.49 s at ss in ngspice alone ("Total elapsed time" of three runs each of build/char/tt/slew0.5_load20/deck.sp and build/char/ss/slew0.5_load20/deck.sp, on an 8-core machine running nothing else). A whole characterisation of both corners (18 timing decks, 2 operating-point decks, 2 dc sweeps and 11 rounds of the rate search) took 54 s of wall time with 8 jobs (`make lib`, step char).
+
+lode_pad_bidir beside the kit's output pads
+-------------------------------------------
+
+reports/datasheet_tt.csv and reports/datasheet_ss.csv also hold rows named PAD/FIGURE for lode_pad_bidir, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA. char/characterise.tcl copies them from reports/kit_compare.csv, which ``make kit-compare`` (char/kit_compare.tcl) writes: every pad runs the same circuit of benches/out_tran.sp for one data cycle and the points of benches/out_dc.sp, lode_pad_bidir on its extracted netlist and the kit's pads on a copy of the kit's netlist without its dantenna instances. Each row's run is a folder under build/kit_compare (for example tt/lode_pad_bidir/tran). doc/lode_pad_bidir.rst gives the table and what the kit's netlist could not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60
+
+   * - figure
+     - definition
+   * - swing_v
+     - pad just before data falls, less the pad at the end of the cycle
+   * - iol_ma, ioh_ma
+     - current at 0.4 V from iovss and from iovdd with the driver on
+   * - leak_ua
+     - pad current with the driver and pulls off, the greater of the pad at 0 and at iovdd
+   * - pull_up_ua, pull_down_ua
+     - pad current with one pull on, the pad at the other rail
+   * - tpd_rise_ns, tpd_fall_ns, mismatch_ns
+     - c2p at 0.6 V to the pad at 1.65 V on out_tran's load (3 pF, 0.5 nH, 15 pF), and their difference
+   * - edge_ns
+     - the slower of the pad's 10 to 90 % edges
+   * - ipeak_ma
+     - the peak current from iovdd or into iovss over the cycle
+   * - max_rate_mhz
+     - the highest toggle rate at which the pad swings from 10 to 90 % of iovdd on that load, from out_tran's rate search; lode_pad_bidir only
+
+The cell's characterisation, with its Liberty, its delays in the Verilog model and its own datasheet table, is a later issue.

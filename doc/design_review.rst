@@ -29,7 +29,7 @@ Findings of the first review
      - high
      - With iovdd up and vdd at 0 the level shifters can enable the driver.
      - Power-on control on iovdd forces OE and both pulls off while vdd is low.
-     - On the schematic of lode_pad_bidir: power_seq/schematic, power_seq_release/schematic and power_seq_release_vdd/schematic pass at tt and ss, and fault power_on_removed fails power_seq/schematic (doc/lode_pad_bidir.rst, Power-on control). Under way: the same rows on its layout.
+     - On the extracted netlist of lode_pad_bidir: power_seq, power_seq_release and power_seq_release_vdd pass at tt and ss, and fault power_on_removed, planted in its layout generator and its schematic, fails power_seq with 98.29 mA at tt (doc/lode_pad_bidir.rst, Power-on control). The schematic meets the three rows too.
    * - R4
      - medium
      - A disable arc on a capacitive load is moved only by leakage and never reaches 50 %.
@@ -49,7 +49,7 @@ Findings of the first review
      - high
      - The ring plan used 24 mA and 1 ns where the first-cut driver peaks near 136 mA with 0.6 ns edges.
      - out_tran prints ipeak_ma and edge_ns; the proof ring plan takes the worst of them; bus8 uses the supply pairs the routine returns.
-     - Partly: padcheck/ringplan.tcl returns the pads and pairs from a plan's peak_ma and edge_ns (tests/ringplan.test, fault ringplan_vddio_short), and out_tran prints ipeak_ma and edge_ns (91.2 mA and 0.80 ns at tt on the schematic of lode_pad_bidir). Open, no issue filed: the proof ring plan, its test against the datasheet, and bus8.
+     - Partly: padcheck/ringplan.tcl returns the pads and pairs from a plan's peak_ma and edge_ns (tests/ringplan.test, fault ringplan_vddio_short), and out_tran prints ipeak_ma and edge_ns (90.3 mA and 0.82 ns at tt on the extracted netlist of lode_pad_bidir). Open, no issue filed: the proof ring plan, its test against the datasheet, and bus8.
    * - R8
      - medium
      - The first driver_gates rule failed clean cells (single-input last stages, pull devices, swapped terminals, open-drain pads).
@@ -64,12 +64,12 @@ Findings of the first review
      - high
      - 186 characterisation decks at 150 s each overrun the CI budget.
      - One deck timed per corner before the grids are fixed, rise and fall in one deck, 3 x 3 grids, budgets in core-minutes.
-     - Partly: .ci/run and make print the wall time of every step, including the characterisation (step char). One extracted lode_pad_in deck with rise and fall was timed at each corner, and its times stand in the notes of doc/datasheet.rst. Open: the lode_pad_bidir deck, which sets that cell's grids.
+     - Partly: .ci/run and make print the wall time of every step, including the characterisation (step char). One extracted lode_pad_in deck with rise and fall was timed at each corner, and its times stand in the notes of doc/datasheet.rst. One extracted out_tran run of lode_pad_bidir is timed at each corner in the step lines out-tran-tt and out-tran-ss of ``make test``. Open, no issue filed: its characterisation deck, which sets that cell's grids.
    * - R11
      - high
      - The first-cut output devices did not fit their bands, and L 0.45 um is below the rated lengths at 3.3 V.
      - Rated gate lengths (0.6 um NMOS, 0.5 um PMOS), a 16 mA driver, band height budgets.
-     - For lode_pad_in: signoff drc and lvs pass with 300 um of GGNMOS at L 0.6 um and 300 um of GGPMOS at L 0.5 um in the first two bands. lode_pad_bidir is sized on its schematic at the rated lengths (output NMOS 200 um, output PMOS 550 um, 100 um of each clamp). Under way: its layout, where signoff drc and lvs judge those sizes.
+     - For lode_pad_in: signoff drc and lvs pass with 300 um of GGNMOS at L 0.6 um and 300 um of GGPMOS at L 0.5 um in the first two bands. For lode_pad_bidir: signoff drc and lvs pass with the output NMOS of 200 um and 100 um of GGNMOS at L 0.6 um in one ptap1 ring in the lower iovss band, and the output PMOS of 550 um and 100 um of GGPMOS at L 0.5 um in one ntap1 ring in the iovdd band.
    * - R12
      - low
      - ceil(100 * 0.07) gives 8 in floating point, and the resonance differs from the reference by 0.5 %.
@@ -79,7 +79,7 @@ Findings of the first review
      - medium
      - At ss the 1.65 V threshold is 55 % of 3.0 V and takes about 0.115 ns of the 0.20 ns mismatch limit.
      - The output stage is balanced at ss against that threshold, the offset is stated in the datasheet, and the limit is kept.
-     - On the schematic of lode_pad_bidir: out_mismatch/schematic passes, 0.038 ns at ss and 0.069 ns at tt (doc/lode_pad_bidir.rst). Under way: the row on its layout.
+     - On the extracted netlist of lode_pad_bidir: out_mismatch passes, 0.050 ns at ss and 0.021 ns at tt, and the schematic meets it too, 0.137 ns at ss and 0.043 ns at tt (doc/lode_pad_bidir.rst).
 
 Cases of the second review
 --------------------------

@@ -16,6 +16,7 @@ if {[catch {
     gds write $output
 } message]} {
     puts stderr "build_cell: $message"
+    puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt

@@ -1,5 +1,7 @@
-# size, whether the kit's rail bands run across, and signal pins with their
-# LEF layers and rectangle; read by the generators and by lef/write_lef.tcl
+# size, whether the kit's rail bands run across, signal pins with their LEF
+# layers and rectangle, and for a cell not characterised yet the model table
+# of its untimed Verilog; read by the generators, by lef/write_lef.tcl and by
+# char/write_verilog.tcl
 set cell_pins {
     lode_pad_in {
         size {80 180}
@@ -7,6 +9,25 @@ set cell_pins {
         pins {
             pad {input signal {Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} {5 0 75 3}}
             p2c {output signal {Metal2} {39.8 178 40.2 180}}
+        }
+    }
+    lode_pad_bidir {
+        size {80 180}
+        bands 1
+        pins {
+            pad {inout signal {Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} {5 0 75 3}}
+            c2p {input signal {Metal2} {6.00 178 6.40 180}}
+            c2p_en {input signal {Metal2} {21.16 178 21.56 180}}
+            pu_en {input signal {Metal2} {35.02 178 35.42 180}}
+            pd_en {input signal {Metal2} {51.88 178 52.28 180}}
+            p2c {output signal {Metal2} {63.94 178 64.34 180}}
+        }
+        # the function until the cell is characterised, read by
+        # char/write_verilog.tcl: the driver follows c2p while c2p_en is
+        # high, and the pulls act while the driver is off
+        model {
+            pad {function c2p three_state !c2p_en pull_up pu_en pull_down pd_en}
+            p2c {function pad}
         }
     }
     lode_bondpad {

@@ -51,7 +51,7 @@ proc kit_compare_test::netlist {} {
 # value of - leaves its line out
 proc kit_compare_test::tran {args} {
     set values [dict create sim_points 4220 sim_end 2.1E-08 tpd_rise 2.363893e-09 tpd_fall 2.354189e-09 \
-        edge_rise 7.97358e-10 edge_fall 7.90047e-10 iovdd_max 1.851619e-05 iovdd_min -9.123e-02 \
+        edge_rise 7.97358e-10 edge_fall 7.90047e-10 pad_high 3.29998 pad_low 1.3e-07 iovdd_max 1.851619e-05 iovdd_min -9.123e-02 \
         iovss_max 8.9e-02 iovss_min -1.549702e-04]
     foreach {name value} $args {
         dict set values $name $value
@@ -131,7 +131,7 @@ test kit_compare-1.5 {the diodes of a pad are named by path, with their nets at 
 test kit_compare-2.1 {a whole transient output gives every figure} -body {
     set figures [kit_compare_test::tran_figures [kit_compare_test::tran]]
     dict map {name figure} $figures {dict get $figure state}
-} -result {tpd_rise_ns measured tpd_fall_ns measured mismatch_ns measured edge_ns measured ipeak_ma measured}
+} -result {tpd_rise_ns measured tpd_fall_ns measured mismatch_ns measured edge_ns measured swing_v measured ipeak_ma measured}
 
 test kit_compare-2.2 {a failed measure is not measured, with ngspice's error} -body {
     set text [kit_compare_test::tran edge_fall -]
@@ -233,6 +233,25 @@ test kit_compare-3.6 {an operating point that fails loses its figure, with ngspi
     dict get [kit_compare_test::dc_figures $text [kit_compare_test::ours]] ioh_ma
 } -result {state {not measured} note {Error: &ioh_ma: no such variable.}}
 
+test kit_compare-3.7 {the swing is the high level less the low one, in either order of size} -body {
+    set one [kit_compare_test::tran_figures [kit_compare_test::tran pad_high 3.2 pad_low 0.1]]
+    set two [kit_compare_test::tran_figures [kit_compare_test::tran pad_high 0.1 pad_low 3.2]]
+    list [format %.3f [dict get $one swing_v value]] [format %.3f [dict get $two swing_v value]]
+} -result {3.100 -3.100}
+
+test kit_compare-3.8 {a swing without a level, or from a run that ended early, is not measured} -body {
+    set lost [kit_compare_test::tran_figures [kit_compare_test::tran pad_low -]]
+    set short [kit_compare_test::tran_figures "[kit_compare_test::tran sim_end 1.17575E-08]\ndoAnalyses: TRAN:  Timestep too small; time = 1.17575e-08, timestep = 6.25e-24"]
+    list [dict get $lost swing_v state] [dict get $short swing_v state]
+} -result {{not measured} {not measured}}
+
+test kit_compare-3.9 {the bench's rate search gives the rate, and none, zero or a garbled value is not measured} -body {
+    lmap text {"max_rate_mhz = 177.4" "" "max_rate_mhz = 0" "max_rate_mhz = fast"} {
+        set figure [dict get [kit_compare::rate_figures [kit_compare::measures $text [kit_compare::rate_wanted]]] max_rate_mhz]
+        expr {[dict get $figure state] eq "measured" ? [dict get $figure value] : [dict get $figure state]}
+    }
+} -result {177.4 {not measured} {not measured} {not measured}}
+
 test kit_compare-4.1 {the benches give the load, thresholds and drive points} -body {
     list [kit_compare_test::bench] [kit_compare::dc_bench [file join $kit_compare_test::root benches out_dc.sp]]
 } -result {{cpad 3p lbond 0.5n cload 15p c2p_v 0.6 pad_v 1.65 rise 0.1n fall 0.1n} {vol_v 0.4 voh_drop_v 0.4}}
@@ -328,7 +347,7 @@ proc kit_compare_test::fake {canned} {
     file mkdir $bin
     set path [write bin/ngspice [join [list "#![info nameofexecutable]" \
         "set channel \[open \[lindex \$argv end\]\]" "set deck \[read \$channel\]" "close \$channel" \
-        "set kind \[expr {\[regexp -line {^tran } \$deck\] ? {tran} : {dc}}\]" \
+        "set kind \[expr {\[string match *max_rate_mhz* \$deck\] ? {rate} : \[regexp -line {^tran } \$deck\] ? {tran} : {dc}}\]" \
         "set base \[file join [list $canned] \[lindex \[split \$deck\] 0\].\$kind\]" \
         "set channel \[open \$base\]" "puts \[read \$channel\]" "close \$channel" \
         "exit \[expr {\[file exists \$base.rc\] ? \[string trim \[read \[open \$base.rc\]\]\] : 0}\]"] \n]]
@@ -344,6 +363,7 @@ proc kit_compare_test::canned {name ours {rc {}}} {
     set canned [file join $scratch $name canned]
     write $name/canned/lode_pad_bidir.tran [tran {*}$ours]
     write $name/canned/lode_pad_bidir.dc [dc]
+    write $name/canned/lode_pad_bidir.rate "max_rate_mhz = 177.4"
     if {$rc ne ""} {
         write $name/canned/lode_pad_bidir.dc.rc $rc
     }
@@ -377,7 +397,7 @@ test kit_compare-7.1 {a run with every figure of ours exits 0, and the kit's gap
         [regexp {\nIn sg13g2_IOPadOut16mA, the diodes left out are \(anode to cathode\):\n  Xh.Xd in holder, iovss to pad\n} $output] \
         [dict size $rows] [dict get $rows lode_pad_bidir/tpd_rise_ns] \
         [lrange [dict get $rows sg13g2_IOPadOut16mA/tpd_fall_ns] 0 1] [lindex [dict get $rows sg13g2_IOPadOut30mA/leak_ua] 0]
-} -result {0 1 1 30 {2.364 ns {}} {{not measured} ns} {not applicable}}
+} -result {0 1 1 36 {2.364 ns {}} {{not measured} ns} {not applicable}}
 
 test kit_compare-7.2 {a figure of ours that is missing exits 1, named} -body {
     lassign [kit_compare_test::canned missing {tpd_fall -}] status output rows
@@ -423,6 +443,11 @@ proc kit_compare_test::kit_table {cell name} {
     set pins [liberty::find [lindex [lsearch -inline -index 2 $cells $cell] 3] group pin]
     return [char::timing_table [lsearch -inline -index 2 $pins pad] $cell $name]
 }
+
+test kit_compare-7.5 {the kit's pads have no rate, with the reason} -body {
+    lassign [kit_compare_test::canned rate_kit {}] status output rows
+    lrange [dict get $rows sg13g2_IOPadOut16mA/max_rate_mhz] 0 1
+} -result {{not applicable} MHz}
 
 test kit_compare-8.1 {the kit's delays at tt are its Liberty's at 0.1 ns and 15 pF within 10 %, and swapped edges are not} -body {
     set pad sg13g2_IOPadOut16mA

@@ -377,4 +377,70 @@ test write_verilog-7.1 {committed verilog/lode_pads.v equals a fresh run on the 
         eq [write_verilog_test::read_text [file join $write_verilog_test::root verilog lode_pads.v]]}]
 } -result {0 {} 1}
 
+# a cell with a model table and no Liberty cell: probe_tri, written with
+# its schematic into the scratch folder; entry replaces its model table
+proc write_verilog_test::untimed {name model {extra_pins {}}} {
+    variable cases
+    variable scratch
+    set folder [file join $scratch cells_$name]
+    file delete -force $folder
+    file copy [file join $cases cells] $folder
+    file mkdir [file join $folder probe_tri]
+    write_text [file join $folder probe_tri probe_tri.cdl] \
+        ".SUBCKT probe_tri pad a en up down y iovdd iovss vdd vss\n.ENDS\n"
+    set pins [read_text [file join $cases pins.tcl]]
+    append pins [list dict set cell_pins probe_tri [dict create size {80 180} bands 1 pins [dict merge {
+        pad {inout signal {TopMetal2} {5 0 75 3}}
+        a {input signal {Metal2} {10 178 10.4 180}}
+        en {input signal {Metal2} {12 178 12.4 180}}
+        up {input signal {Metal2} {14 178 14.4 180}}
+        down {input signal {Metal2} {16 178 16.4 180}}
+        y {output signal {Metal2} {18 178 18.4 180}}
+    } $extra_pins] model $model]] \n
+    set path [write_text [file join $scratch pins_$name.tcl] $pins]
+    return [probe [file join $cases base.lib] $name.v --pins $path --cdl $folder]
+}
+
+set write_verilog_test::tri_model {
+    pad {function a three_state !en pull_up up pull_down down}
+    y {function pad}
+}
+
+test write_verilog-8.1 {a cell with a model table and no Liberty cell gets an untimed three-state model with weak pulls} -body {
+    lassign [write_verilog_test::untimed tri $write_verilog_test::tri_model] status output
+    set text [write_verilog_test::read_text [file join $write_verilog_test::scratch tri.v]]
+    regexp {module probe_tri .*?endmodule} $text module
+    list $status $output [regexp -all -inline -line {^ *(?:assign|bufif1|`).*$} $module] [string match *specify* $module]
+} -result {0 {} {{    assign pad = (~en) ? 1'bz : (a);} {`ifndef SYNTHESIS} {    bufif1 (weak1, weak0) (pad, 1'b1, up);} {    bufif1 (weak1, weak0) (pad, 1'b0, down);} `endif {    assign y = pad;}} 0}
+
+test write_verilog-8.2 {a model entry without three_state or pulls is a plain assign} -body {
+    write_verilog_test::untimed plain {pad {function a} y {function !pad}}
+    set text [write_verilog_test::read_text [file join $write_verilog_test::scratch plain.v]]
+    regexp {module probe_tri .*?endmodule} $text module
+    regexp -all -inline -line {^ *(?:assign|bufif1|`).*$} $module
+} -result {{    assign pad = a;} {    assign y = ~pad;}}
+
+test write_verilog-8.3 {a model expression naming what is not a port fails, for each key} -body {
+    list [write_verilog_test::untimed bad_function {pad {function b} y {function pad}}] \
+        [write_verilog_test::untimed bad_pull {pad {function a pull_up upp} y {function pad}}]
+} -result {{1 {write_verilog: probe_tri model pin pad function names b, which is not a port}} {1 {write_verilog: probe_tri model pin pad pull_up names upp, which is not a port}}}
+
+test write_verilog-8.4 {a model entry without a function, or with an unknown key, fails} -body {
+    list [write_verilog_test::untimed no_function {pad {three_state !en} y {function pad}}] \
+        [write_verilog_test::untimed odd_key {pad {function a keeper up} y {function pad}}]
+} -result {{1 {write_verilog: probe_tri model pin pad has no function}} {1 {write_verilog: probe_tri model pin pad: unknown key keeper}}}
+
+test write_verilog-8.5 {an output pin missing from the model table fails} -body {
+    write_verilog_test::untimed no_y {pad {function a}}
+} -result {1 {write_verilog: probe_tri: output y has no entry in the model table}}
+
+test write_verilog-8.6 {a model entry on an input pin fails} -body {
+    write_verilog_test::untimed on_input {pad {function a} y {function pad} en {function a}}
+} -result {1 {write_verilog: probe_tri model pin en: not an output or inout port}}
+
+test write_verilog-8.7 {a garbled model expression fails, naming pin and key} -body {
+    lassign [write_verilog_test::untimed garbled {pad {function a three_state {!(en}} y {function pad}}] status output
+    list $status [string match {write_verilog: probe_tri model pin pad three_state: *} $output]
+} -result {1 1}
+
 cleanupTests

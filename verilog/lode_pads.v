@@ -21,6 +21,31 @@ endmodule
 `timescale 1ns/1ps
 
 `celldefine
+module lode_pad_bidir (pad, c2p, c2p_en, pu_en, pd_en, p2c, iovdd, iovss, vdd, vss);
+    inout pad;
+    input c2p;
+    input c2p_en;
+    input pu_en;
+    input pd_en;
+    output p2c;
+    inout iovdd;
+    inout iovss;
+    inout vdd;
+    inout vss;
+
+    // untimed: from the model table of layout/pins.tcl, until lode_pad_bidir has a Liberty
+    assign pad = (~c2p_en) ? 1'bz : (c2p);
+`ifndef SYNTHESIS
+    bufif1 (weak1, weak0) (pad, 1'b1, pu_en);
+    bufif1 (weak1, weak0) (pad, 1'b0, pd_en);
+`endif
+    assign p2c = pad;
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+
+`celldefine
 module lode_bondpad (pad);
     inout pad;
 endmodule

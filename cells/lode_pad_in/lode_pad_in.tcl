@@ -128,10 +128,10 @@ padlib::ring_to_m3 14.0 66.0 161.2 162.0
 lassign [dict get $lower_tracks rx] - low_y0 low_y1
 lassign [dict get $upper_tracks rx] - high_y0 high_y1
 padlib::via1 67.0 $low_y0 67.6 $low_y1
-padlib::track_span [list $low_y0 $low_y1] 67.0 67.6
+padlib::track_span [list $low_y0 $low_y1 m1 rx] 67.0 67.6
 padlib::rect m2 67.0 $low_y0 67.6 $high_y1
 padlib::via1 67.0 $high_y0 67.6 $high_y1
-padlib::track_span [list $high_y0 $high_y1] 67.0 67.6
+padlib::track_span [list $high_y0 $high_y1 m1 rx] 67.0 67.6
 
 # p2c up to the core edge
 lassign [dict get $upper_tracks p2c] - p2c_y0 p2c_y1
@@ -139,7 +139,7 @@ padlib::via1 39.8 $p2c_y0 40.2 $p2c_y1
 padlib::rect m2 39.8 $p2c_y0 40.2 $height
 padlib::pin p2c m2 {*}[lindex [dict get $pins p2c] 3] output
 
-padlib::track_span [lrange [dict get $lower_tracks pad_int] 1 2] 10.0
+padlib::track_span [list {*}[lrange [dict get $lower_tracks pad_int] 1 2] m1 pad_int] 10.0
 padlib::draw_tracks
 
 # iovss bands joined on the left, iovdd bands on the right; the iovss strap

@@ -10,7 +10,8 @@ lode-padcheck is a set of pad-specific QA decks for IHP SG13G2 and a small 3.3 V
 | `make kit-lvs` | compares every cell of the Makefile's CELLS with its schematic in the kit's KLayout LVS (run_lvs.py) |
 | `make lib verilog` | extracts the characterised cells with `signoff extract`, characterises them at tt and ss and writes the Liberty files, the datasheet figures and the Verilog model under build/ |
 | `make power-on` | sweeps vdd through each level shifter of lode_pad_bidir's schematic and compares the flips and the release with the slow vdd ramp of benches/power_seq.sp, at tt and ss |
-| `make kit-compare` | runs the reference bench and the DC points of lode_pad_bidir's schematic beside the kit's sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA, at tt and ss |
+| `make kit-compare` | runs the reference bench and the DC points of lode_pad_bidir's extracted netlist beside the kit's sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA, and the bench's rate search on lode_pad_bidir, at tt and ss |
+| `make out-tran-time` | times one run of out_tran on lode_pad_bidir's extracted netlist at tt and one at ss (`signoff sim`), printed in the step lines |
 | `make update` | copies the built LEF, Liberty, Verilog, datasheet figures, power-on figures and kit comparison over the committed ones, after a change that moves them |
 | `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check`, `make lib verilog`, `make power-on kit-compare` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
 
@@ -102,7 +103,7 @@ The committed Liberty files, Verilog and datasheet figures are compared with the
 | benches/out_tran.sp | lode_pad_bidir | tpd_rise_ns, tpd_fall_ns and mismatch_ns from c2p at 0.6 V to pad at 1.65 V on 3 pF, 0.5 nH and 15 pF, edge_ns, swing_v, ipeak_ma (peak iovdd or iovss current), and max_rate_mhz from 8 bisection steps of the half period between 0.5 and 20 ns | out_mismatch, out_mismatch_stretch |
 | benches/power_seq.sp | lode_pad_bidir | ipeak_ma for each of four power sequences and each held pad level, the vdd at which each shifter leaves its wrong state, release_v and release_margin_v | power_seq, power_seq_release, power_seq_release_vdd |
 
-The last two rows of power_seq are the project's own, in signoff/padlib.toml. `signoff sim signoff/padlib.toml BENCH` runs a bench at both corners and prints its figures against the rows, and `--schematic` holds it to the schematic while a cell has no layout (lode_pad_bidir's [[cell]] sets `layout = ""` until it is drawn). The transient benches run with gear integration, because trapezoidal integration rings on the bond wire and on the driver gates. Each dc sweep starts from the solution of the point before, which keeps the up and down sweeps of in_dc on their own branches.
+The last two rows of power_seq are the project's own, in signoff/padlib.toml. `signoff sim signoff/padlib.toml BENCH` runs a bench at both corners and prints its figures against the rows, and `--schematic` holds it to the schematic, as the ROW/schematic items of `signoff run` do while a cell has no layout (`layout = ""` in its [[cell]]). The transient benches run with gear integration, because trapezoidal integration rings on the bond wire and on the driver gates. Each dc sweep starts from the solution of the point before, which keeps the up and down sweeps of in_dc on their own branches.
 
 ## Tools
 
@@ -142,7 +143,7 @@ Built files go to build/, which is never committed.
 |---|---|---|---|
 | lode_pad_in | 80 x 180 | pad p2c iovdd iovss vdd vss | drawn and characterised at tt and ss |
 | lode_bondpad | 70 x 70 | pad | drawn |
-| lode_pad_bidir | 80 x 180 (to be drawn) | pad c2p c2p_en pu_en pd_en p2c iovdd iovss vdd vss | schematic, held to out_dc, out_tran and power_seq at tt and ss; not drawn yet |
+| lode_pad_bidir | 80 x 180 | pad c2p c2p_en pu_en pd_en p2c iovdd iovss vdd vss | drawn; drc, lvs, kit LVS, out_dc, out_tran and power_seq met on the extracted netlist at tt and ss; untimed Verilog, no Liberty yet |
 
 The other cells of the library are listed in signoff/padlib.toml and stand in signoff/pending until they are drawn.
 
@@ -158,11 +159,11 @@ The pad pin (x 5 to 75, y 0 to 3, Metal2 to TopMetal2) feeds a primary GGNMOS (2
 
 ### lode_pad_bidir
 
-The schematic (cells/lode_pad_bidir/lode_pad_bidir.cdl) holds the input path of lode_pad_in, four level shifters from vdd to iovdd, the power-on control, the NAND and NOR decode with separate ngate_p and ngate_n, two-stage gate chains, an output NMOS of 200 um and an output PMOS of 550 um, 100 um of each primary clamp, and pulls of about 50 kohm. doc/lode_pad_bidir.rst gives its design, its figures on the schematic, the power-on study and the comparison with the kit's output pads.
+The schematic (cells/lode_pad_bidir/lode_pad_bidir.cdl) holds the input path of lode_pad_in, four level shifters from vdd to iovdd, the power-on control, the NAND and NOR decode with separate ngate_p and ngate_n, two-stage gate chains, an output NMOS of 200 um and an output PMOS of 550 um, 100 um of each primary clamp, and pulls of about 50 kohm. Its layout (cells/lode_pad_bidir/lode_pad_bidir.tcl) places each group of devices in its own tap ring and routes them with the channel router of layout/padlib.tcl. doc/lode_pad_bidir.rst gives its design, its layout, its figures on the extracted netlist and on the schematic, the power-on study and the comparison with the kit's output pads. Its Verilog model in verilog/lode_pads.v is written by char/write_verilog.tcl from the model table in layout/pins.tcl, untimed, until the cell is characterised.
 
 `tclsh char/power_on.tcl [--cdl FILE] [--bench FILE] [--out DIR] [--report FILE] [--corners LIST] [--jobs N]` writes one dc sweep deck per shifter and corner under build/power_on/CORNER/, runs benches/power_seq.sp on the same netlist, and fails when a flip or the release differs by more than 0.02 V between the sweep and the ramp, when a sweep never set its shifter wrong, or when a figure is missing.
 
-`tclsh char/kit_compare.tcl [--corners LIST] [--jobs N] [--out DIR] [--report FILE]` copies the kit's sg13g2_io SPICE netlist into each run folder, drops its dantenna instances there (ngspice stops with a time step too small on their internal nodes) and prints the diodes it left out. The transient is one data cycle, bounded by `stop after` a count of time points, and a kit figure that cannot be measured is printed as not measured with the error. It exits 1 only when a figure of lode_pad_bidir is missing.
+`tclsh char/kit_compare.tcl [--corners LIST] [--jobs N] [--out DIR] [--report FILE] [--netlist FILE]` runs lode_pad_bidir from --netlist (the Makefile gives its extracted netlist), or else from its schematic, copies the kit's sg13g2_io SPICE netlist into each run folder, drops its dantenna instances there (ngspice stops with a time step too small on their internal nodes) and prints the diodes it left out. The transient is one data cycle, bounded by `stop after` a count of time points, and a kit figure that cannot be measured is printed as not measured with the error. It exits 1 only when a figure of lode_pad_bidir is missing.
 
 ### lode_bondpad
 

@@ -452,11 +452,11 @@ proc padlib::route {stubs targets {side below}} {
             via2 {via2 $x0 $ty0 $x1 $ty1}
             via1 {via1 $x0 $ty0 $x1 $ty1}
             track {
-                track_via via1 $x0 $ty0 $x1 $ty1
+                track_via $net via1 $x0 $ty0 $x1 $ty1
                 track_span [list $ty0 $ty1 m1 $net] $x0 $x1
             }
             track3 {
-                track_via via2 $x0 $ty0 $x1 $ty1
+                track_via $net via2 $x0 $ty0 $x1 $ty1
                 track_span [list $ty0 $ty1 m3 $net] $x0 $x1
             }
             default {error "route: unknown target $kind for $net"}
@@ -465,11 +465,11 @@ proc padlib::route {stubs targets {side below}} {
 }
 
 # a via patch where a stub meets its track, drawn by padlib::draw_tracks:
-# patches on one track closer than the cuts' spacing are drawn as one, so
-# that their cuts keep that spacing
-proc padlib::track_via {kind x0 y0 x1 y1} {
+# patches of one net on one track closer than the cuts' spacing are drawn
+# as one, so that their cuts keep that spacing
+proc padlib::track_via {net kind x0 y0 x1 y1} {
     variable track_vias
-    lappend track_vias [list $kind $y0 $y1 $x0 $x1]
+    lappend track_vias [list $kind $y0 $y1 $x0 $x1 $net]
 }
 
 # a track is {y0 y1 layer net}; the spans of one track are drawn as one
@@ -491,11 +491,11 @@ proc padlib::draw_tracks {} {
     set spans {}
     variable track_vias
     set last {}
-    foreach patch [lsort -index 0 [lsort -real -index 1 [lsort -real -index 3 $track_vias]]] {
-        lassign $patch kind y0 y1 x0 x1
-        lassign $last lkind ly0 ly1 lx0 lx1
-        if {$last ne "" && $kind eq $lkind && $y0 == $ly0 && $y1 == $ly1 && $x0 < $lx1 + 0.35} {
-            set last [list $kind $y0 $y1 $lx0 [expr {max($lx1, $x1)}]]
+    foreach patch [lsort -index 5 [lsort -index 0 [lsort -real -index 1 [lsort -real -index 3 $track_vias]]]] {
+        lassign $patch kind y0 y1 x0 x1 net
+        lassign $last lkind ly0 ly1 lx0 lx1 lnet
+        if {$last ne "" && $net eq $lnet && $kind eq $lkind && $y0 == $ly0 && $y1 == $ly1 && $x0 < $lx1 + 0.35} {
+            set last [list $kind $y0 $y1 $lx0 [expr {max($lx1, $x1)}] $net]
             continue
         }
         if {$last ne ""} {
@@ -777,10 +777,10 @@ proc padlib::join_splits {targets below above {w 0.4}} {
         foreach part [list $lower $upper] {
             lassign $part kind ty0 ty1
             if {$kind eq "track3"} {
-                track_via via2 $x $ty0 $xr $ty1
+                track_via $net via2 $x $ty0 $xr $ty1
                 track_span [list $ty0 $ty1 m3 $net] $x $xr
             } else {
-                track_via via1 $x $ty0 $xr $ty1
+                track_via $net via1 $x $ty0 $xr $ty1
                 track_span [list $ty0 $ty1 m1 $net] $x $xr
             }
         }

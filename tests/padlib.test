@@ -222,6 +222,15 @@ test padlib-9.2 {via patches on one track 0.34 apart are drawn as one, 0.36 apar
     lmap shape [padlib_test::painted via1] {lrange $shape 1 3}
 } -result {{1.050 2.050 2.050} {4.050 2.050 4.350} {4.810 2.050 5.050}}
 
+test padlib-9.3 {via patches of two nets on one track are never drawn as one} -setup {
+    padlib_test::reset
+} -body {
+    padlib::track_via a via1 1 2 1.4 2.5
+    padlib::track_via b via1 1.5 2 1.9 2.5
+    padlib::draw_tracks
+    lsort [lmap shape [padlib_test::painted via1] {lrange $shape 1 3}]
+} -result {{1.050 2.050 1.350} {1.550 2.050 1.850}}
+
 test padlib-10.1 {a device narrower than 0.8 um keeps its via patch clear of the far ring edge} -setup {
     padlib_test::reset
 } -body {

@@ -67,8 +67,9 @@ $(VERILOG): char/write_verilog.tcl char/liberty.tcl char/files.tcl build/lib/lod
 	@mkdir -p $(@D)
 	tclsh char/write_verilog.tcl --lib build/lib/lode_pads_typ_1p2V_3p3V_25C.lib --out $@
 
-# lode_pad_bidir on its schematic: shifter flips by dc sweep against power_seq's
-# slow ramp, and the reference bench beside the kit's output pads
+# lode_pad_bidir: shifter flips on its schematic by dc sweep against
+# power_seq's slow ramp, and the reference bench on its extracted netlist
+# beside the kit's output pads
 BIDIR := cells/lode_pad_bidir/lode_pad_bidir.cdl char/netlist.tcl char/characterise.tcl char/files.tcl \
 	padcheck/jobs.tcl spec/limits.tcl
 

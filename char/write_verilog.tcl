@@ -360,11 +360,17 @@ proc write_verilog::pin_groups {cell body directions} {
     return $pins
 }
 
-proc write_verilog::module {cell ports directions pins lib} {
+# the opening lines of a cell's module, with its port declarations
+proc write_verilog::opening {cell ports directions} {
     set lines [list "`timescale 1ns/1ps" "" "`celldefine" "module $cell ([join $ports {, }]);"]
     foreach port $ports {
         lappend lines "    [dict get $directions $port] $port;"
     }
+    return $lines
+}
+
+proc write_verilog::module {cell ports directions pins lib} {
+    set lines [opening $cell $ports $directions]
 
     set assigns {}
     set paths {}
@@ -389,10 +395,7 @@ proc write_verilog::module {cell ports directions pins lib} {
 # a Liberty expression; the pulls drive weakly while true, so the driver
 # wins over them, and there is no specify block, since no delay is known
 proc write_verilog::untimed {cell ports directions model} {
-    set lines [list "`timescale 1ns/1ps" "" "`celldefine" "module $cell ([join $ports {, }]);"]
-    foreach port $ports {
-        lappend lines "    [dict get $directions $port] $port;"
-    }
+    set lines [opening $cell $ports $directions]
     lappend lines "" "    // untimed: from the model table of layout/pins.tcl, until $cell has a Liberty"
     dict for {port direction} $directions {
         if {$direction eq "output" && ![dict exists $model $port]} {

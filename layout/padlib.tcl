@@ -583,22 +583,21 @@ proc padlib::group {flavour x0 y0 supply devices {gap 0.6} {edge 1.6} {min_heigh
 
 # tracks of one channel between two rows of rings
 #   below: stubs ending at y0 (the top edges of the rings under the channel),
-#   above: stubs ending at y1; fixed: targets of padlib::route that take no
-#   track; each other net gets one metal1 track, filled from the bottom by the
-#   left edge of its stubs, and a net whose stub from below meets a stub of
-#   another net from above in x lies on a lower track than that net
+#   above: stubs ending at y1; each net gets one metal1 track, filled from
+#   the bottom by the left edge of its stubs, and a net whose stub from below
+#   meets a stub of another net from above in x lies on a lower track than
+#   that net
 #   returns the targets; the stubs are routed to them with padlib::route
-#   bottom: nets given the lowest tracks in this order, before the others
 #   gap: a y range free of metal3 bands, where each track also has a metal3
 #   layer, reached by via2 from the stubs
 #   where stubs cross in a cycle, a net of the cycle is split into the part
 #   its stubs from below reach and the part its stubs from above reach, each
 #   on a track of its own, which padlib::join_splits joins; its target is
 #   then {split LOWER UPPER}
-proc padlib::channel {y0 y1 below above {fixed {}} {bottom {}} {gap {}} {pitch 1.2} {height 0.5} {margin 0.6}} {
+proc padlib::channel {y0 y1 below above {gap {}} {pitch 1.2} {height 0.5} {margin 0.6}} {
     set split {}
     while {1} {
-        if {![catch {assign_tracks $y0 $y1 $below $above $fixed $bottom $gap $pitch $height $margin $split} result options]} {
+        if {![catch {assign_tracks $y0 $y1 $below $above $gap $pitch $height $margin $split} result options]} {
             break
         }
         set code [dict get $options -errorcode]
@@ -632,7 +631,7 @@ proc padlib::channel {y0 y1 below above {fixed {}} {bottom {}} {gap {}} {pitch 1
     return $targets
 }
 
-proc padlib::assign_tracks {y0 y1 below above fixed bottom gap pitch height margin split} {
+proc padlib::assign_tracks {y0 y1 below above gap pitch height margin split} {
     variable stub_space
     set spans [dict create]
     set preds [dict create]
@@ -648,7 +647,6 @@ proc padlib::assign_tracks {y0 y1 below above fixed bottom gap pitch height marg
     }
     foreach stub $sided {
         lassign $stub side net a b
-        if {[dict exists $fixed $net]} continue
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] lo hi
             dict set spans $net [list [expr {min($lo, $a)}] [expr {max($hi, $b)}]]
@@ -659,25 +657,19 @@ proc padlib::assign_tracks {y0 y1 below above fixed bottom gap pitch height marg
     }
     foreach low $sided {
         lassign $low lside lnet la lb
-        if {$lside ne "below" || [dict exists $fixed $lnet]} continue
+        if {$lside ne "below"} continue
         foreach high $sided {
             lassign $high hside hnet ha hb
-            if {$hside ne "above" || [dict exists $fixed $hnet]} continue
+            if {$hside ne "above"} continue
             if {[string map {/lo {} /hi {}} $hnet] eq [string map {/lo {} /hi {}} $lnet]} continue
             if {$la < $hb + $stub_space && $ha < $lb + $stub_space} {
                 dict lappend preds $hnet $lnet
             }
         }
     }
-    set targets $fixed
+    set targets {}
     set done {}
     set track 0
-    foreach net $bottom {
-        set ty0 [expr {$y0 + $margin + $track * $pitch}]
-        dict set targets $net [list track $ty0 [expr {$ty0 + $height}]]
-        lappend done $net
-        incr track
-    }
     while {[dict size $spans] > [llength $done]} {
         set ready {}
         dict for {net span} $spans {
@@ -857,15 +849,6 @@ proc padlib::free_column {net y0 y1 x0 x1 {w 0.4} {near ""}} {
     return [snap $x]
 }
 
-# a supply stub from a channel's track to a ring edge of that supply, at the
-# first free x from x0 on; returns the stub for padlib::channel's side that
-# the edge lies on (edge_y0 edge_y1 is the ring edge, y the channel's edge)
-proc padlib::tie {net x0 x1 y edge_y0 edge_y1 {w 0.6}} {
-    set x [free_column $net [expr {min($y, $edge_y0)}] [expr {max($y, $edge_y1)}] $x0 $x1 $w]
-    via1 $x $edge_y0 [expr {$x + $w}] $edge_y1
-    claim $net $x $edge_y0 [expr {$x + $w}] $edge_y1
-    return [list $net $x [expr {$x + $w}] $y]
-}
 
 # metal2 of one net closer than its spacing to itself, closed with metal2 so
 # that no notch is left between them
@@ -946,22 +929,12 @@ proc padlib::risers {channels specs {w 0.4}} {
     return $extra
 }
 
-# free x intervals for a riser w wide over y0 to y1, for planning
-proc padlib::free_intervals {net y0 y1 x0 x1 {w 0.4}} {
-    set result {}
-    set start ""
-    for {set x $x0} {$x + $w <= $x1} {set x [expr {$x + 0.05}]} {
-        set ok [expr {![catch {free_column $net $y0 $y1 $x [expr {$x + $w + 0.001}] $w}]}]
-        if {$ok && $start eq ""} {set start $x}
-        if {!$ok && $start ne ""} {lappend result [format %.2f-%.2f $start $x]; set start ""}
-    }
-    if {$start ne ""} {lappend result [format %.2f-%.2f $start $x]}
-    return $result
-}
 
-# a tie as padlib::tie, at the first free x from x0 on where the channel
-# y0 y1 with the stubs below and above still has tracks for every net
-#   kind via2 ties to a metal3 band over edge_y0 edge_y1 instead of a ring
+# a supply stub from a channel to a ring edge of that supply (edge_y0 to
+# edge_y1, via1) or to a metal3 band over it (via2), at the first free x
+# from x0 on where the channel y0 y1 with the stubs below and above still
+# has tracks for every net; y is the stub's end at the channel, on side;
+# returns the stub
 proc padlib::tie_routable {net x0 x1 y edge_y0 edge_y1 side y0 y1 below above {w 0.6} {kind via1}} {
     set x $x0
     set first ""
@@ -971,7 +944,7 @@ proc padlib::tie_routable {net x0 x1 y edge_y0 edge_y1 side y0 y1 below above {w
         }
         set stub [list $net $x [expr {$x + $w}] $y]
         lappend $side $stub
-        if {![catch {channel $y0 $y1 $below $above {} {} {} 1.0} message]} {
+        if {![catch {channel $y0 $y1 $below $above {} 1.0} message]} {
             $kind $x $edge_y0 [expr {$x + $w}] $edge_y1
             claim $net $x $edge_y0 [expr {$x + $w}] $edge_y1
             return $stub
@@ -999,9 +972,18 @@ proc padlib::riser_column {net y0 y1 span_y0 span_y1 x0 x1 w near} {
 }
 
 # a supply strap on metal2 from y0 to y1 in the first free column from x0
-# on, w wide, with a via patch {kind py0 py1} at each place it meets its net
-proc padlib::strap {net y0 y1 x0 x1 w patches} {
-    set x [free_column $net $y0 $y1 $x0 $x1 $w]
+# on, w wide, with a via patch {kind py0 py1} at each place it meets its net;
+# the column is kept clear over check_y0 to check_y1 where given, which for
+# a strap straight through a channel placed before its tracks takes in the
+# stubs of the rows on either side
+proc padlib::strap {net y0 y1 x0 x1 w patches {check_y0 ""} {check_y1 ""}} {
+    if {$check_y0 eq ""} {
+        set check_y0 $y0
+    }
+    if {$check_y1 eq ""} {
+        set check_y1 $y1
+    }
+    set x [free_column $net $check_y0 $check_y1 $x0 $x1 $w]
     set xr [expr {$x + $w}]
     riser $net $x $xr $y0 $y1
     foreach patch $patches {

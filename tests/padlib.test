@@ -109,37 +109,37 @@ proc padlib_test::tracks {targets} {
 }
 
 test padlib-5.1 {nets whose stubs do not meet in x share the lowest track} -body {
-    padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0}} {{b 3 3.4 10}} {} {} {} 1.0]
+    padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0}} {{b 3 3.4 10}} {} 1.0]
 } -result {a {track 0.6} b {track 0.6}}
 
 test padlib-5.2 {a stub from below under one from above puts its net lower, in both orders} -body {
-    list [padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0}} {{b 1.2 1.6 10}} {} {} {} 1.0]] \
-        [padlib_test::tracks [padlib::channel 0 10 {{b 1 1.4 0}} {{a 1.2 1.6 10}} {} {} {} 1.0]]
+    list [padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0}} {{b 1.2 1.6 10}} {} 1.0]] \
+        [padlib_test::tracks [padlib::channel 0 10 {{b 1 1.4 0}} {{a 1.2 1.6 10}} {} 1.0]]
 } -result {{a {track 0.6} b {track 1.6}} {a {track 1.6} b {track 0.6}}}
 
 test padlib-5.3 {stubs 0.31 apart in x set no order, and the left edge goes first; 0.29 apart set one} -body {
-    list [padlib_test::tracks [padlib::channel 0 10 {{a 5 5.4 0}} {{b 0 0.4 10} {b 5.71 6.1 10}} {} {} {} 1.0]] \
-        [padlib_test::tracks [padlib::channel 0 10 {{a 5 5.4 0}} {{b 0 0.4 10} {b 5.69 6.1 10}} {} {} {} 1.0]]
+    list [padlib_test::tracks [padlib::channel 0 10 {{a 5 5.4 0}} {{b 0 0.4 10} {b 5.71 6.1 10}} {} 1.0]] \
+        [padlib_test::tracks [padlib::channel 0 10 {{a 5 5.4 0}} {{b 0 0.4 10} {b 5.69 6.1 10}} {} 1.0]]
 } -result {{a {track 1.6} b {track 0.6}} {a {track 0.6} b {track 1.6}}}
 
 test padlib-5.4 {stubs that cross in a cycle split one net onto two tracks} -body {
-    padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0} {b 5 5.4 0}} {{b 1 1.4 10} {a 5 5.4 10}} {} {} {} 1.0]
+    padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0} {b 5 5.4 0}} {{b 1 1.4 10} {a 5 5.4 10}} {} 1.0]
 } -result {a {split {track 0.6} {track 2.6}} b {track 1.6}}
 
 test padlib-5.5 {a channel one track short fails, naming what is left over} -body {
-    padlib::channel 0 2.5 {{a 1 1.4 0} {b 3 3.4 0}} {{b 1 1.4 2.5} {c 3 3.4 2.5}} {} {} {} 1.0
+    padlib::channel 0 2.5 {{a 1 1.4 0} {b 3 3.4 0}} {{b 1 1.4 2.5} {c 3 3.4 2.5}} {} 1.0
 } -returnCodes error -match glob -result {channel 0 2.5: needs more than 1 tracks; left over: *}
 
 test padlib-5.6 {in a metal3 gap a second net at the same x takes the metal3 track of that level} -body {
-    padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0}} {{b 2 2.4 10}} {} {} {-1 11} 1.0]
+    padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0}} {{b 2 2.4 10}} {-1 11} 1.0]
 } -result {a {track 0.6} b {track 0.6}}
 
 test padlib-5.7 {in a metal3 gap, nets whose spans overlap share a level on both layers} -body {
-    padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0} {a 6 6.4 0}} {{b 3 3.4 10}} {} {} {-1 11} 1.0]
+    padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0} {a 6 6.4 0}} {{b 3 3.4 10}} {-1 11} 1.0]
 } -result {a {track 0.6} b {track3 0.6}}
 
 test padlib-5.8 {without a gap those nets take two levels} -body {
-    padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0} {a 6 6.4 0}} {{b 3 3.4 10}} {} {} {} 1.0]
+    padlib_test::tracks [padlib::channel 0 10 {{a 1 1.4 0} {a 6 6.4 0}} {{b 3 3.4 10}} {} 1.0]
 } -result {a {track 0.6} b {track 1.6}}
 
 test padlib-6.1 {a column is the free one nearest to near, on either side of a claim} -setup {
@@ -197,7 +197,7 @@ test padlib-8.1 {a split net's tracks are joined by a column within both tracks'
 } -body {
     set below {{a 1 1.4 0} {b 5 5.4 0}}
     set above {{b 1 1.4 10} {a 5 5.4 10}}
-    set targets [padlib::channel 0 10 $below $above {} {} {} 1.0]
+    set targets [padlib::channel 0 10 $below $above {} 1.0]
     padlib::route $below $targets below
     padlib::route $above $targets above
     padlib::join_splits $targets $below $above

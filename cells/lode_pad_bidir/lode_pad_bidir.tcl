@@ -284,35 +284,22 @@ padlib::strap iovss [expr {$pr1_y1 - 0.8}] [expr {$poc_y0 + 0.8}] [expr {max($pr
     [expr {min($pr1_x1, $poc_x1) - 0.2}] 0.6 \
     [list [list via1 [expr {$pr1_y1 - 0.8}] $pr1_y1] [list via1 $poc_y0 [expr {$poc_y0 + 0.8}]]]
 
-# straps straight through a channel, placed before its tracks: the column is
-# kept clear from check_y0 to check_y1, so that no stub of the rows on either
-# side of the channel meets it
-proc through_strap {net x0 x1 check_y0 y0 y1 patches {check_y1 ""}} {
-    if {$check_y1 eq ""} {
-        set check_y1 $y1
-    }
-    set x [padlib::free_column $net $check_y0 $check_y1 $x0 $x1 0.6]
-    padlib::riser $net $x [expr {$x + 0.6}] $y0 $y1
-    foreach patch $patches {
-        lassign $patch kind py0 py1
-        padlib::$kind $x $py0 [expr {$x + 0.6}] $py1
-    }
-}
+# straps straight through a channel, placed before its tracks
 #   the latch PMOS row to the iovdd band under the first upper channel
 set pr3_top [lindex [dict get $pr3 box] 3]
 foreach ring {t1a t1b t1c} {
     lassign [dict get [set $ring] box] rx0 ry0 rx1
-    through_strap iovdd [expr {$rx0 + 1.0}] [expr {$rx1 - 1.0}] $pr3_top 117.9 [expr {$ry0 + 0.8}] \
-        [list {via2 117.9 118.9} [list via1 $ry0 [expr {$ry0 + 0.8}]]]
+    padlib::strap iovdd 117.9 [expr {$ry0 + 0.8}] [expr {$rx0 + 1.0}] [expr {$rx1 - 1.0}] 0.6 \
+        [list {via2 117.9 118.9} [list via1 $ry0 [expr {$ry0 + 0.8}]]] $pr3_top
 }
 #   the power-on NMOS up to the iovss band over the first channel
-through_strap iovss [expr {$poc_x0 + 0.2}] [expr {$poc_x1 - 0.2}] [expr {$poc_y1 - 0.8}] [expr {$poc_y1 - 0.8}] 127.8 \
-    [list [list via1 [expr {$poc_y1 - 0.8}] $poc_y1] {via2 126.3 127.6}] [expr {$t1_y0 + 0.1}]
+padlib::strap iovss [expr {$poc_y1 - 0.8}] 127.8 [expr {$poc_x0 + 0.2}] [expr {$poc_x1 - 0.2}] 0.6 \
+    [list [list via1 [expr {$poc_y1 - 0.8}] $poc_y1] {via2 126.3 127.6}] [expr {$poc_y1 - 0.8}] [expr {$t1_y0 + 0.1}]
 #   the keeper row to the iovss band over the latch PMOS, twice; the rings
 #   of that row all share an edge with the pull-down row's ring
 foreach ring {t2a t2a} {
     lassign [dict get [set $ring] box] rx0 ry0 rx1
-    through_strap iovss [expr {$rx0 + 1.0}] [expr {$rx1 - 1.0}] 132.6 132.6 [expr {$ry0 + 0.8}] \
+    padlib::strap iovss 132.6 [expr {$ry0 + 0.8}] [expr {$rx0 + 1.0}] [expr {$rx1 - 1.0}] 0.6 \
         [list {via2 132.6 133.8} [list via1 $ry0 [expr {$ry0 + 0.8}]]]
 }
 
@@ -407,7 +394,7 @@ set targets [dict create]
 dict for {name span} $channels {
     lassign [dict get $sides $name] below above
     set gap [dict get {lc {} prc {} ch1 {119.0 126.0} ch2 {134.0 140.0} ch3 {158.0 160.0}} $name]
-    set t [padlib::channel {*}$span $below $above {} {} $gap 1.0]
+    set t [padlib::channel {*}$span $below $above $gap 1.0]
     padlib::route $below $t below
     padlib::route $above $t above
     padlib::join_splits $t $below $above

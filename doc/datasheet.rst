@@ -160,3 +160,44 @@ reports/datasheet_tt.csv and reports/datasheet_ss.csv also hold rows named PAD/F
      - the highest toggle rate at which the pad swings from 10 to 90 % of iovdd on that load, from out_tran's rate search; lode_pad_bidir only
 
 The cell's characterisation, with its Liberty, its delays in the Verilog model and its own datasheet table, is a later issue.
+
+lode_pad_vddio beside the kit's VDDIO pad
+-----------------------------------------
+
+reports/clamp_compare.csv holds the rail clamp figures of lode_pad_vddio and the kit's sg13g2_IOPadIOVdd from one run of ``make clamp-compare`` (char/clamp_compare.tcl): benches/clamp_dc.sp and benches/clamp_pulse.sp on lode_pad_vddio's extracted netlist and on a copy of the kit's netlist, changed as its notes say. Each row's run is a folder under build/clamp_compare (for example tt/sg13g2_IOPadIOVdd/clamp_pulse). doc/lode_pad_vddio.rst gives the design and its own rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+     - lode_pad_vddio tt
+     - kit tt
+     - lode_pad_vddio ss
+     - kit ss
+   * - leak_ua
+     - iovdd current at the corner's supplies
+     - 4.15e-5
+     - 8.22e-5
+     - 0.0092
+     - 0.0077
+   * - ramp_ma
+     - peak iovdd current while iovdd ramps from 0 in 10 us
+     - 0.0052
+     - 0.0021
+     - 0.0030
+     - 0.0021
+   * - clamp_v (V)
+     - peak of iovdd under 1.33 A with 10 ns edges and a 100 ns top, unpowered
+     - 3.65
+     - 7.88
+     - 4.59
+     - 8.84
+   * - on_time_us
+     - from the midpoint of a 10 ns iovdd step until the clamp gate falls through VDDIO/2
+     - 0.368
+     - 0.367
+     - 0.365
+     - 0.416
+
+The kit's clamp is 757 um (172 fingers of 4.4 um) behind one inverter, so under the same 1.33 A it holds iovdd near 7.9 V at tt, against the 2508 um of lode_pad_vddio. Both pads are 80 x 180 um.

@@ -166,16 +166,23 @@ proc padlib::fingers {flavour x0 y0 nf w l args} {
         gates $gates comb [list [lindex $gates 0 0] $comb_y0 [lindex $gates end 1] $comb_y1]]
 }
 
-# rppd standing upright: head contact at the bottom, body of w by l above it
+# rppd or rhigh standing upright: head contact at the bottom, body of w by
+# l above it
+#   magic writes both alike, so an rhigh body carries the text rhigh, from
+#   which layout/finish.rb adds its nSD and which it then removes
 #   returns the metal1 terminals {bottom top}
-proc padlib::rppd {x0 y0 w l} {
+proc padlib::resistor {type x0 y0 w l} {
     set head 0.43
     set body_y0 [expr {$y0 + $head}]
     set body_y1 [expr {$body_y0 + $l}]
     set x1 [expr {$x0 + $w}]
     rect poly $x0 $y0 $x1 $body_y0
     rect poly $x0 $body_y1 $x1 [expr {$body_y1 + $head}]
-    rect rppd $x0 $body_y0 $x1 $body_y1
+    rect $type $x0 $body_y0 $x1 $body_y1
+    if {$type eq "rhigh"} {
+        box values [snap $x0]um [snap $body_y0]um [snap $x1]um [snap $body_y1]um
+        label rhigh c xres
+    }
     set terminals {}
     foreach cy [list [expr {$y0 + 0.07}] [expr {$body_y1 + 0.2}]] {
         rect pc [expr {$x0 + 0.07}] $cy [expr {$x1 - 0.07}] [expr {$cy + 0.16}]
@@ -236,8 +243,10 @@ proc padlib::bands {geometry width {topmetal2 {}}} {
                 if {$upper eq "TopMetal2" && $topmetal2 ne ""} {
                     foreach stub $topmetal2 {
                         lassign $stub snet sx0 sy0 sx1 sy1
-                        if {$snet eq $net && $sy0 < $y1 && $sy1 > $y0} {
-                            band_cuts $lower $upper $sx0 [expr {max($y0, $sy0)}] $sx1 [expr {min($y1, $sy1)}]
+                        set cy0 [expr {max($y0, $sy0)}]
+                        set cy1 [expr {min($y1, $sy1)}]
+                        if {$snet eq $net && $cy1 > $cy0} {
+                            band_cuts $lower $upper $sx0 $cy0 $sx1 $cy1
                         }
                     }
                 } else {
@@ -264,11 +273,16 @@ proc padlib::band_edge {bands layer y side} {
 }
 
 # cut strips across one overlap, clear of the cell edges
+#   an overlap too small to hold one cut gets none
 proc padlib::band_cuts {lower upper x0 y0 x1 y1} {
     variable metals
     variable cuts
+    variable cut_min
     set cut [lindex $cuts [lsearch $metals [magic_layer $lower]]]
     set inset [expr {[cut_inset $cut] + 0.3}]
+    if {$x1 - $x0 - 2 * $inset < [dict get $cut_min $cut] || $y1 - $y0 - 2 * $inset < [dict get $cut_min $cut]} {
+        return
+    }
     box values [snap [expr {$x0 + $inset}]]um [snap [expr {$y0 + $inset}]]um \
         [snap [expr {$x1 - $inset}]]um [snap [expr {$y1 - $inset}]]um
     paint $cut

@@ -1,7 +1,12 @@
 # size, whether the kit's rail bands run across, signal pins with their LEF
-# layers and rectangle, and for a cell not characterised yet the model table
-# of its untimed Verilog; read by the generators, by lef/write_lef.tcl and by
+# layers and rectangle, for a supply pad the net its pad pin is bonded to and
+# the kit cell whose TopMetal2 stubs it repeats, and for a cell not
+# characterised yet the model table of its untimed Verilog (the driver
+# follows c2p while c2p_en is high, and the pulls act while the driver is
+# off); read by the generators, by lef/write_lef.tcl and by
 # char/write_verilog.tcl
+#   a comment inside a cell's braces would be read as dict words, so the
+#   comments stand here
 set cell_pins {
     lode_pad_in {
         size {80 180}
@@ -22,13 +27,16 @@ set cell_pins {
             pd_en {input signal {Metal2} {51.88 178 52.28 180}}
             p2c {output signal {Metal2} {63.94 178 64.34 180}}
         }
-        # the function until the cell is characterised, read by
-        # char/write_verilog.tcl: the driver follows c2p while c2p_en is
-        # high, and the pulls act while the driver is off
         model {
             pad {function c2p three_state !c2p_en pull_up pu_en pull_down pd_en}
             p2c {function pad}
         }
+    }
+    lode_pad_vddio {
+        size {80 180}
+        bands 1
+        supply {iovdd sg13g2_IOPadIOVdd}
+        pins {}
     }
     lode_bondpad {
         size {70 70}

@@ -41,6 +41,19 @@ proc macro {name table geometry} {
         lappend lines "  END $pin"
     }
 
+    # a supply pad's pad pin belongs to its supply, and its TopMetal2 bands
+    # are those of the kit cell it follows, edge stubs where its strap
+    # crosses them
+    set supply ""
+    if {[dict exists $table supply]} {
+        lassign [dict get $table supply] supply kit_cell
+        set pad_top [lindex [dict get $geometry pad_pin] 3]
+        set topmetal2 [lmap piece [dict get $geometry supply_topmetal2 $kit_cell] {
+            if {[lindex $piece 4] <= $pad_top} continue
+            set piece
+        }]
+    }
+
     # rail bands, one port each
     set tops [dict create]
     if {[dict get $table bands]} {
@@ -49,12 +62,26 @@ proc macro {name table geometry} {
             lappend lines "  PIN $pin"
             lappend lines "    DIRECTION [string toupper $direction] ;"
             lappend lines "    USE [string toupper $use] ;"
+            if {$pin eq $supply} {
+                lappend lines {*}[port [dict get $geometry pad_pin_layers] [dict get $geometry pad_pin]]
+            }
             foreach band [dict get $geometry bands] {
                 lassign $band net layer y0 y1
                 if {$net ne $pin} continue
+                if {$layer eq "TopMetal2" && $supply ne ""} continue
                 lappend lines {*}[port [list $layer] [list 0 $y0 $width $y1]]
                 if {![dict exists $tops $layer] || $y1 > [dict get $tops $layer]} {
                     dict set tops $layer $y1
+                }
+            }
+            if {$supply ne ""} {
+                foreach piece $topmetal2 {
+                    lassign $piece net x0 y0 x1 y1
+                    if {$net ne $pin} continue
+                    lappend lines {*}[port TopMetal2 [list $x0 $y0 $x1 $y1]]
+                    if {![dict exists $tops TopMetal2] || $y1 > [dict get $tops TopMetal2]} {
+                        dict set tops TopMetal2 $y1
+                    }
                 }
             }
             lappend lines "  END $pin"

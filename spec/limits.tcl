@@ -32,6 +32,18 @@ dict set limits out_leak_max_ua 1
 # drives about 2 uA through the pad's junction capacitance
 dict set limits power_seq_max_ma 1
 
+# rail clamps: leakage at the corner's supplies, supply current while the
+# rail ramps from 0 in 10 us, and the clamp voltage under a 1.33 A pulse with
+# 10 ns rise, about 1.5 times the domain's supply on thick oxide and 2.5 times
+# on thin oxide
+dict set limits clamp_leak_max_ua 1
+dict set limits clamp_ramp_max_ma 1
+dict set limits clamp_ramp_us 10
+dict set limits clamp_pulse_a 1.33
+dict set limits clamp_pulse_rise_ns 10
+dict set limits clamp_iovdd_max_v 5.0
+dict set limits clamp_vdd_max_v 3.0
+
 # per via layer in a supply pad's own band stack
 dict set limits via_count_min {Via3 500 Via4 500 TopVia1 143 TopVia2 20}
 

@@ -220,10 +220,11 @@ test padcheck-2.3 {a LEF without a ground pin fails} -body {
     padcheck::lef_nets [padcheck_test::write [file join $padcheck_test::scratch lef no_ground.lef] [string map {"USE GROUND" "USE POWER"} $text]]
 } -returnCodes error -match glob -result {*no_ground.lef: no macro has grounds}
 
-test padcheck-2.4 {a LEF with a macro never closed fails} -body {
+test padcheck-2.4 {a LEF whose last macro is never closed fails} -body {
     set text [padcheck_test::read_lef]
-    padcheck::lef_nets [padcheck_test::write [file join $padcheck_test::scratch lef open.lef] [string map {"END lode_pad_in\n" ""} $text]]
-} -returnCodes error -match glob -result {*open.lef:*MACRO lode_pad_in is closed by*}
+    set last [lindex [regexp -all -inline -line {^END (lode_\w+)$} $text] end]
+    padcheck::lef_nets [padcheck_test::write [file join $padcheck_test::scratch lef open.lef] [string map [list "END $last\n" ""] $text]]
+} -returnCodes error -match glob -result {*open.lef:*MACRO lode_* is closed by*}
 
 # the harness with a stand-in klayout
 

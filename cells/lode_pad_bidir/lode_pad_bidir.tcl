@@ -306,7 +306,7 @@ foreach ring {t2a t2a} {
 # isolation resistor under the left trunk, below the lower channel: its
 # head on the pad through the trunk, its foot on metal1 out to the stub of
 # the first receiver stripe, which is pad_int
-set terminals [padlib::rppd 5.6 [expr {$lc_y0 - 3.0}] 2.0 1.66]
+set terminals [padlib::resistor rppd 5.6 [expr {$lc_y0 - 3.0}] 2.0 1.66]
 lassign [lindex $terminals 0] - - - bottom_y1
 padlib::via1 5.7 [expr {$lc_y0 - 3.1}] 7.5 [expr {$bottom_y1 + 0.05}]
 lassign [lindex $terminals 1] - top_y0 - top_y1

@@ -27,7 +27,7 @@ padlib::bands $kit_geometry $width
 padlib::pad_pin pad {*}[lindex [dict get $pins pad] 3]
 
 # isolation resistor, from the left trunk to pad_int
-set terminals [padlib::rppd 10.0 102.0 2.0 $rppd_l]
+set terminals [padlib::resistor rppd 10.0 102.0 2.0 $rppd_l]
 padlib::via1 10.1 101.4 11.9 102.1
 padlib::rect m1 10.1 101.4 11.9 [lindex $terminals 0 3]
 padlib::rect m2 9 101.4 11.9 102.1

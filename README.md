@@ -11,9 +11,10 @@ lode-padcheck is a set of pad-specific QA decks for IHP SG13G2 and a small 3.3 V
 | `make lib verilog` | extracts the characterised cells with `signoff extract`, characterises them at tt and ss and writes the Liberty files, the datasheet figures and the Verilog model under build/ |
 | `make power-on` | sweeps vdd through each level shifter of lode_pad_bidir's schematic and compares the flips and the release with the slow vdd ramp of benches/power_seq.sp, at tt and ss |
 | `make kit-compare` | runs the reference bench and the DC points of lode_pad_bidir's extracted netlist beside the kit's sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA, and the bench's rate search on lode_pad_bidir, at tt and ss |
+| `make clamp-compare` | runs benches/clamp_dc.sp and benches/clamp_pulse.sp on lode_pad_vddio's extracted netlist beside the kit's sg13g2_IOPadIOVdd, at tt and ss |
 | `make out-tran-time` | times one run of out_tran on lode_pad_bidir's extracted netlist at tt and one at ss (`signoff sim`), printed in the step lines |
-| `make update` | copies the built LEF, Liberty, Verilog, datasheet figures, power-on figures and kit comparison over the committed ones, after a change that moves them |
-| `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check`, `make lib verilog`, `make power-on kit-compare` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
+| `make update` | copies the built LEF, Liberty, Verilog, datasheet figures, power-on figures and kit comparisons over the committed ones, after a change that moves them |
+| `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check`, `make lib verilog`, `make power-on kit-compare clamp-compare` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, benches and decks are still missing, the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending, which `make test` prints.
 
@@ -102,8 +103,10 @@ The committed Liberty files, Verilog and datasheet figures are compared with the
 | benches/out_dc.sp | lode_pad_bidir | iol_ma at 0.4 V and ioh_ma at VDDIO - 0.4 V with the driver enabled, leak_ua with the driver and pulls off (pad at 0 and at VDDIO), iovdd_quiet_ua in the same state with the pad at 0, pull_up_ua and pull_down_ua against the opposite rail | out_iol, out_ioh, out_leak |
 | benches/out_tran.sp | lode_pad_bidir | tpd_rise_ns, tpd_fall_ns and mismatch_ns from c2p at 0.6 V to pad at 1.65 V on 3 pF, 0.5 nH and 15 pF, edge_ns, swing_v, ipeak_ma (peak iovdd or iovss current), and max_rate_mhz from 8 bisection steps of the half period between 0.5 and 20 ns | out_mismatch, out_mismatch_stretch |
 | benches/power_seq.sp | lode_pad_bidir | ipeak_ma for each of four power sequences and each held pad level, the vdd at which each shifter leaves its wrong state, release_v and release_margin_v | power_seq, power_seq_release, power_seq_release_vdd |
+| benches/clamp_dc.sp | lode_pad_vddio | leak_ua, the iovdd current at the corner's supplies, and ramp_ma, the peak iovdd current while iovdd ramps from 0 in 10 us | clamp_leak, clamp_ramp |
+| benches/clamp_pulse.sp | lode_pad_vddio | clamp_v, the peak of iovdd under 1.33 A with 10 ns edges and a 100 ns top into an unpowered pad, plateau_v and gate_v at the end of the top, and on_time_us and trip_v of a second pad whose iovdd steps to the corner's supply in 10 ns | clamp_voltage |
 
-The last two rows of power_seq are the project's own, in signoff/padlib.toml. `signoff sim signoff/padlib.toml BENCH` runs a bench at both corners and prints its figures against the rows, and `--schematic` holds it to the schematic, as the ROW/schematic items of `signoff run` do while a cell has no layout (`layout = ""` in its [[cell]]). The transient benches run with gear integration, because trapezoidal integration rings on the bond wire and on the driver gates. Each dc sweep starts from the solution of the point before, which keeps the up and down sweeps of in_dc on their own branches.
+The last two rows of power_seq and the three clamp rows are the project's own, in signoff/padlib.toml. `signoff sim signoff/padlib.toml BENCH` runs a bench at both corners and prints its figures against the rows, and `--schematic` holds it to the schematic, as the ROW/schematic items of `signoff run` do while a cell has no layout (`layout = ""` in its [[cell]]). The transient benches run with gear integration, because trapezoidal integration rings on the bond wire and on the driver gates. Each dc sweep starts from the solution of the point before, which keeps the up and down sweeps of in_dc on their own branches.
 
 ## Tools
 
@@ -129,9 +132,10 @@ Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must
 | Liberty | char/characterise.tcl | lib/*.lib (generated, committed, compared with build/lib) |
 | datasheet | char/characterise.tcl, doc/datasheet.rst | reports/datasheet_CORNER.csv (generated, committed, compared with build/reports) |
 | Verilog | char/write_verilog.tcl, with char/liberty.tcl | verilog/lode_pads.v (generated, committed, compared with build/verilog) |
-| spec benches | benches/*.sp, judged by the rows of signoff/padlib.limits.toml | |
+| spec benches | benches/*.sp, judged by the rows of signoff/padlib.limits.toml and signoff/padlib.toml | |
 | power-on figures | char/power_on.tcl | reports/power_on.csv (generated, committed, compared with build/reports) |
 | kit output pad comparison | char/kit_compare.tcl | reports/kit_compare.csv (generated, committed, compared with build/reports) |
+| kit VDDIO pad comparison | char/clamp_compare.tcl | reports/clamp_compare.csv (generated, committed, compared with build/reports) |
 | sign-off | signoff/padlib.toml, signoff/pending | build/signoff/padlib/report.json |
 | design review | doc/design_review.rst | |
 
@@ -144,6 +148,7 @@ Built files go to build/, which is never committed.
 | lode_pad_in | 80 x 180 | pad p2c iovdd iovss vdd vss | drawn and characterised at tt and ss |
 | lode_bondpad | 70 x 70 | pad | drawn |
 | lode_pad_bidir | 80 x 180 | pad c2p c2p_en pu_en pd_en p2c iovdd iovss vdd vss | drawn; drc, lvs, kit LVS, out_dc, out_tran and power_seq met on the extracted netlist at tt and ss; untimed Verilog, no Liberty yet |
+| lode_pad_vddio | 80 x 180 | iovdd iovss vdd vss | drawn; drc, lvs, kit LVS, clamp_dc and clamp_pulse met on the extracted netlist at tt and ss; no logic, so no Liberty |
 
 The other cells of the library are listed in signoff/padlib.toml and stand in signoff/pending until they are drawn.
 
@@ -164,6 +169,12 @@ The schematic (cells/lode_pad_bidir/lode_pad_bidir.cdl) holds the input path of 
 `tclsh char/power_on.tcl [--cdl FILE] [--bench FILE] [--out DIR] [--report FILE] [--corners LIST] [--jobs N]` writes one dc sweep deck per shifter and corner under build/power_on/CORNER/, runs benches/power_seq.sp on the same netlist, and fails when a flip or the release differs by more than 0.02 V between the sweep and the ramp, when a sweep never set its shifter wrong, or when a figure is missing.
 
 `tclsh char/kit_compare.tcl [--corners LIST] [--jobs N] [--out DIR] [--report FILE] [--netlist FILE]` runs lode_pad_bidir from --netlist (the Makefile gives its extracted netlist), or else from its schematic, copies the kit's sg13g2_io SPICE netlist into each run folder, drops its dantenna instances there (ngspice stops with a time step too small on their internal nodes) and prints the diodes it left out. The transient is one data cycle, bounded by `stop after` a count of time points, and a kit figure that cannot be measured is printed as not measured with the error. It exits 1 only when a figure of lode_pad_bidir is missing.
+
+### lode_pad_vddio
+
+The pad pin carries iovdd on two TopMetal2 strips of 28 um up to the iovdd bands, and the iovss TopMetal2 bands they cross are cut to 3.9 um stubs at both cell edges, as in the kit's sg13g2_IOPadIOVdd. Its rail clamp is an RC timer (rhigh and an sg13_hv_nmos gate capacitor), three sg13_hv inverters and a clamp sg13_hv_nmos of 44 fingers of 57 um, with 1200 um2 of sg13_hv_nmos decoupling between iovdd and iovss. doc/lode_pad_vddio.rst gives its design, its layout and its figures beside the kit's pad. layout/finish.rb gives each rhigh the GatPoly and nSD that Magic leaves out, found by the text rhigh that padlib::resistor writes on its body.
+
+`tclsh char/clamp_compare.tcl [--netlist FILE] [--report FILE] [--out DIR] [--jobs N] [--corners LIST] [--kit FILE]` runs both clamp benches on lode_pad_vddio from --netlist and on the kit's sg13g2_IOPadIOVdd, whose copy of the kit's netlist loses its dantenna instances and ties the resistors' sub! node to ground, and whose bench copies take the kit pad's port order and timer net. Every change is written in the report's notes. It exits 1 when a figure of lode_pad_vddio is missing.
 
 ### lode_bondpad
 

@@ -238,15 +238,7 @@ proc clamp_compare::rows {results corners} {
 proc clamp_compare::table {results corners changes} {
     variable pads
     set rows [rows $results $corners]
-    set numbers [dict create]
-    foreach row $rows {
-        foreach figure [lrange $row 3 end] {
-            set note [dict get $figure note]
-            if {$note ne "" && ![dict exists $numbers $note]} {
-                dict set numbers $note [expr {[dict size $numbers] + 1}]
-            }
-        }
-    }
+    set numbers [kit_compare::note_numbers [concat {*}[lmap row $rows {lrange $row 3 end}]]]
     set records [list [list corner figure unit {*}$pads]]
     foreach row $rows {
         lappend records [list {*}[lrange $row 0 2] {*}[lmap figure [lrange $row 3 end] {kit_compare::cell $figure $numbers}]]

@@ -553,23 +553,34 @@ proc kit_compare::cell {figure numbers} {
     return $text
 }
 
+# each distinct note of the figures, numbered from 1 in the order they come
+proc kit_compare::note_numbers {figures} {
+    set numbers [dict create]
+    foreach figure $figures {
+        set note [dict get $figure note]
+        if {$note ne "" && ![dict exists $numbers $note]} {
+            dict set numbers $note [expr {[dict size $numbers] + 1}]
+        }
+    }
+    return $numbers
+}
+
 # one row per corner and figure with a column per pad, and the notes below
 proc kit_compare::table {results corners pads} {
     variable figures
-    set numbers [dict create]
+    set ordered {}
+    foreach corner $corners {
+        foreach {name unit} $figures {
+            foreach pad $pads {
+                lappend ordered [dict get $results $corner $pad $name]
+            }
+        }
+    }
+    set numbers [note_numbers $ordered]
     set rows [list [list corner figure unit {*}$pads]]
     foreach corner $corners {
         foreach {name unit} $figures {
-            set row [list $corner $name $unit]
-            foreach pad $pads {
-                set figure [dict get $results $corner $pad $name]
-                set note [dict get $figure note]
-                if {$note ne "" && ![dict exists $numbers $note]} {
-                    dict set numbers $note [expr {[dict size $numbers] + 1}]
-                }
-                lappend row [cell $figure $numbers]
-            }
-            lappend rows $row
+            lappend rows [list $corner $name $unit {*}[lmap pad $pads {cell [dict get $results $corner $pad $name] $numbers}]]
         }
     }
     set widths [lrepeat [llength [lindex $rows 0]] 0]

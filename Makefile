@@ -1,6 +1,6 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef
-CELLS := lode_pad_in lode_pad_bidir lode_pad_vddio lode_bondpad
+CELLS := lode_pad_in lode_pad_bidir lode_pad_vddio lode_pad_vss lode_bondpad
 GDS := $(CELLS:%=build/gds/%.gds)
 LAYOUT := layout/padlib.tcl layout/build_cell.tcl layout/pins.tcl spec/kit_geometry.tcl
 
@@ -14,7 +14,7 @@ LIBS := build/lib/lode_pads_typ_1p2V_3p3V_25C.lib build/lib/lode_pads_slow_1p08V
 DATASHEETS := build/reports/datasheet_tt.csv build/reports/datasheet_ss.csv
 VERILOG := build/verilog/lode_pads.v
 
-.PHONY: all gds lef lib verilog update assembly extract kit-lvs power-on kit-compare clamp-compare out-tran-time signoff tests test check clean
+.PHONY: all gds lef lib verilog update assembly extract kit-lvs power-on kit-compare supply-compare out-tran-time signoff tests test check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -86,14 +86,21 @@ build/reports/kit_compare.csv: char/kit_compare.tcl benches/out_tran.sp benches/
 	@mkdir -p $(@D)
 	@$(call timed,kit-compare,tclsh char/kit_compare.tcl --netlist build/extracted/lode_pad_bidir.spice --report $@)
 
-# lode_pad_vddio beside the kit's sg13g2_IOPadIOVdd on the rail clamp benches
-clamp-compare: build/reports/clamp_compare.csv
+# our supply pads beside the kit's, lode_pad_vddio on the rail clamp benches
+# and lode_pad_vss on rail_dc
+SUPPLY := char/supply_compare.tcl char/kit_compare.tcl char/characterise.tcl char/netlist.tcl \
+	char/files.tcl padcheck/jobs.tcl spec/limits.tcl
 
-build/reports/clamp_compare.csv: char/clamp_compare.tcl char/kit_compare.tcl char/characterise.tcl char/netlist.tcl \
-		char/files.tcl padcheck/jobs.tcl spec/limits.tcl benches/clamp_dc.sp benches/clamp_pulse.sp \
+supply-compare: build/reports/supply_compare_lode_pad_vddio.csv build/reports/supply_compare_lode_pad_vss.csv
+
+build/reports/supply_compare_lode_pad_vddio.csv: $(SUPPLY) benches/clamp_dc.sp benches/clamp_pulse.sp \
 		build/extracted/lode_pad_vddio.spice
 	@mkdir -p $(@D)
-	@$(call timed,clamp-compare,tclsh char/clamp_compare.tcl --netlist build/extracted/lode_pad_vddio.spice --report $@)
+	@$(call timed,supply-compare-vddio,tclsh char/supply_compare.tcl --cell lode_pad_vddio --netlist build/extracted/lode_pad_vddio.spice --report $@)
+
+build/reports/supply_compare_lode_pad_vss.csv: $(SUPPLY) benches/rail_dc.sp build/extracted/lode_pad_vss.spice
+	@mkdir -p $(@D)
+	@$(call timed,supply-compare-vss,tclsh char/supply_compare.tcl --cell lode_pad_vss --netlist build/extracted/lode_pad_vss.spice --report $@)
 
 # one run of out_tran on lode_pad_bidir's extracted netlist at each corner,
 # timed in the step lines, so that its characterisation grid is budgeted
@@ -106,12 +113,13 @@ out-tran-time: build/gds/lode_pad_bidir.gds
 		--out build/out_tran_time/ss >build/out_tran_time/ss.log 2>&1 || { tail -5 build/out_tran_time/ss.log; false; })
 
 # built views over the committed ones, after a change that moves them
-update: lef lib verilog power-on kit-compare clamp-compare
+update: lef lib verilog power-on kit-compare supply-compare
 	cp build/lef/lode_pads.lef lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) reports/
-	cp build/reports/power_on.csv build/reports/kit_compare.csv build/reports/clamp_compare.csv reports/
+	cp build/reports/power_on.csv build/reports/kit_compare.csv build/reports/supply_compare_lode_pad_vddio.csv \
+		build/reports/supply_compare_lode_pad_vss.csv reports/
 
 kit-lvs: gds
 	@$(call timed,kit-lvs,tclsh padcheck/kit_lvs.tcl --out build/kit_lvs --pending signoff/pending $(CELLS))
@@ -120,12 +128,12 @@ kit-lvs: gds
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: gds lef lib verilog power-on kit-compare clamp-compare
+signoff: gds lef lib verilog power-on kit-compare supply-compare
 	@$(call timed,signoff,signoff run signoff/padlib.toml)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-tests: gds extract build/extracted/lode_pad_vddio.spice
+tests: gds extract build/extracted/lode_pad_vddio.spice build/extracted/lode_pad_vss.spice
 	@$(call timed,tests,tclsh tests/all.tcl)
 
 test: gds lef
@@ -133,7 +141,7 @@ test: gds lef
 	@$(MAKE) --no-print-directory kit-lvs
 	@$(MAKE) --no-print-directory check
 	@$(MAKE) --no-print-directory lib verilog
-	@$(MAKE) --no-print-directory power-on kit-compare clamp-compare
+	@$(MAKE) --no-print-directory power-on kit-compare supply-compare
 	@$(MAKE) --no-print-directory out-tran-time
 	@$(MAKE) --no-print-directory signoff
 

@@ -164,9 +164,10 @@ proc kit_compare::cells {text} {
     return $cells
 }
 
-# each dantenna instance inside a cell, as its path with the nets its
-# anode and cathode reach, named at the cell's ports where they are ports
-proc kit_compare::diodes {cells cell {path ""} {nets ""}} {
+# each device below a cell, as its path, the subcircuit that holds it, its
+# master and the nets it reaches, named at the cell's ports where they are
+# ports
+proc kit_compare::devices {cells cell {path ""} {nets ""}} {
     if {$nets eq ""} {
         foreach port [dict get $cells $cell ports] {
             dict set nets $port $port
@@ -178,14 +179,27 @@ proc kit_compare::diodes {cells cell {path ""} {nets ""}} {
         set outer [lmap node $nodes {
             expr {[dict exists $nets $node] ? [dict get $nets $node] : "$path$node"}
         }]
-        if {[string equal -nocase $master dantenna]} {
-            lappend found [list $path$name $cell {*}$outer]
-        } elseif {[dict exists $cells $master]} {
+        if {[dict exists $cells $master]} {
             set inner [dict create]
             foreach port [dict get $cells $master ports] net $outer {
                 dict set inner $port $net
             }
-            lappend found {*}[diodes $cells $master "$path$name." $inner]
+            lappend found {*}[devices $cells $master "$path$name." $inner]
+        } else {
+            lappend found [list $path$name $cell $master $outer]
+        }
+    }
+    return $found
+}
+
+# each dantenna instance inside a cell, as its path, its subcircuit and the
+# nets its anode and cathode reach
+proc kit_compare::diodes {cells cell} {
+    set found {}
+    foreach device [devices $cells $cell] {
+        lassign $device path holder master nodes
+        if {[string equal -nocase $master dantenna]} {
+            lappend found [list $path $holder {*}$nodes]
         }
     }
     return $found

@@ -164,7 +164,7 @@ The cell's characterisation, with its Liberty, its delays in the Verilog model a
 lode_pad_vddio beside the kit's VDDIO pad
 -----------------------------------------
 
-reports/clamp_compare.csv holds the rail clamp figures of lode_pad_vddio and the kit's sg13g2_IOPadIOVdd from one run of ``make clamp-compare`` (char/clamp_compare.tcl): benches/clamp_dc.sp and benches/clamp_pulse.sp on lode_pad_vddio's extracted netlist and on a copy of the kit's netlist, changed as its notes say. Each row's run is a folder under build/clamp_compare (for example tt/sg13g2_IOPadIOVdd/clamp_pulse). doc/lode_pad_vddio.rst gives the design and its own rows.
+reports/supply_compare_lode_pad_vddio.csv holds the rail clamp figures of lode_pad_vddio and the kit's sg13g2_IOPadIOVdd from one run of ``make supply-compare`` (char/supply_compare.tcl --cell lode_pad_vddio): benches/clamp_dc.sp and benches/clamp_pulse.sp on lode_pad_vddio's extracted netlist and on a copy of the kit's netlist, changed as its notes say. Each row's run is a folder under build/supply_compare/lode_pad_vddio (for example tt/sg13g2_IOPadIOVdd/clamp_pulse). doc/lode_pad_vddio.rst gives the design and its own rows.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +201,38 @@ reports/clamp_compare.csv holds the rail clamp figures of lode_pad_vddio and the
      - 0.416
 
 The kit's clamp is 757 um (172 fingers of 4.4 um) behind one inverter, so under the same 1.33 A it holds iovdd near 7.9 V at tt, against the 2508 um of lode_pad_vddio. Both pads are 80 x 180 um.
+
+lode_pad_vss beside the kit's IO ground pad
+-------------------------------------------
+
+reports/supply_compare_lode_pad_vss.csv holds the rail currents of lode_pad_vss and the kit's sg13g2_IOPadIOVss from one run of ``make supply-compare`` (char/supply_compare.tcl --cell lode_pad_vss): benches/rail_dc.sp on lode_pad_vss's extracted netlist and on an unchanged copy of the kit's netlist, whose bench copy only takes the kit pad's port order. Figures in nA, with every rail at the corner's supplies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+     - lode_pad_vss tt
+     - kit tt
+     - lode_pad_vss ss
+     - kit ss
+   * - rail_na
+     - the largest of the four rail currents
+     - 0
+     - 0.0198
+     - 0
+     - 0.0190
+   * - pad_vss_iovdd_na, pad_vss_iovss_na
+     - iovdd and iovss current
+     - 0
+     - 0.0198
+     - 0
+     - 0.0190
+   * - pad_vss_vdd_na, pad_vss_vss_na
+     - vdd and vss current
+     - 0
+     - 0
+     - 0
+     - 0
+
+The kit's pad holds a P+ diode in an iovdd NWell (sg13g2_DCPDiode, two dpantenna of 27.78 x 1.26 um) from iovss to iovdd, whose reverse current is the figure above. lode_pad_vss has no device, so its extracted netlist holds only wiring capacitance and every current is zero.

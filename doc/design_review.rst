@@ -19,7 +19,7 @@ Findings of the first review
      - high
      - A supply pad cannot bring 200 mA from the pad pin to its own bands on Metal1 and Metal2 alone, and cutting TopMetal2 bands broke the rail check on the clean ring.
      - TopMetal2 strap of at least 12.5 um; crossed TopMetal2 bands cut to 3.9 um edge stubs as in the kit; the rail check judges Metal3 to TopMetal1 continuity and TopMetal2 edge coverage.
-     - Partly: the kit's supply-pad stubs and the vdd plate are read into spec/kit_geometry.tcl (tests spec-1.4, spec-1.5). lode_pad_vddio carries iovdd on two TopMetal2 strips of 28 um and cuts the iovss TopMetal2 bands they cross to 3.9 um stubs; signoff's drc, lvs and lef pass it, and tests landing-1.1 to landing-1.3 check its strip widths, its via counts under the landing and its unbroken Metal3 to TopMetal1 bands (doc/lode_pad_vddio.rst). Under way: lode_pad_vss, lode_pad_vdd and deck via_stack. Open, no issue filed: deck pitch_rails and the clean supply pad case in tests/cases/.
+     - Partly: the kit's supply-pad stubs and the vdd plate are read into spec/kit_geometry.tcl (tests spec-1.4, spec-1.5). lode_pad_vddio carries iovdd on two TopMetal2 strips of 28 um and cuts the iovss TopMetal2 bands they cross to 3.9 um stubs; signoff's drc, lvs and lef pass it, and tests landing-1.1 to landing-1.3 check its strip widths, its via counts under the landing and its unbroken Metal3 to TopMetal1 bands (doc/lode_pad_vddio.rst). lode_pad_vss carries iovss on the same strips through padlib::supply_topmetal2, with no band to cut, and tests landing-1.4 to landing-1.6 find the same via counts and unbroken bands (doc/lode_pad_vss.rst). Under way: lode_pad_vdd and deck via_stack. Open, no issue filed: deck pitch_rails and the clean supply pad case in tests/cases/.
    * - R2
      - high
      - Magic's 5 nm grid writes a filler drawn 1 nm wide as 5000 database units, so a generator patch plants nothing.
@@ -59,7 +59,7 @@ Findings of the first review
      - medium
      - A Metal3 resistor tying vss to iovss in lode_pad_vss is an ideal element that LVS refuses and that carries too little current.
      - lode_pad_vss bonds iovss only, lode_pad_corevss bonds vss, and no net tie is drawn.
-     - Under way: signoff lvs of lode_pad_vss. Open, no issue filed: lode_pad_corevss and the ring.
+     - Partly: lode_pad_vss bonds iovss only and holds no device, and signoff's lvs matches its four ports with iovss and vss apart. The bench rail_dc (row rail_dc, tests/rail_dc.test) finds no current between its rails at tt and ss. Open, no issue filed: lode_pad_corevss and the ring.
    * - R10
      - high
      - 186 characterisation decks at 150 s each overrun the CI budget.

@@ -257,6 +257,45 @@ proc padlib::bands {geometry width {topmetal2 {}}} {
     }
 }
 
+# TopMetal2 of a supply pad: the kit cell's bands and edge stubs above the
+# pad pin, and a strap of strips {x0 x1} from the pad pin up to top wherever
+# the pad's own bands leave a strip uncovered
+#   a strip must cross no band of another net, so the kit cell's stubs decide
+#   where strips may run
+proc padlib::supply_topmetal2 {geometry kit_cell net straps top} {
+    set pad_top [lindex [dict get $geometry pad_pin] 3]
+    set pieces {}
+    foreach piece [dict get $geometry supply_topmetal2 $kit_cell] {
+        if {[lindex $piece 4] <= $pad_top} continue
+        lappend pieces $piece
+    }
+    set strips {}
+    foreach strap $straps {
+        lassign $strap x0 x1
+        set covered {}
+        foreach piece $pieces {
+            lassign $piece other px0 py0 px1 py1
+            if {$px1 <= $x0 || $px0 >= $x1 || $py0 >= $top} continue
+            if {$other ne $net} {
+                error "supply_topmetal2: the strip at x $x0 to $x1 crosses $other TopMetal2 at y $py0 to $py1 of $kit_cell"
+            }
+            lappend covered [list $py0 $py1]
+        }
+        set y 0
+        foreach span [lsort -real -index 0 $covered] {
+            lassign $span y0 y1
+            if {$y0 > $y} {
+                lappend strips [list $net $x0 $y $x1 $y0]
+            }
+            set y [expr {max($y, $y1)}]
+        }
+        if {$y < $top} {
+            lappend strips [list $net $x0 $y $x1 $top]
+        }
+    }
+    return [concat $pieces $strips]
+}
+
 # nearest band edge on one layer above or below y
 proc padlib::band_edge {bands layer y side} {
     set best ""
@@ -292,6 +331,15 @@ proc padlib::band_cuts {lower upper x0 y0 x1 y1} {
 proc padlib::pad_pin {name x0 y0 x1 y1} {
     via_stack m2 m7 $x0 $y0 $x1 $y1
     pin $name m2 $x0 $y0 $x1 $y1
+}
+
+# supply pins on the lowest metal3 band of each net
+proc padlib::band_pins {geometry width pins} {
+    set metal3 [lsearch -all -inline -index 1 [dict get $geometry bands] Metal3]
+    dict for {net spec} $pins {
+        lassign [lsearch -inline -index 0 $metal3 $net] - - y0 y1
+        pin $net m3 0 $y0 $width $y1 {*}$spec
+    }
 }
 
 # cell boundary, which magic writes as prBoundary only for a fixed bounding box

@@ -38,6 +38,12 @@ set cell_pins {
         supply {iovdd sg13g2_IOPadIOVdd}
         pins {}
     }
+    lode_pad_vss {
+        size {80 180}
+        bands 1
+        supply {iovss sg13g2_IOPadIOVss}
+        pins {}
+    }
     lode_bondpad {
         size {70 70}
         bands 0

@@ -44,6 +44,10 @@ dict set limits clamp_pulse_rise_ns 10
 dict set limits clamp_iovdd_max_v 5.0
 dict set limits clamp_vdd_max_v 3.0
 
+# current of any rail of lode_pad_vss, lode_pad_corevss, a filler or the
+# corner at the corner's supplies
+dict set limits rail_max_na 10
+
 # per via layer in a supply pad's own band stack
 dict set limits via_count_min {Via3 500 Via4 500 TopVia1 143 TopVia2 20}
 

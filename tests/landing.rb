@@ -32,14 +32,17 @@ own.empty? and raise "landing.rb: no TopMetal1 band of #{supply}"
 lowest = own.map { |band| band[2] }.min
 pin = RBA::Region.new(RBA::Box.new(*pad.map { |value| um.call(value) }))
 crossing = RBA::Region.new(RBA::Box.new(0, um.call(pad[3] + 0.5), width, um.call(lowest - 0.5)))
-strips = region.call("TopMetal2").interacting(pin) & crossing
+strap = region.call("TopMetal2").interacting(pin)
+strips = strap & crossing
 strips.each { |strip| puts "strip #{'%.3f' % (strip.bbox.width * layout.dbu)}" }
 
-# cuts whose centre lies in the strips' landing on the supply's bands
+# cuts whose centre lies in the strips' landing on those of the supply's
+# bands that the strap's TopMetal2 reaches
 landing = RBA::Region.new
 strips.each do |strip|
   own.each do |_, _, y0, y1|
-    landing.insert(RBA::Box.new(strip.bbox.left, um.call(y0), strip.bbox.right, um.call(y1)))
+    box = RBA::Region.new(RBA::Box.new(strip.bbox.left, um.call(y0), strip.bbox.right, um.call(y1)))
+    landing += box unless (box & strap).is_empty?
   end
 end
 %w[Via3 Via4 TopVia1 TopVia2].each do |via|

@@ -59,6 +59,25 @@ test landing-1.3 {lode_pad_vddio covers every rail band from Metal3 to TopMetal1
     dict get $landing_test::vddio uncovered
 } -result {}
 
+set landing_test::vss [landing_test::measure [file join $landing_test::root build gds lode_pad_vss.gds] iovss]
+puts "landing: lode_pad_vss $landing_test::vss"
+
+test landing-1.4 {lode_pad_vss's strap strips are each at least the specification's width} -body {
+    set strips [dict get $landing_test::vss strips]
+    list [llength $strips] [lmap width $strips {expr {$width >= [dict get $landing_test::limits strap_min_width_um]}}]
+} -result {2 {1 1}}
+
+test landing-1.5 {lode_pad_vss lands on the lower iovss bands with exactly lode_pad_vddio's cuts per via layer} -body {
+    lmap {via least} [dict get $landing_test::limits via_count_min] {
+        set count [dict get $landing_test::vss $via]
+        list $via [expr {$count >= $least}] [expr {$count == [dict get $landing_test::vddio $via]}]
+    }
+} -result {{Via3 1 1} {Via4 1 1} {TopVia1 1 1} {TopVia2 1 1}}
+
+test landing-1.6 {lode_pad_vss covers every rail band from Metal3 to TopMetal1 edge to edge} -body {
+    dict get $landing_test::vss uncovered
+} -result {}
+
 test landing-2.1 {a pad without a strap from its pad pin has no strip} -body {
     dict get [landing_test::measure [file join $landing_test::root build gds lode_pad_in.gds]] strips
 } -result {}

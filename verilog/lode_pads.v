@@ -57,6 +57,17 @@ endmodule
 `timescale 1ns/1ps
 
 `celldefine
+module lode_pad_vss (iovdd, iovss, vdd, vss);
+    inout iovdd;
+    inout iovss;
+    inout vdd;
+    inout vss;
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+
+`celldefine
 module lode_bondpad (pad);
     inout pad;
 endmodule

@@ -422,10 +422,7 @@ foreach pin {c2p c2p_en pu_en pd_en p2c} {
     lassign [lindex [dict get $pins $pin] 3] px0 py0 px1 py1
     padlib::pin $pin m2 $px0 $py0 $px1 $py1 [lindex [dict get $pins $pin] 0]
 }
-dict for {net spec} $band_pins {
-    set band [lsearch -inline -index 0 [lsearch -all -inline -index 1 [dict get $kit_geometry bands] Metal3] $net]
-    padlib::pin $net m3 0 [lindex $band 2] $width [lindex $band 3] {*}$spec
-}
+padlib::band_pins $kit_geometry $width $band_pins
 
 # rings to the metal3 band of their own net over them
 foreach {ring edge} {r1 top rxn top p_ring top pr2 bottom pr2 top t3a bottom t3a top} {

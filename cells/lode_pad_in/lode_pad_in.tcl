@@ -157,8 +157,4 @@ foreach {y0 y1} {67 91 94 118} {
     padlib::via2 68.2 $y0 69.0 $y1
 }
 
-# supply pins on the lowest metal3 band of each net
-dict for {net spec} $band_pins {
-    set band [lsearch -inline -index 0 [lsearch -all -inline -index 1 [dict get $kit_geometry bands] Metal3] $net]
-    padlib::pin $net m3 0 [lindex $band 2] $width [lindex $band 3] {*}$spec
-}
+padlib::band_pins $kit_geometry $width $band_pins

@@ -25,17 +25,7 @@ proc alternate {drain source nf} {
 # TopMetal2: the kit cell's bands and edge stubs, and the strap from the pad
 # pin to the iovdd bands and across the gap between them, in two strips
 # since TopMetal2 wider than 30 um needs slits
-set straps {{8.0 36.0} {44.0 72.0}}
-set topmetal2 {}
-foreach piece [dict get $kit_geometry supply_topmetal2 $kit_cell] {
-    lassign $piece net x0 y0 x1 y1
-    if {$y1 <= [lindex [dict get $kit_geometry pad_pin] 3]} continue
-    lappend topmetal2 $piece
-}
-foreach strap $straps {
-    lassign $strap x0 x1
-    lappend topmetal2 [list $supply $x0 0 $x1 67.5] [list $supply $x0 90.0 $x1 95.0]
-}
+set topmetal2 [padlib::supply_topmetal2 $kit_geometry $kit_cell $supply {{8.0 36.0} {44.0 72.0}} 95.0]
 
 padlib::boundary $width $height
 padlib::bands $kit_geometry $width $topmetal2
@@ -167,8 +157,4 @@ padlib::route $above $targets above
 padlib::draw_tracks
 padlib::close_gaps
 
-# supply pins on the lowest metal3 band of each net
-dict for {net spec} $band_pins {
-    set band [lsearch -inline -index 0 [lsearch -all -inline -index 1 [dict get $kit_geometry bands] Metal3] $net]
-    padlib::pin $net m3 0 [lindex $band 2] $width [lindex $band 3] {*}$spec
-}
+padlib::band_pins $kit_geometry $width $band_pins

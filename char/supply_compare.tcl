@@ -2,44 +2,79 @@ package require csv
 
 source [file join [file dirname [file normalize [info script]]] kit_compare.tcl]
 
-namespace eval clamp_compare {
+namespace eval supply_compare {
     variable root $char::root
-    variable ours lode_pad_vddio
-    variable kit_pad sg13g2_IOPadIOVdd
-    variable pads {lode_pad_vddio sg13g2_IOPadIOVdd}
 
-    # instances of our pad in each bench, and the inner nets it probes
-    variable benches {
-        clamp_dc {instances xdut probes {}}
-        clamp_pulse {instances {xzap xstep} probes {xzap.ngate xstep.ngate xstep.rc}}
-    }
+    # every bench connects a supply pad in this port order
+    variable ports {iovdd iovss vdd vss}
 
-    # our clamp gate and timer node, and the kit pad's nets of the same role
-    variable kit_nets {ngate ngate rc res_cap}
-
-    # figures in the order of the table, each with its unit, its bench and
-    # the analysis that gives it
-    variable figures {
-        leak_ua uA clamp_dc op
-        ramp_ma mA clamp_dc tran
-        clamp_v V clamp_pulse tran
-        plateau_v V clamp_pulse tran
-        gate_v V clamp_pulse tran
-        on_time_us us clamp_pulse tran
-        trip_v V clamp_pulse tran
+    # each of our supply pads with the kit's pad of the same role: the
+    # instances of ours in each bench and the inner nets they probe, the kit
+    # pad's names for those nets, the figures in the order of the table with
+    # unit, bench and analysis, and the changes made to the copy of the
+    # kit's netlist, in the order they are made. The kit's VSS pad holds
+    # nothing but diodes, which an operating point does not stop on, so its
+    # copy is not changed.
+    variable cells {
+        lode_pad_vddio {
+            kit sg13g2_IOPadIOVdd
+            benches {
+                clamp_dc {instances xdut probes {}}
+                clamp_pulse {instances {xzap xstep} probes {xzap.ngate xstep.ngate xstep.rc}}
+            }
+            nets {ngate ngate rc res_cap}
+            figures {
+                leak_ua uA clamp_dc op
+                ramp_ma mA clamp_dc tran
+                clamp_v V clamp_pulse tran
+                plateau_v V clamp_pulse tran
+                gate_v V clamp_pulse tran
+                on_time_us us clamp_pulse tran
+                trip_v V clamp_pulse tran
+            }
+            copy {drop_dantenna tie_substrate}
+        }
+        lode_pad_vss {
+            kit sg13g2_IOPadIOVss
+            benches {
+                rail_dc {instances xpad_vss probes {}}
+            }
+            nets {}
+            figures {
+                rail_na nA rail_dc op
+                pad_vss_iovdd_na nA rail_dc op
+                pad_vss_iovss_na nA rail_dc op
+                pad_vss_vdd_na nA rail_dc op
+                pad_vss_vss_na nA rail_dc op
+            }
+            copy {}
+        }
     }
 
     # lines of an ngspice run whose operating point did not converge
     variable unconverged {(?i)singular matrix|gmin stepping failed|source stepping failed}
 }
 
-proc clamp_compare::bench_path {bench} {
+proc supply_compare::entry {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "no supply pad $cell in the table of char/supply_compare.tcl, which holds [join [dict keys $cells] {, }]"
+    }
+    return [dict get $cells $cell]
+}
+
+# our pad and the kit's, in the order of the table's columns
+proc supply_compare::pads {cell} {
+    return [list $cell [dict get [entry $cell] kit]]
+}
+
+proc supply_compare::bench_path {bench} {
     variable root
     return [file join $root benches $bench.sp]
 }
 
 # a path under the project or the PDK as the reader would type it there
-proc clamp_compare::shown {path} {
+proc supply_compare::shown {path} {
     variable root
     set path [file normalize $path]
     if {[string match $root/* $path]} {
@@ -52,12 +87,12 @@ proc clamp_compare::shown {path} {
     return $path
 }
 
-proc clamp_compare::quote {text} {
+proc supply_compare::quote {text} {
     return [regsub -all {[][{}()*+?.\\^$|]} $text {\\&}]
 }
 
 # nets that the devices and instances of a subcircuit connect
-proc clamp_compare::nets {text cell} {
+proc supply_compare::nets {text cell} {
     set nets {}
     set inside 0
     foreach statement [kit_compare::statements $text] {
@@ -75,7 +110,7 @@ proc clamp_compare::nets {text cell} {
 
 # ports of a pad in a netlist; the pad must hold every net that the
 # benches probe, under the name it has in that netlist
-proc clamp_compare::pad_ports {text cell path probed} {
+proc supply_compare::pad_ports {text cell path probed} {
     set cells [kit_compare::cells $text]
     if {![dict exists $cells $cell]} {
         error "$path has no subcircuit $cell"
@@ -92,10 +127,9 @@ proc clamp_compare::pad_ports {text cell path probed} {
 # the bench with every instance of our pad made one of the kit's pad, with
 # its nodes in the kit's port order and its probed inner nets renamed, and
 # each line changed as its number with the text before and after
-proc clamp_compare::kit_bench {label text instances probes ports kit_ports} {
-    variable ours
-    variable kit_pad
-    variable kit_nets
+proc supply_compare::kit_bench {cell label text instances probes ports kit_ports} {
+    set kit_pad [dict get [entry $cell] kit]
+    set kit_nets [dict get [entry $cell] nets]
 
     # instance lines of our pad
     set found {}
@@ -103,9 +137,9 @@ proc clamp_compare::kit_bench {label text instances probes ports kit_ports} {
         lassign $statement number joined count
         if {![string match -nocase x* $joined]} continue
         lassign [kit_compare::parts $joined] name nodes master
-        if {![string equal -nocase $master $ours]} continue
+        if {![string equal -nocase $master $cell]} continue
         if {[llength $nodes] != [llength $ports]} {
-            error "$label line $number: $name has [llength $nodes] nodes, and $ours has the ports [join $ports]"
+            error "$label line $number: $name has [llength $nodes] nodes, and $cell has the ports [join $ports]"
         }
         set parameters [lsearch -all -inline [regexp -all -inline {\S+} $joined] *=*]
         lappend found [list $number $count $name $nodes $parameters $joined]
@@ -113,7 +147,7 @@ proc clamp_compare::kit_bench {label text instances probes ports kit_ports} {
     set names [lmap item $found {string tolower [lindex $item 2]}]
     foreach instance $instances {
         if {[string tolower $instance] ni $names} {
-            error "$label has no instance line $instance of $ours"
+            error "$label has no instance line $instance of $cell"
         }
     }
 
@@ -165,10 +199,9 @@ proc clamp_compare::kit_bench {label text instances probes ports kit_ports} {
     return [list [join $lines \n] [lsort -integer -index 0 $changes]]
 }
 
-proc clamp_compare::wanted {bench} {
-    variable figures
+proc supply_compare::wanted {cell bench} {
     set names {}
-    foreach {name unit from analysis} $figures {
+    foreach {name unit from analysis} [dict get [entry $cell] figures] {
         if {$from eq $bench} {
             lappend names $name
         }
@@ -177,13 +210,12 @@ proc clamp_compare::wanted {bench} {
 }
 
 # figures of one bench run. An operating point that did not converge gives
-# no leakage, even where ngspice's fallback printed one (-0 for the kit's
-# pad), so an op figure of such a run is not measured and a transient figure
-# of it carries the warnings.
-proc clamp_compare::run_figures {bench text} {
-    variable figures
+# no figure, even where ngspice's fallback printed one (-0 for the kit's
+# VDDIO pad), so an op figure of such a run is not measured and a transient
+# figure of it carries the warnings.
+proc supply_compare::run_figures {cell bench text} {
     variable unconverged
-    set measures [kit_compare::measures $text [wanted $bench]]
+    set measures [kit_compare::measures $text [wanted $cell $bench]]
     set warnings [dict create]
     foreach line [split [string map {\r \n} $text] \n] {
         if {[regexp $unconverged $line]} {
@@ -197,7 +229,7 @@ proc clamp_compare::run_figures {bench text} {
     set errors [lsearch -all -inline -regexp [dict get $measures problems] {(?i)\merror\M|failed!}]
 
     set result [dict create]
-    foreach {name unit from analysis} $figures {
+    foreach {name unit from analysis} [dict get [entry $cell] figures] {
         if {$from ne $bench} continue
         set value [kit_compare::value $measures $name]
         if {$value eq ""} {
@@ -220,13 +252,11 @@ proc clamp_compare::run_figures {bench text} {
 }
 
 # figure rows of corner, name and unit with a figure per pad
-proc clamp_compare::rows {results corners} {
-    variable figures
-    variable pads
+proc supply_compare::rows {cell results corners} {
     set rows {}
     foreach corner $corners {
-        foreach {name unit bench analysis} $figures {
-            lappend rows [list $corner $name $unit {*}[lmap pad $pads {dict get $results $corner $pad $name}]]
+        foreach {name unit bench analysis} [dict get [entry $cell] figures] {
+            lappend rows [list $corner $name $unit {*}[lmap pad [pads $cell] {dict get $results $corner $pad $name}]]
         }
     }
     return $rows
@@ -235,11 +265,10 @@ proc clamp_compare::rows {results corners} {
 # the table as records: a header, a row per corner and figure, and the notes
 # lines, first the changes to the kit's netlist and benches, then each
 # figure's note under the number its cells give
-proc clamp_compare::table {results corners changes} {
-    variable pads
-    set rows [rows $results $corners]
+proc supply_compare::table {cell results corners changes} {
+    set rows [rows $cell $results $corners]
     set numbers [kit_compare::note_numbers [concat {*}[lmap row $rows {lrange $row 3 end}]]]
-    set records [list [list corner figure unit {*}$pads]]
+    set records [list [list corner figure unit {*}[pads $cell]]]
     foreach row $rows {
         lappend records [list {*}[lrange $row 0 2] {*}[lmap figure [lrange $row 3 end] {kit_compare::cell $figure $numbers}]]
     }
@@ -252,25 +281,78 @@ proc clamp_compare::table {results corners changes} {
     return $records
 }
 
-proc clamp_compare::report {records} {
-    return "[join [lmap record $records {csv::join $record}] \n]\n"
+# the records as CSV, with the tool and its run folder in the last heading,
+# as in the other generated reports
+proc supply_compare::report {records folder} {
+    set header [lindex $records 0]
+    lset header end "[lindex $header end] (generated by char/supply_compare.tcl in $folder)"
+    return "[join [lmap record [lreplace $records 0 0 $header] {csv::join $record}] \n]\n"
+}
+
+# the copy of the kit's netlist that the kit's pad runs on, and the
+# dantenna instances dropped from it
+proc supply_compare::kit_copy {cell text} {
+    set dropped {}
+    foreach change [dict get [entry $cell] copy] {
+        switch -- $change {
+            drop_dantenna {
+                lassign [kit_compare::drop_dantenna $text] text dropped
+            }
+            tie_substrate {
+                set text [tie_substrate $text]
+            }
+            default {
+                error "no change $change to the kit's netlist"
+            }
+        }
+    }
+    return [list $text $dropped]
 }
 
 # the changes to the kit's netlist and benches, as notes keyed by what they change
-proc clamp_compare::changes {kit dropped cells bench_changes} {
-    variable kit_pad
-    variable kit_nets
-    set notes [list "kit netlist" "$kit_pad runs on a copy of [shown $kit] without its dantenna instances, because ngspice stops on them; the kit's file is not changed"]
-    foreach item $dropped {
-        lappend notes "kit netlist" "dropped line [dict get $item line] in [dict get $item cell]: [dict get $item text]"
+proc supply_compare::changes {cell kit dropped cells bench_changes} {
+    set entry [entry $cell]
+    set kit_pad [dict get $entry kit]
+    set copy [dict get $entry copy]
+    set count [dict size [dict get $entry benches]]
+    set notes {}
+
+    # the kit's netlist
+    if {"drop_dantenna" in $copy} {
+        lappend notes "kit netlist" "$kit_pad runs on a copy of [shown $kit] without its dantenna instances, because ngspice stops on them; the kit's file is not changed"
+        foreach item $dropped {
+            lappend notes "kit netlist" "dropped line [dict get $item line] in [dict get $item cell]: [dict get $item text]"
+        }
     }
-    lappend notes "kit netlist" "the copy ends with .global sub! and vkit_substrate sub! 0 0, which tie the body terminal of the kit's resistors (sg13g2_RCClampResistor) to ground, iovss in both benches, since ngspice finds no operating point with it floating"
-    foreach diode [kit_compare::diodes $cells $kit_pad] {
-        lassign $diode path cell anode cathode
-        lappend notes "kit netlist" "in $kit_pad this leaves out $path in $cell, $anode to $cathode"
+    if {"tie_substrate" in $copy} {
+        set where [expr {$count == 1 ? "the bench" : $count == 2 ? "both benches" : "every bench"}]
+        lappend notes "kit netlist" "the copy ends with .global sub! and vkit_substrate sub! 0 0, which tie the body terminal of the kit's resistors (sg13g2_RCClampResistor) to ground, iovss in $where, since ngspice finds no operating point with it floating"
     }
-    set renamed [join [lmap {net theirs} $kit_nets {expr {$net eq $theirs ? "$net stays $theirs" : "$net becomes $theirs"}}] ", "]
-    lappend notes "kit bench" "$kit_pad takes the place of every instance of ours with its own port order [join [dict get $cells $kit_pad ports]], and probed nets are renamed ($renamed)"
+    if {"drop_dantenna" in $copy} {
+        foreach diode [kit_compare::diodes $cells $kit_pad] {
+            lassign $diode path holder anode cathode
+            lappend notes "kit netlist" "in $kit_pad this leaves out $path in $holder, $anode to $cathode"
+        }
+    }
+    if {![llength $copy]} {
+        set analyses [lsort -unique [lmap {name unit bench analysis} [dict get $entry figures] {set analysis}]]
+        set reason [expr {$analyses eq "op" ? ", since every figure comes from an operating point, which does not stop on them as a transient does" : ""}]
+        lappend notes "kit netlist" "$kit_pad runs on an unchanged copy of [shown $kit]: its dantenna instances are kept$reason, and no sub! tie is added"
+        foreach device [kit_compare::devices $cells $kit_pad] {
+            lassign $device path holder master nodes
+            lappend notes "kit netlist" "in $kit_pad the copy keeps the $master $path in $holder, [join $nodes { to }]"
+        }
+    }
+
+    # the kit's benches
+    set kit_nets [dict get $entry nets]
+    set order "$kit_pad takes the place of every instance of ours with its own port order [join [dict get $cells $kit_pad ports]]"
+    if {[dict size $kit_nets]} {
+        set renamed [join [lmap {net theirs} $kit_nets {expr {$net eq $theirs ? "$net stays $theirs" : "$net becomes $theirs"}}] ", "]
+        lappend notes "kit bench" "$order, and probed nets are renamed ($renamed)"
+    } else {
+        lappend notes "kit bench" "$order, and no inner net is probed"
+    }
     dict for {bench items} $bench_changes {
         foreach item $items {
             lassign $item number before after
@@ -282,35 +364,44 @@ proc clamp_compare::changes {kit dropped cells bench_changes} {
 
 # the kit's resistors take their body terminal on sub!, a node local to each
 # subcircuit with no dc path, on which ngspice finds no operating point; the
-# copy makes it global and ties it to ground, which is iovss in both benches
-proc clamp_compare::tie_substrate {text} {
+# copy makes it global and ties it to ground
+proc supply_compare::tie_substrate {text} {
     if {![regexp -line {^[xXrR]\S*\s.*\msub!} $text]} {
         error "the kit's netlist has no device on sub!, so the tie of its substrate node does not apply to it"
     }
     return "$text\n.global sub!\nvkit_substrate sub! 0 0\n"
 }
 
-proc clamp_compare::usage {} {
-    return "clamp_compare: usage: tclsh char/clamp_compare.tcl \[--netlist FILE\] \[--report FILE\] \[--out DIR\] \[--jobs N\] \[--corners LIST\] \[--kit FILE\]"
+proc supply_compare::usage {} {
+    variable cells
+    return "supply_compare: usage: tclsh char/supply_compare.tcl \[--cell [join [dict keys $cells] |]\] \[--netlist FILE\] \[--report FILE\] \[--out DIR\] \[--jobs N\] \[--corners LIST\] \[--kit FILE\]"
 }
 
-# options, or an error that the caller answers with exit 2; the corners are
-# checked as kit_compare checks its own
-proc clamp_compare::options {arguments} {
+# options, or an error that the caller answers with exit 2. The netlist,
+# report and run folder follow --cell, so the command line is read once for
+# the cell and again over the cell's defaults; the corners are checked as
+# kit_compare checks its own.
+proc supply_compare::options {arguments} {
     variable root
-    variable ours
-    set options [char::options [dict create \
-        --netlist [file join $root build extracted $ours.spice] \
-        --report [file join $root build reports clamp_compare.csv] \
-        --out [file join $root build clamp_compare] \
+    set defaults [dict create \
+        --cell lode_pad_vddio \
+        --netlist "" \
+        --report "" \
+        --out "" \
         --jobs [exec nproc] \
         --corners [dict keys [dict get $char::limits corners]] \
-        --kit $kit_compare::kit_netlist] $arguments]
+        --kit $kit_compare::kit_netlist]
+    set cell [dict get [char::options $defaults $arguments] --cell]
+    entry $cell
+    dict set defaults --netlist [file join $root build extracted $cell.spice]
+    dict set defaults --report [file join $root build reports supply_compare_$cell.csv]
+    dict set defaults --out [file join $root build supply_compare $cell]
+    set options [char::options $defaults $arguments]
     kit_compare::options [list --corners [dict get $options --corners]]
     return $options
 }
 
-proc clamp_compare::place {folder name text} {
+proc supply_compare::place {folder name text} {
     file mkdir $folder
     set path [file join $folder $name]
     files::replace $path $text
@@ -318,7 +409,7 @@ proc clamp_compare::place {folder name text} {
 }
 
 # figures of a finished job, and how its run failed or ""
-proc clamp_compare::collect {job code} {
+proc supply_compare::collect {cell job code} {
     lassign [split [dict get $job name] /] corner pad bench
     set failure [jobs::failure $code 0 ngspice]
     set text ""
@@ -327,19 +418,20 @@ proc clamp_compare::collect {job code} {
     } else {
         set failure [string trimleft "$failure, no output" ", "]
     }
-    set figures [run_figures $bench $text]
+    set figures [run_figures $cell $bench $text]
     if {$failure ne ""} {
         set figures [kit_compare::failed $figures "$failure (see $corner/$pad/$bench/run.log in the run folder)"]
     }
     return [list $figures $failure]
 }
 
-proc clamp_compare::run {options} {
-    variable ours
-    variable kit_pad
-    variable pads
-    variable benches
-    variable kit_nets
+proc supply_compare::run {options} {
+    variable ports
+    set cell [dict get $options --cell]
+    set entry [entry $cell]
+    set kit_pad [dict get $entry kit]
+    set benches [dict get $entry benches]
+    set kit_nets [dict get $entry nets]
     set out [file normalize [dict get $options --out]]
     set corners [dict get $options --corners]
 
@@ -348,30 +440,30 @@ proc clamp_compare::run {options} {
     if {![file readable $netlist]} {
         error "no netlist $netlist; run signoff extract first, or write the schematic's with netlist::from_cdl"
     }
-    set texts [dict create $ours [kit_compare::contents $netlist]]
-    set ports [pad_ports [dict get $texts $ours] $ours $netlist [dict keys $kit_nets]]
-    if {$ports ne {iovdd iovss vdd vss}} {
-        error "$netlist: $ours has the ports [join $ports], and the benches connect iovdd iovss vdd vss in that order"
+    set texts [dict create $cell [kit_compare::contents $netlist]]
+    set ours_ports [pad_ports [dict get $texts $cell] $cell $netlist [dict keys $kit_nets]]
+    if {$ours_ports ne $ports} {
+        error "$netlist: $cell has the ports [join $ours_ports], and the benches connect [join $ports] in that order"
     }
     set kit [dict get $options --kit]
     if {![file readable $kit]} {
         error "no kit netlist $kit"
     }
     set original [kit_compare::contents $kit]
-    lassign [kit_compare::drop_dantenna $original] copy dropped
-    dict set texts $kit_pad [tie_substrate $copy]
     set kit_ports [pad_ports $original $kit_pad $kit [dict values $kit_nets]]
     if {[lsort $kit_ports] ne [lsort $ports]} {
-        error "$kit: $kit_pad has the ports [join $kit_ports], not those of $ours"
+        error "$kit: $kit_pad has the ports [join $kit_ports], not those of $cell"
     }
-    set files [dict create $ours [file tail $netlist] $kit_pad [file tail $kit]]
+    lassign [kit_copy $cell $original] copy dropped
+    dict set texts $kit_pad $copy
+    set files [dict create $cell [file tail $netlist] $kit_pad [file tail $kit]]
 
     # the kit's benches
     set kit_benches [dict create]
     set bench_changes [dict create]
     dict for {bench expected} $benches {
         set path [bench_path $bench]
-        lassign [kit_bench [file tail $path] [kit_compare::contents $path] [dict get $expected instances] \
+        lassign [kit_bench $cell [file tail $path] [kit_compare::contents $path] [dict get $expected instances] \
             [dict get $expected probes] $ports $kit_ports] text changes
         dict set kit_benches $bench $text
         dict set bench_changes $bench $changes
@@ -381,18 +473,18 @@ proc clamp_compare::run {options} {
     # decks of the kit's pad can be read beside its netlist
     set decks [dict create $kit_pad $kit_benches]
     foreach bench [dict keys $benches] {
-        dict set decks $ours $bench [kit_compare::contents [bench_path $bench]]
+        dict set decks $cell $bench [kit_compare::contents [bench_path $bench]]
     }
     set jobs {}
     foreach name $corners {
-        foreach pad $pads {
+        foreach pad [pads $cell] {
             set folder [file join $out $name $pad]
             file delete -force $folder
             set included [place $folder [dict get $files $pad] [dict get $texts $pad]]
             dict for {bench text} [dict get $decks $pad] {
                 set path [place $folder $bench.sp $text]
                 set deck [lreplace [split [char::bench_deck [char::corner $name] $path $included] \n] 0 0 "$pad $bench.sp at $name"]
-                lappend jobs [char::job $out $name $pad/$bench [join $deck \n] [wanted $bench]]
+                lappend jobs [char::job $out $name $pad/$bench [join $deck \n] [wanted $cell $bench]]
             }
         }
     }
@@ -402,80 +494,79 @@ proc clamp_compare::run {options} {
     set broken {}
     foreach job $jobs {
         lassign [split [dict get $job name] /] corner pad
-        lassign [collect $job [dict get $status [dict get $job name]]] figures failure
-        if {$failure ne "" && $pad eq $ours} {
+        lassign [collect $cell $job [dict get $status [dict get $job name]]] figures failure
+        if {$failure ne "" && $pad eq $cell} {
             lappend broken "[dict get $job name]: $failure"
         }
         dict for {figure value} $figures {
             dict set results $corner $pad $figure $value
         }
     }
-    set changes [list "$ours netlist" [shown $netlist] {*}[changes $kit $dropped [kit_compare::cells $original] $bench_changes]]
+    set changes [list "$cell netlist" [shown $netlist] {*}[changes $cell $kit $dropped [kit_compare::cells $original] $bench_changes]]
     return [dict create results $results changes $changes broken $broken]
 }
 
 # figures of our pad that a corner lacks, as corner/figure
-proc clamp_compare::lacking {results corners} {
-    variable ours
-    variable pads
-    set column [expr {3 + [lsearch -exact $pads $ours]}]
+proc supply_compare::lacking {cell results corners} {
     set lacking {}
-    foreach row [rows $results $corners] {
-        if {[dict get [lindex $row $column] state] ne "measured"} {
+    foreach row [rows $cell $results $corners] {
+        if {[dict get [lindex $row 3] state] ne "measured"} {
             lappend lacking [lindex $row 0]/[lindex $row 1]
         }
     }
     return $lacking
 }
 
-proc clamp_compare::main {arguments} {
-    variable ours
-    variable kit_pad
+proc supply_compare::main {arguments} {
     if {[catch {options $arguments} options]} {
-        puts stderr "clamp_compare: $options\n[usage]"
+        puts stderr "supply_compare: $options\n[usage]"
         return 2
     }
     if {[catch {run $options} outcome]} {
-        puts stderr "clamp_compare: $outcome"
+        puts stderr "supply_compare: $outcome"
         return 1
     }
+    set cell [dict get $options --cell]
+    set kit_pad [dict get [entry $cell] kit]
+    set benches [lmap bench [dict keys [dict get [entry $cell] benches]] {string cat benches/ $bench .sp}]
     set corners [dict get $options --corners]
+    set out [file normalize [dict get $options --out]]
     set results [dict get $outcome results]
-    set records [table $results $corners [dict get $outcome changes]]
+    set records [table $cell $results $corners [dict get $outcome changes]]
 
-    puts "clamp_compare: $ours against the kit's $kit_pad on benches/clamp_dc.sp and benches/clamp_pulse.sp at [join $corners {, }]"
-    puts "runs in [file normalize [dict get $options --out]]/CORNER/PAD/BENCH"
+    puts "supply_compare: $cell against the kit's $kit_pad on [join $benches { and }] at [join $corners {, }]"
+    puts "runs in $out/CORNER/PAD/BENCH"
     puts ""
     foreach record $records {
         if {[lindex $record 0] eq "note"} {
             puts "\[[lindex $record 1]\] [lindex $record 2]"
         } else {
-            puts [string trimright [format "%-6s %-11s %-5s %-22s %s" {*}$record]]
+            puts [string trimright [format "%-6s %-17s %-5s %-22s %s" {*}$record]]
         }
     }
 
     set report [dict get $options --report]
     file mkdir [file dirname $report]
-    files::replace $report [report $records]
+    files::replace $report [report $records [shown $out]]
     puts ""
-    puts "clamp_compare: report $report"
+    puts "supply_compare: report $report"
 
     # the verdict rests on our pad alone
-    set failures [lmap run [dict get $outcome broken] {string cat "a run of $ours failed, " $run}]
-    set lacking [lacking $results $corners]
+    set failures [lmap run [dict get $outcome broken] {string cat "a run of $cell failed, " $run}]
+    set lacking [lacking $cell $results $corners]
     if {[llength $lacking]} {
-        lappend failures "$ours has no value for [join $lacking {, }]"
+        lappend failures "$cell has no value for [join $lacking {, }]"
     }
     foreach failure $failures {
-        puts "clamp_compare: FAIL, $failure"
+        puts "supply_compare: FAIL, $failure"
     }
     if {[llength $failures]} {
         return 1
     }
-    puts "clamp_compare: every figure of $ours was measured"
+    puts "supply_compare: every figure of $cell was measured"
     return 0
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    exit [clamp_compare::main $argv]
+    exit [supply_compare::main $argv]
 }

@@ -1,0 +1,2 @@
+.SUBCKT lode_pad_vss iovdd iovss vdd vss
+.ENDS

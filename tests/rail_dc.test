@@ -1,0 +1,210 @@
+package require tcltest
+namespace import ::tcltest::*
+
+namespace eval rail_dc_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable extracted [file join $root build extracted lode_pad_vss.spice]
+    variable bench [file join $root benches rail_dc.sp]
+    variable padlib [file join $root signoff padlib.toml]
+    close [file tempfile probe]
+    file delete $probe
+    variable scratch [::tcltest::makeDirectory lode_rail_dc_[pid] [file dirname $probe]]
+    variable figures {rail_na pad_vss_iovdd_na pad_vss_iovss_na pad_vss_vdd_na pad_vss_vss_na}
+
+    # a figure of the bench must match its hand figure V / R this closely
+    variable share 0.01
+
+    # the slow transient settles within this share of the operating point
+    variable settle_share 0.02
+
+    # supply ramp and hold of the transient, in us; the ramp's displacement
+    # current through the cell's few hundred fF is over by the hold's end
+    variable ramp_us 100
+    variable hold_us 1000
+}
+
+source [file join $rail_dc_test::root char characterise.tcl]
+source [file join $rail_dc_test::root tests figures.tcl]
+source [file join $rail_dc_test::root tests toml.tcl]
+
+proc rail_dc_test::fails {script} {
+    list [catch {uplevel 1 $script} message] $message
+}
+
+proc rail_dc_test::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc rail_dc_test::write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc rail_dc_test::row {} {
+    variable padlib
+    foreach table [toml_tables $padlib spec] {
+        if {[dict get $table name] eq "rail_dc"} {
+            return $table
+        }
+    }
+    error "no spec row rail_dc in $padlib"
+}
+
+# a copy of lode_pad_vss's netlist with resistors, each {from to ohms},
+# added inside the cell
+proc rail_dc_test::with_resistors {name resistors} {
+    variable extracted
+    variable scratch
+    if {![file readable $extracted]} {
+        error "no netlist $extracted; make tests extracts it first"
+    }
+    set text [read_text $extracted]
+    set lines {}
+    set index 0
+    foreach resistor $resistors {
+        lassign $resistor from to ohms
+        lappend lines "Rtest[incr index] $from $to $ohms"
+    }
+    if {![regexp -indices -line -nocase {^\.ends\s+lode_pad_vss\s*$} $text ends]} {
+        error "$extracted has no end of lode_pad_vss"
+    }
+    set text [string replace $text [lindex $ends 0] [lindex $ends 0] "[join $lines \n]\n."]
+    set path [file join $scratch $name.spice]
+    write_text $path $text
+    return $path
+}
+
+# figures of the bench on a netlist at a corner
+proc rail_dc_test::run {name netlist {corner tt}} {
+    variable bench
+    variable scratch
+    variable figures
+    set deck [char::bench_deck [char::corner $corner] $bench $netlist]
+    set results [char::simulate [list [char::job $scratch $corner $name $deck $figures]] 1]
+    return [dict get $results $corner/$name]
+}
+
+# iovdd current of the same cell while every rail ramps from 0 to its
+# supply and then holds, averaged over the last tenth of the hold
+proc rail_dc_test::slow_transient {name netlist {corner tt}} {
+    variable scratch
+    variable ramp_us
+    variable hold_us
+    set stop [expr {$ramp_us + $hold_us}]
+    set from [expr {$stop - $hold_us / 10.0}]
+    set supplies [char::corner $corner]
+    set lines [list [char::header $supplies "lode_pad_vss rails on a slow ramp" $netlist]]
+    foreach {source node supply} [list vio iovdd [dict get $supplies vddio] vdd vdd [dict get $supplies vdd]] {
+        lappend lines "$source $node 0 pwl(0 0 ${ramp_us}u $supply ${stop}u $supply)"
+    }
+    lappend lines "vios iovss 0 0" "vss vss 0 0" "xpad iovdd iovss vdd vss lode_pad_vss" \
+        ".control" "tran 1u ${stop}u" "meas tran iovdd_avg avg i(vio) from=${from}u to=${stop}u" \
+        {let tran_iovdd_na = abs(iovdd_avg) * 1e9} {echo "tran_iovdd_na = $&tran_iovdd_na"} \
+        ".endc" ".end"
+    set results [char::simulate [list [char::job $scratch $corner $name [join $lines \n] tran_iovdd_na]] 1]
+    return [dict get $results $corner/$name tran_iovdd_na]
+}
+
+# hand figure in nA of V across R
+proc rail_dc_test::hand {volts ohms} {
+    return [expr {$volts / $ohms * 1e9}]
+}
+
+set rail_dc_test::bound [dict get [rail_dc_test::row] max]
+set rail_dc_test::vdd [dict get [char::corner tt] vdd]
+set rail_dc_test::vddio [dict get [char::corner tt] vddio]
+
+# the row
+
+test rail_dc-1.1 {the row's bound equals spec/limits.tcl, in nA, on a figure the bench prints for lode_pad_vss} -body {
+    set row [rail_dc_test::row]
+    lassign [split [dict get $row figure] .] bench figure
+    list [expr {$rail_dc_test::bound == [dict get $char::limits rail_max_na]}] [dict get $row unit] $bench \
+        [regexp -line "^\\s*echo \"$figure = " [rail_dc_test::read_text $rail_dc_test::bench]] [dict get $row cell]
+} -result {1 nA rail_dc 1 lode_pad_vss}
+
+# just past and just inside the bound
+
+test rail_dc-2.1 {300 Mohm from iovdd to iovss is past the bound at tt, and 400 Mohm is inside it} -body {
+    set past [rail_dc_test::run past [rail_dc_test::with_resistors past {{iovdd iovss 300meg}}]]
+    set inside [rail_dc_test::run inside [rail_dc_test::with_resistors inside {{iovdd iovss 400meg}}]]
+    puts [format "rail_dc-2.1: rail_na %.3f nA with 300 Mohm, %.3f nA with 400 Mohm, bound %s nA" \
+        [dict get $past rail_na] [dict get $inside rail_na] $rail_dc_test::bound]
+    list [expr {[dict get $past rail_na] > $rail_dc_test::bound}] [expr {[dict get $inside rail_na] > $rail_dc_test::bound}]
+} -result {1 0}
+
+test rail_dc-2.2 {every rail's figure is V / R of the paths it holds, and zero on a rail without one} -body {
+    set figures [rail_dc_test::run hand [rail_dc_test::with_resistors hand {{iovdd iovss 300meg}}]]
+    set expected [rail_dc_test::hand $rail_dc_test::vddio 300e6]
+    list [figure_within [dict get $figures pad_vss_iovdd_na] $expected $rail_dc_test::share] \
+        [figure_within [dict get $figures pad_vss_iovss_na] $expected $rail_dc_test::share] \
+        [expr {[dict get $figures pad_vss_vdd_na] == 0}] [expr {[dict get $figures pad_vss_vss_na] == 0}]
+} -result {1 1 1 1}
+
+test rail_dc-2.3 {a rail that takes current in, vdd from iovdd, is judged by its size} -body {
+    set figures [rail_dc_test::run sink [rail_dc_test::with_resistors sink {{iovdd vdd 200meg}}]]
+    set expected [rail_dc_test::hand [expr {$rail_dc_test::vddio - $rail_dc_test::vdd}] 200e6]
+    list [figure_within [dict get $figures pad_vss_vdd_na] $expected $rail_dc_test::share] \
+        [figure_within [dict get $figures rail_na] $expected $rail_dc_test::share] \
+        [expr {[dict get $figures rail_na] > $rail_dc_test::bound}]
+} -result {1 1 1}
+
+# the largest rail in both orders
+
+test rail_dc-2.4 {rail_na is the larger of iovdd's and vdd's currents, whichever it is} -body {
+    set io_first [rail_dc_test::run io_first [rail_dc_test::with_resistors io_first {{iovdd iovss 400meg} {vdd vss 300meg}}]]
+    set core_first [rail_dc_test::run core_first [rail_dc_test::with_resistors core_first {{iovdd iovss 1g} {vdd vss 150meg}}]]
+    set io [rail_dc_test::hand $rail_dc_test::vddio 400e6]
+    set core [rail_dc_test::hand $rail_dc_test::vdd 150e6]
+    list [figure_within [dict get $io_first rail_na] $io $rail_dc_test::share] \
+        [expr {[dict get $io_first pad_vss_vdd_na] < [dict get $io_first rail_na]}] \
+        [figure_within [dict get $core_first rail_na] $core $rail_dc_test::share] \
+        [expr {[dict get $core_first pad_vss_iovdd_na] < [dict get $core_first rail_na]}]
+} -result {1 1 1 1}
+
+# a second simulation
+
+test rail_dc-3.1 {the operating point's iovdd current agrees with a slow transient's at the 300 Mohm point} -body {
+    set netlist [rail_dc_test::with_resistors second {{iovdd iovss 300meg}}]
+    set operating [dict get [rail_dc_test::run second $netlist] pad_vss_iovdd_na]
+    set transient [rail_dc_test::slow_transient second_tran $netlist]
+    puts [format "rail_dc-3.1: operating point %.4f nA, transient %.4f nA after a %s us ramp and %s us hold" \
+        $operating $transient $rail_dc_test::ramp_us $rail_dc_test::hold_us]
+    figure_within $transient $operating $rail_dc_test::settle_share
+} -result 1
+
+# lode_pad_vss itself
+
+test rail_dc-4.1 {lode_pad_vss's extracted netlist prints every figure inside the bound at tt and ss} -body {
+    set inside {}
+    foreach corner {tt ss} {
+        set figures [rail_dc_test::run cell $rail_dc_test::extracted $corner]
+        puts "rail_dc-4.1: $corner $figures"
+        lappend inside [expr {[dict get $figures rail_na] <= $rail_dc_test::bound}]
+    }
+    set inside
+} -result {1 1}
+
+# inputs that must fail
+
+test rail_dc-5.1 {a missing netlist, a netlist without lode_pad_vss and the corner nokit fail} -body {
+    set other [file join $rail_dc_test::scratch other.spice]
+    rail_dc_test::write_text $other ".subckt lode_pad_nokit iovdd iovss vdd vss\n.ends lode_pad_nokit"
+    list [lindex [rail_dc_test::fails {rail_dc_test::run missing /nonexistent/lode_pad_vss.spice}] 0] \
+        [lindex [rail_dc_test::fails {rail_dc_test::run other $other}] 0] \
+        [rail_dc_test::fails {rail_dc_test::run nokit $rail_dc_test::extracted nokit}]
+} -result {1 1 {1 {no corner nokit in spec/limits.tcl}}}
+
+test rail_dc-5.2 {a bench output without rail_na, or with it garbled or twice, fails naming it} -body {
+    set figures $rail_dc_test::figures
+    set full "pad_vss_iovdd_na = 0\npad_vss_iovss_na = 0\npad_vss_vdd_na = 0\npad_vss_vss_na = 0"
+    list [rail_dc_test::fails {char::parse $full $figures}] \
+        [rail_dc_test::fails {char::parse "$full\nrail_na = 1x" $figures}] \
+        [rail_dc_test::fails {char::parse "$full\nrail_na = 0\nrail_na = 0" $figures}]
+} -result {{1 {rail_na: not measured}} {1 {rail_na: unreadable value '1x'}} {1 {rail_na: measured twice}}}
+
+cleanupTests

@@ -11,10 +11,10 @@ lode-padcheck is a set of pad-specific QA decks for IHP SG13G2 and a small 3.3 V
 | `make lib verilog` | extracts the characterised cells with `signoff extract`, characterises them at tt and ss and writes the Liberty files, the datasheet figures and the Verilog model under build/ |
 | `make power-on` | sweeps vdd through each level shifter of lode_pad_bidir's schematic and compares the flips and the release with the slow vdd ramp of benches/power_seq.sp, at tt and ss |
 | `make kit-compare` | runs the reference bench and the DC points of lode_pad_bidir's extracted netlist beside the kit's sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA, and the bench's rate search on lode_pad_bidir, at tt and ss |
-| `make clamp-compare` | runs benches/clamp_dc.sp and benches/clamp_pulse.sp on lode_pad_vddio's extracted netlist beside the kit's sg13g2_IOPadIOVdd, at tt and ss |
+| `make supply-compare` | runs benches/clamp_dc.sp and benches/clamp_pulse.sp on lode_pad_vddio's extracted netlist beside the kit's sg13g2_IOPadIOVdd, and benches/rail_dc.sp on lode_pad_vss's beside the kit's sg13g2_IOPadIOVss, at tt and ss |
 | `make out-tran-time` | times one run of out_tran on lode_pad_bidir's extracted netlist at tt and one at ss (`signoff sim`), printed in the step lines |
 | `make update` | copies the built LEF, Liberty, Verilog, datasheet figures, power-on figures and kit comparisons over the committed ones, after a change that moves them |
-| `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check`, `make lib verilog`, `make power-on kit-compare clamp-compare` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
+| `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check`, `make lib verilog`, `make power-on kit-compare supply-compare` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, benches and decks are still missing, the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending, which `make test` prints.
 
@@ -73,6 +73,7 @@ The rating and the noise limit are read from spec/limits.tcl. Each rule writes a
 | check | cell | reason | stands in |
 |---|---|---|---|
 | kit's KLayout LVS (`make kit-lvs`) | lode_bondpad | row padcheck:kit_lvs:lode_bondpad of signoff/pending | signoff's lvs, which matches its one port |
+| kit's KLayout LVS (`make kit-lvs`) | lode_pad_vss | row padcheck:kit_lvs:lode_pad_vss of signoff/pending | signoff's lvs, which matches its four ports |
 
 kit_lvs.tcl takes the cells it does not run from the rows of signoff/pending whose key begins with `padcheck:kit_lvs:`, and prints each as `not run` with the row's reason. A row without a reason, two rows for one cell, or a row for a cell that is not in the Makefile's CELLS stops the run. A listed cell whose schematic gains a device line fails, and a cell without a row is run.
 
@@ -105,8 +106,9 @@ The committed Liberty files, Verilog and datasheet figures are compared with the
 | benches/power_seq.sp | lode_pad_bidir | ipeak_ma for each of four power sequences and each held pad level, the vdd at which each shifter leaves its wrong state, release_v and release_margin_v | power_seq, power_seq_release, power_seq_release_vdd |
 | benches/clamp_dc.sp | lode_pad_vddio | leak_ua, the iovdd current at the corner's supplies, and ramp_ma, the peak iovdd current while iovdd ramps from 0 in 10 us | clamp_leak, clamp_ramp |
 | benches/clamp_pulse.sp | lode_pad_vddio | clamp_v, the peak of iovdd under 1.33 A with 10 ns edges and a 100 ns top into an unpowered pad, plateau_v and gate_v at the end of the top, and on_time_us and trip_v of a second pad whose iovdd steps to the corner's supply in 10 ns | clamp_voltage |
+| benches/rail_dc.sp | lode_pad_vss | each rail's current at the corner's supplies, every cell on rails of its own (pad_vss_iovdd_na and so on), and rail_na, the largest of them | rail_dc |
 
-The last two rows of power_seq and the three clamp rows are the project's own, in signoff/padlib.toml. `signoff sim signoff/padlib.toml BENCH` runs a bench at both corners and prints its figures against the rows, and `--schematic` holds it to the schematic, as the ROW/schematic items of `signoff run` do while a cell has no layout (`layout = ""` in its [[cell]]). The transient benches run with gear integration, because trapezoidal integration rings on the bond wire and on the driver gates. Each dc sweep starts from the solution of the point before, which keeps the up and down sweeps of in_dc on their own branches.
+The last two rows of power_seq, the three clamp rows and rail_dc are the project's own, in signoff/padlib.toml. `signoff sim signoff/padlib.toml BENCH` runs a bench at both corners and prints its figures against the rows, and `--schematic` holds it to the schematic, as the ROW/schematic items of `signoff run` do while a cell has no layout (`layout = ""` in its [[cell]]). The transient benches run with gear integration, because trapezoidal integration rings on the bond wire and on the driver gates. Each dc sweep starts from the solution of the point before, which keeps the up and down sweeps of in_dc on their own branches.
 
 ## Tools
 
@@ -135,7 +137,7 @@ Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must
 | spec benches | benches/*.sp, judged by the rows of signoff/padlib.limits.toml and signoff/padlib.toml | |
 | power-on figures | char/power_on.tcl | reports/power_on.csv (generated, committed, compared with build/reports) |
 | kit output pad comparison | char/kit_compare.tcl | reports/kit_compare.csv (generated, committed, compared with build/reports) |
-| kit VDDIO pad comparison | char/clamp_compare.tcl | reports/clamp_compare.csv (generated, committed, compared with build/reports) |
+| kit supply pad comparisons | char/supply_compare.tcl | reports/supply_compare_CELL.csv (generated, committed, compared with build/reports) |
 | sign-off | signoff/padlib.toml, signoff/pending | build/signoff/padlib/report.json |
 | design review | doc/design_review.rst | |
 
@@ -149,6 +151,7 @@ Built files go to build/, which is never committed.
 | lode_bondpad | 70 x 70 | pad | drawn |
 | lode_pad_bidir | 80 x 180 | pad c2p c2p_en pu_en pd_en p2c iovdd iovss vdd vss | drawn; drc, lvs, kit LVS, out_dc, out_tran and power_seq met on the extracted netlist at tt and ss; untimed Verilog, no Liberty yet |
 | lode_pad_vddio | 80 x 180 | iovdd iovss vdd vss | drawn; drc, lvs, kit LVS, clamp_dc and clamp_pulse met on the extracted netlist at tt and ss; no logic, so no Liberty |
+| lode_pad_vss | 80 x 180 | iovdd iovss vdd vss | drawn; drc, lvs and rail_dc met on the extracted netlist at tt and ss; not run in the kit's LVS (no device); no logic, so no Liberty |
 
 The other cells of the library are listed in signoff/padlib.toml and stand in signoff/pending until they are drawn.
 
@@ -174,7 +177,11 @@ The schematic (cells/lode_pad_bidir/lode_pad_bidir.cdl) holds the input path of 
 
 The pad pin carries iovdd on two TopMetal2 strips of 28 um up to the iovdd bands, and the iovss TopMetal2 bands they cross are cut to 3.9 um stubs at both cell edges, as in the kit's sg13g2_IOPadIOVdd. Its rail clamp is an RC timer (rhigh and an sg13_hv_nmos gate capacitor), three sg13_hv inverters and a clamp sg13_hv_nmos of 44 fingers of 57 um, with 1200 um2 of sg13_hv_nmos decoupling between iovdd and iovss. doc/lode_pad_vddio.rst gives its design, its layout and its figures beside the kit's pad. layout/finish.rb gives each rhigh the GatPoly and nSD that Magic leaves out, found by the text rhigh that padlib::resistor writes on its body.
 
-`tclsh char/clamp_compare.tcl [--netlist FILE] [--report FILE] [--out DIR] [--jobs N] [--corners LIST] [--kit FILE]` runs both clamp benches on lode_pad_vddio from --netlist and on the kit's sg13g2_IOPadIOVdd, whose copy of the kit's netlist loses its dantenna instances and ties the resistors' sub! node to ground, and whose bench copies take the kit pad's port order and timer net. Every change is written in the report's notes. It exits 1 when a figure of lode_pad_vddio is missing.
+`tclsh char/supply_compare.tcl [--cell CELL] [--netlist FILE] [--report FILE] [--out DIR] [--jobs N] [--corners LIST] [--kit FILE]` runs the benches of one of our supply pads, lode_pad_vddio (the default) or lode_pad_vss, on its netlist and on the kit's pad of the same role, sg13g2_IOPadIOVdd or sg13g2_IOPadIOVss. The cell's entry in the script's table gives its benches, probed nets, figures and changes to the kit's netlist. --netlist, --report and --out default to build/extracted/CELL.spice, build/reports/supply_compare_CELL.csv and build/supply_compare/CELL. For sg13g2_IOPadIOVdd the copy of the kit's netlist loses its dantenna instances and ties the resistors' sub! node to ground, and for sg13g2_IOPadIOVss it is not changed. The kit's bench copies take its port order and net names. Every change is written in the report's notes. It exits 2 on an unknown cell and 1 when a figure of our pad is missing.
+
+### lode_pad_vss
+
+The pad pin carries iovss on two TopMetal2 strips of 28 um up to the two lower iovss bands, drawn by padlib::supply_topmetal2 as in lode_pad_vddio, with the same via counts under the landing. It crosses no band of another net, so every TopMetal2 band is whole, as in the kit's sg13g2_IOPadIOVss. A ptap1 ring under the lower iovss bands is its only device shape, and Metal2 risers at both edges join the band pieces of iovss and of iovdd. doc/lode_pad_vss.rst gives its layout, its rail currents and the kit's beside them.
 
 ### lode_bondpad
 

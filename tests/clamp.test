@@ -471,12 +471,7 @@ proc clamp_test::finger_vds {netlist current gate} {
 
 proc clamp_test::row {name} {
     variable padlib
-    foreach table [toml_tables $padlib spec] {
-        if {[dict get $table name] eq $name} {
-            return $table
-        }
-    }
-    error "no spec row $name in $padlib"
+    toml_table $padlib spec $name
 }
 
 # a row's bound in the unit of spec/limits.tcl
@@ -492,12 +487,7 @@ proc clamp_test::bound {name side unit} {
 proc clamp_test::bench_deck {name} {
     variable root
     variable padlib
-    foreach table [toml_tables $padlib bench] {
-        if {[dict get $table name] eq $name} {
-            return [file join $root [dict get $table deck]]
-        }
-    }
-    error "no bench $name in $padlib"
+    return [file join $root [dict get [toml_table $padlib bench $name] deck]]
 }
 
 # comparisons

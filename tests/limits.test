@@ -11,12 +11,7 @@ source [file join $limits_test::root tests toml.tcl]
 
 proc limits_test::row {name} {
     variable locked
-    foreach table [toml_tables $locked spec] {
-        if {[dict get $table name] eq $name} {
-            return $table
-        }
-    }
-    error "no spec row $name in $locked"
+    toml_table $locked spec $name
 }
 
 # locked bound in the unit of spec/limits.tcl

@@ -1,4 +1,5 @@
 package require tcltest
+package require fileutil
 namespace import ::tcltest::*
 
 namespace eval rail_dc_test {
@@ -31,27 +32,9 @@ proc rail_dc_test::fails {script} {
     list [catch {uplevel 1 $script} message] $message
 }
 
-proc rail_dc_test::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc rail_dc_test::write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
 proc rail_dc_test::row {} {
     variable padlib
-    foreach table [toml_tables $padlib spec] {
-        if {[dict get $table name] eq "rail_dc"} {
-            return $table
-        }
-    }
-    error "no spec row rail_dc in $padlib"
+    toml_table $padlib spec rail_dc
 }
 
 # a copy of lode_pad_vss's netlist with resistors, each {from to ohms},
@@ -62,7 +45,7 @@ proc rail_dc_test::with_resistors {name resistors} {
     if {![file readable $extracted]} {
         error "no netlist $extracted; make tests extracts it first"
     }
-    set text [read_text $extracted]
+    set text [fileutil::cat $extracted]
     set lines {}
     set index 0
     foreach resistor $resistors {
@@ -74,7 +57,7 @@ proc rail_dc_test::with_resistors {name resistors} {
     }
     set text [string replace $text [lindex $ends 0] [lindex $ends 0] "[join $lines \n]\n."]
     set path [file join $scratch $name.spice]
-    write_text $path $text
+    files::replace $path $text
     return $path
 }
 
@@ -124,7 +107,7 @@ test rail_dc-1.1 {the row's bound equals spec/limits.tcl, in nA, on a figure the
     set row [rail_dc_test::row]
     lassign [split [dict get $row figure] .] bench figure
     list [expr {$rail_dc_test::bound == [dict get $char::limits rail_max_na]}] [dict get $row unit] $bench \
-        [regexp -line "^\\s*echo \"$figure = " [rail_dc_test::read_text $rail_dc_test::bench]] [dict get $row cell]
+        [regexp -line "^\\s*echo \"$figure = " [fileutil::cat $rail_dc_test::bench]] [dict get $row cell]
 } -result {1 nA rail_dc 1 lode_pad_vss}
 
 # just past and just inside the bound
@@ -193,7 +176,7 @@ test rail_dc-4.1 {lode_pad_vss's extracted netlist prints every figure inside th
 
 test rail_dc-5.1 {a missing netlist, a netlist without lode_pad_vss and the corner nokit fail} -body {
     set other [file join $rail_dc_test::scratch other.spice]
-    rail_dc_test::write_text $other ".subckt lode_pad_nokit iovdd iovss vdd vss\n.ends lode_pad_nokit"
+    files::replace $other ".subckt lode_pad_nokit iovdd iovss vdd vss\n.ends lode_pad_nokit\n"
     list [lindex [rail_dc_test::fails {rail_dc_test::run missing /nonexistent/lode_pad_vss.spice}] 0] \
         [lindex [rail_dc_test::fails {rail_dc_test::run other $other}] 0] \
         [rail_dc_test::fails {rail_dc_test::run nokit $rail_dc_test::extracted nokit}]

@@ -18,3 +18,13 @@ proc toml_tables {path kind} {
     close $channel
     return $tables
 }
+
+# the [[KIND]] table of a TOML file whose name is name
+proc toml_table {path kind name} {
+    foreach table [toml_tables $path $kind] {
+        if {[dict get $table name] eq $name} {
+            return $table
+        }
+    }
+    error "no $kind row $name in $path"
+}

@@ -4,9 +4,11 @@ CELLS := lode_pad_in lode_pad_bidir lode_pad_vddio lode_pad_vss lode_bondpad
 GDS := $(CELLS:%=build/gds/%.gds)
 LAYOUT := layout/padlib.tcl layout/build_cell.tcl layout/pins.tcl spec/kit_geometry.tcl
 
-# bond pad below a pad cell, where the kit's flow places it (place_bondpad in its pad.tcl)
+# bond pad below a pad cell, where the kit's flow places it (place_bondpad in its pad.tcl),
+# for each signal pad that padcheck checks
 BOND_OFFSET := 5 -70
-ASSEMBLY := build/padcheck/lode_pad_in_bonded
+BONDED := lode_pad_in lode_pad_bidir
+ASSEMBLIES := $(BONDED:%=build/padcheck/%_bonded.gds)
 
 # characterised cells and the views built from them
 CHARACTERISED := lode_pad_in
@@ -14,7 +16,7 @@ LIBS := build/lib/lode_pads_typ_1p2V_3p3V_25C.lib build/lib/lode_pads_slow_1p08V
 DATASHEETS := build/reports/datasheet_tt.csv build/reports/datasheet_ss.csv
 VERILOG := build/verilog/lode_pads.v
 
-.PHONY: all gds lef lib verilog update assembly extract kit-lvs power-on kit-compare supply-compare out-tran-time signoff tests test check clean
+.PHONY: all gds lef lib verilog update assembly extract kit-lvs power-on kit-compare supply-compare out-tran-time deck-time signoff tests test check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -39,13 +41,13 @@ build/lef/lode_pads.lef: lef/write_lef.tcl layout/pins.tcl spec/kit_geometry.tcl
 	@mkdir -p build/lef
 	tclsh lef/write_lef.tcl $@
 
-assembly: $(ASSEMBLY).gds
+assembly: $(ASSEMBLIES)
 
-$(ASSEMBLY).gds: build/gds/lode_pad_in.gds build/gds/lode_bondpad.gds padcheck/assemble.rb Makefile \
-		cells/lode_pad_in/lode_pad_in.cdl cells/lode_bondpad/lode_bondpad.cdl
+build/padcheck/%_bonded.gds: build/gds/%.gds build/gds/lode_bondpad.gds padcheck/assemble.rb Makefile \
+		cells/$$*/$$*.cdl cells/lode_bondpad/lode_bondpad.cdl
 	@mkdir -p $(@D)
-	klayout -b -r padcheck/assemble.rb -rd pad=build/gds/lode_pad_in.gds -rd cells=lode_pad_in \
-		-rd cdl=cells/lode_pad_in/lode_pad_in.cdl -rd bond=build/gds/lode_bondpad.gds -rd bond_cell=lode_bondpad \
+	klayout -b -r padcheck/assemble.rb -rd pad=build/gds/$*.gds -rd cells=$* \
+		-rd cdl=cells/$*/$*.cdl -rd bond=build/gds/lode_bondpad.gds -rd bond_cell=lode_bondpad \
 		-rd bond_cdl=cells/lode_bondpad/lode_bondpad.cdl -rd at="$(BOND_OFFSET)" -rd out=$(@D)
 
 extract: $(CHARACTERISED:%=build/extracted/%.spice)
@@ -140,14 +142,30 @@ test: gds lef
 	@$(MAKE) --no-print-directory tests
 	@$(MAKE) --no-print-directory kit-lvs
 	@$(MAKE) --no-print-directory check
+	@$(MAKE) --no-print-directory deck-time
 	@$(MAKE) --no-print-directory lib verilog
 	@$(MAKE) --no-print-directory power-on kit-compare supply-compare
 	@$(MAKE) --no-print-directory out-tran-time
 	@$(MAKE) --no-print-directory signoff
 
 check: gds lef assembly
-	@$(call timed,padcheck,tclsh padcheck/padcheck.tcl)
+	@for cell in $(BONDED); do \
+		($(call timed,padcheck-$$cell,tclsh padcheck/padcheck.tcl --cell $$cell)) || exit 1; \
+	done
 	@$(call timed,kit-padcheck,tclsh padcheck/kit_run.tcl --at "$(BOND_OFFSET)" --out build/padcheck/kit)
+
+# driver_gates and tap_rings alone, on lode_pad_bidir with its bond pad and on
+# every pad of the kit, timed in the step lines
+deck-time: gds lef assembly
+	@mkdir -p build/deck_time
+	@for deck in driver_gates tap_rings; do \
+		($(call timed,$$deck-bidir,tclsh padcheck/padcheck.tcl --cell lode_pad_bidir --decks $$deck \
+			--out build/deck_time/$$deck/lode_pad_bidir >build/deck_time/$$deck-bidir.log 2>&1 \
+			|| { tail -5 build/deck_time/$$deck-bidir.log; false; })) || exit 1; \
+		($(call timed,$$deck-kit,tclsh padcheck/kit_run.tcl --at "$(BOND_OFFSET)" --decks $$deck \
+			--out build/deck_time/$$deck/kit >build/deck_time/$$deck-kit.log 2>&1 \
+			|| { tail -5 build/deck_time/$$deck-kit.log; false; })) || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -44,7 +44,7 @@ Findings of the first review
      - high
      - The kit's KLayout LVS makes tap devices only under a text that Magic never writes, so a clean ring is not seen.
      - A ring is seen when its tap shapes belong to the iovss or iovdd net of the extracted netlist.
-     - Open, no issue filed: deck tap_rings and fault tap_ring_opened.
+     - decks/tap_rings.lvs judges each output device's gate to lie in a hole of a merged ptap or ntap region whose tap shapes are on the device's own supply net in the extraction, and passes lode_pad_bidir with its bond pad in ``make check`` (test tap_rings-2.1). Tests tap_rings-1.1 to 1.10 draw a closed ring, rings with a gap of one database unit (ptap and ntap), rings on a floating net (ptap and ntap), a ring on vss, a device just outside a closed ring, nested rings with either one tied, and a device at the width threshold; tap_rings-2.3 passes the kit's sg13g2_IOPadTriOut4mA and sg13g2_IOPadOut4mA, whose rings are tap devices. Fault tap_ring_opened, planted in the generator of lode_pad_bidir, fails tap_rings.nmos.
    * - R7
      - high
      - The ring plan used 24 mA and 1 ns where the first-cut driver peaks near 136 mA with 0.6 ns edges.
@@ -54,7 +54,7 @@ Findings of the first review
      - medium
      - The first driver_gates rule failed clean cells (single-input last stages, pull devices, swapped terminals, open-drain pads).
      - Width threshold for output devices, gates followed back through single-input stages, pulls as info, PMOS rule not applicable on open-drain pads.
-     - Open, no issue filed: deck driver_gates and fault driver_gates_joined.
+     - decks/driver_gates.lvs takes output devices wider than 4 um (spec/limits.tcl), merges parallel fingers with either channel end as source, follows each gate back through single-input stages and through level-shifter latches, gives pulls as info lines and the PMOS rule as an info line where no output PMOS exists. It passes lode_pad_bidir with its bond pad in ``make check`` (test driver_gates-2.1) and the kit's sg13g2_IOPadTriOut4mA (driver_gates-2.3). Tests driver_gates-1.1 to 1.8 draw a three-state driver, an NMOS gate driven from the PMOS gate through one inverter, joined gates, gates driven from c2p with no enable in their cone, pulls at and one database unit past the width, an open-drain stage and a cell without an enable. Fault driver_gates_joined, planted in the generator of lode_pad_bidir, fails driver_gates.separate. Open: lode_pad_opendrain, not drawn yet, whose stage is the case of driver_gates-1.7.
    * - R9
      - medium
      - A Metal3 resistor tying vss to iovss in lode_pad_vss is an ideal element that LVS refuses and that carries too little current.

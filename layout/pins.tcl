@@ -3,8 +3,9 @@
 # the kit cell whose TopMetal2 stubs it repeats, and for a cell not
 # characterised yet the model table of its untimed Verilog (the driver
 # follows c2p while c2p_en is high, and the pulls act while the driver is
-# off); read by the generators, by lef/write_lef.tcl and by
-# char/write_verilog.tcl
+# off), and for a cell with an output driver the pin that enables it (enable);
+# read by the generators, by lef/write_lef.tcl, by char/write_verilog.tcl and
+# by padcheck/padcheck.tcl
 #   a comment inside a cell's braces would be read as dict words, so the
 #   comments stand here
 set cell_pins {
@@ -19,6 +20,7 @@ set cell_pins {
     lode_pad_bidir {
         size {80 180}
         bands 1
+        enable c2p_en
         pins {
             pad {inout signal {Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} {5 0 75 3}}
             c2p {input signal {Metal2} {6.00 178 6.40 180}}

@@ -1,18 +1,58 @@
-# tclsh padcheck/kit_run.tcl --at "X Y" --out DIR [--jobs N]
+# tclsh padcheck/kit_run.tcl --at "X Y" --out DIR [--decks NAME,...] [--jobs N]
 
 package require fileutil
 
 namespace eval kit_run {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable usage "usage: tclsh padcheck/kit_run.tcl --at \"X Y\" --out DIR \[--jobs N\]"
+    variable usage "usage: tclsh padcheck/kit_run.tcl --at \"X Y\" --out DIR \[--decks NAME,...\] \[--jobs N\]"
     variable bond_cell bondpad_70x70
+    variable liberty sg13g2_io_typ_1p2V_3p3V_25C.lib
     variable report_name sg13g2_io.rpt
 }
 
 source [file join $kit_run::root padcheck padcheck.tcl]
+source [file join $kit_run::root char liberty.tcl]
+
+# the output enable of each cell, the one pin of its pad pin's three_state
+# function in the kit's Liberty, or none; a cell that the Liberty lacks, or a
+# function of more than one pin, stops the run
+proc kit_run::enables {path cells} {
+    set library [lindex [liberty::find [liberty::read $path] group library] 0 3]
+    set found [dict create]
+    foreach cell [liberty::find $library group cell] {
+        set name [lindex $cell 2 0]
+        set pins [lmap pin [liberty::find [lindex $cell 3] group pin] {lindex $pin 2 0}]
+        set enable none
+        foreach pin [liberty::find [lindex $cell 3] group pin] {
+            foreach function [liberty::find [lindex $pin 3] simple three_state] {
+                set named {}
+                foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [lindex $function 2]] {
+                    if {$word in $pins && $word ni $named} {
+                        lappend named $word
+                    }
+                }
+                set enable [expr {[llength $named] == 1 ? [lindex $named 0] :
+                    [list error "three_state '[lindex $function 2]' of $name names [llength $named] pins, not one"]}]
+            }
+        }
+        dict set found $name $enable
+    }
+    set enables [dict create]
+    foreach cell $cells {
+        if {![dict exists $found $cell]} {
+            return -code error "kit_run: $path has no cell $cell"
+        }
+        set enable [dict get $found $cell]
+        if {[lindex $enable 0] eq "error"} {
+            return -code error "kit_run: $path: [lindex $enable 1]"
+        }
+        dict set enables $cell $enable
+    }
+    return $enables
+}
 
 # health and findings of one padcheck run folder
-proc kit_run::outcome {folder} {
+proc kit_run::outcome {folder decks} {
     set summary [file join $folder summary.rpt]
     if {![file exists $summary]} {
         return [list fail "no $summary" {}]
@@ -26,7 +66,7 @@ proc kit_run::outcome {folder} {
         return [list fail "$summary ends without a verdict" {}]
     }
     set findings {}
-    dict for {deck_file rules} $padcheck::decks {
+    dict for {deck_file rules} $decks {
         set deck [file rootname $deck_file]
         set result [padcheck::read_report [file join $folder $deck.rpt] $deck $rules]
         foreach finding [dict get $result findings] {
@@ -42,16 +82,19 @@ proc kit_run::main {argv} {
     variable root
     variable usage
     variable bond_cell
+    variable liberty
     variable report_name
 
     set at ""
     set out ""
+    set decks ""
     set jobs [exec nproc]
     while {[llength $argv]} {
         set argv [lassign $argv word]
         switch -- $word {
             --at { set argv [lassign $argv at] }
             --out { set argv [lassign $argv out] }
+            --decks { set argv [lassign $argv decks] }
             --jobs { set argv [lassign $argv jobs] }
             default { return -code error $usage }
         }
@@ -72,7 +115,8 @@ proc kit_run::main {argv} {
     set cdl [file join $kit cdl sg13g2_io.cdl]
     set lef [file join $kit lef sg13g2_io.lef]
     set bond [file join $::env(FLOW_HOME) platforms ihp-sg13g2 gds $bond_cell.gds]
-    foreach path [list $gds $cdl $lef $bond] {
+    set lib [file join $kit lib $liberty]
+    foreach path [list $gds $cdl $lef $bond $lib] {
         if {![file isfile $path]} {
             return -code error "kit_run: $path does not exist"
         }
@@ -82,6 +126,16 @@ proc kit_run::main {argv} {
     set cells [lsearch -all -inline -glob [dict keys [dict get [kit_lef::parse $lef] macros]] sg13g2_IOPad*]
     if {![llength $cells]} {
         return -code error "kit_run: $lef has no sg13g2_IOPad* macro"
+    }
+    set enables [enables $lib $cells]
+    set selected $padcheck::decks
+    if {$decks ne ""} {
+        set selected [dict filter $padcheck::decks script {deck_file rules} {
+            expr {[file rootname $deck_file] in [split $decks ,]}
+        }]
+        if {[dict size $selected] != [llength [split $decks ,]]} {
+            return -code error "kit_run: --decks $decks names a deck that padcheck does not have"
+        }
     }
     set out [file normalize $out]
     file delete -force $out
@@ -96,7 +150,8 @@ proc kit_run::main {argv} {
         lappend list [dict create name $cell folder $folder output [file join $out $cell.out] \
             command [list [info nameofexecutable] [file join $root padcheck padcheck.tcl] \
                 --gds [file join $assembly ${cell}_bonded.gds] --cdl [file join $assembly ${cell}_bonded.cdl] \
-                --lef $lef --out $folder --findings report --jobs 1]]
+                --lef $lef --oe [dict get $enables $cell] --out $folder --findings report --jobs 1 \
+                {*}[expr {$decks eq "" ? {} : [list --decks $decks]}]]]
     }
     set status [jobs::run $list $jobs]
 
@@ -107,7 +162,7 @@ proc kit_run::main {argv} {
     set table {}
     set details {}
     foreach cell $cells {
-        lassign [outcome [file join $out $cell]] health verdict findings
+        lassign [outcome [file join $out $cell] $selected] health verdict findings
         if {[dict get $status $cell] ni {0 1}} {
             set health fail
             set verdict "padcheck exited [dict get $status $cell] ([file join $out $cell.out])"

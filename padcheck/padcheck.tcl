@@ -1,25 +1,26 @@
-# tclsh padcheck/padcheck.tcl --gds FILE --cdl FILE --lef FILE [--plan FILE] --out DIR
-#     [--findings judge|report] [--jobs N] [--timeout S]
-# with no arguments it checks lode_pad_in with its bond pad, as assembled by make
+# tclsh padcheck/padcheck.tcl --gds FILE --cdl FILE --lef FILE --oe PIN|none [--plan FILE] --out DIR
+#     [--findings judge|report] [--decks NAME,...] [--jobs N] [--timeout S]
+# tclsh padcheck/padcheck.tcl --cell NAME [...] checks a cell of ours with its
+# bond pad, as assembled by make, and with no arguments that cell is lode_pad_in
 
 package require fileutil
 
 namespace eval padcheck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable usage "usage: tclsh padcheck/padcheck.tcl --gds FILE --cdl FILE --lef FILE \[--plan FILE\] --out DIR \[--findings judge|report\] \[--jobs N\] \[--timeout S\]"
+    variable usage "usage: tclsh padcheck/padcheck.tcl --gds FILE --cdl FILE --lef FILE --oe PIN|none \[--plan FILE\] --out DIR \[--findings judge|report\] \[--decks NAME,...\] \[--jobs N\] \[--timeout S\], or --cell NAME in place of --gds, --cdl, --lef, --oe and --out"
 
     # every deck with the rules it must report as run
     variable decks {
         pad_opening.drc {pad_opening.inputs pad_opening.activ pad_opening.gate pad_opening.tap}
         esd_chain.lvs {esd_chain.inputs esd_chain.order}
+        driver_gates.lvs {driver_gates.inputs driver_gates.pmos driver_gates.nmos driver_gates.separate driver_gates.pull}
+        tap_rings.lvs {tap_rings.inputs tap_rings.nmos tap_rings.pmos}
     }
     variable verdicts {error warning info not_run ran}
-    variable default {
-        --gds build/padcheck/lode_pad_in_bonded.gds
-        --cdl build/padcheck/lode_pad_in_bonded.cdl
-        --lef lef/lode_pads.lef
-        --out build/padcheck/lode_pad_in_bonded
-    }
+    variable default {--cell lode_pad_in}
+
+    variable limits
+    source [file join $root spec limits.tcl]
 }
 
 source [file join $padcheck::root spec read_kit_lef.tcl]
@@ -126,10 +127,30 @@ proc padcheck::read_report {path deck rules} {
     return $result
 }
 
-# one klayout run per deck, each in its own folder
-proc padcheck::run_decks {gds cdl nets out} {
+# inputs of a cell of ours with its bond pad, as make assembles it, and the
+# output enable of its pin table, or none
+proc padcheck::cell_options {name} {
     variable root
-    variable decks
+    set pins [interp create]
+    $pins eval [list source [file join $root layout pins.tcl]]
+    set cell_pins [$pins eval {set cell_pins}]
+    interp delete $pins
+    if {![dict exists $cell_pins $name]} {
+        return -code error "padcheck: $name is no cell of layout/pins.tcl"
+    }
+    set oe none
+    if {[dict exists $cell_pins $name enable]} {
+        set oe [dict get $cell_pins $name enable]
+    }
+    set assembly [file join $root build padcheck ${name}_bonded]
+    return [dict create --gds $assembly.gds --cdl $assembly.cdl --lef [file join $root lef lode_pads.lef] \
+        --oe $oe --out $assembly]
+}
+
+# one klayout run per deck, each in its own folder
+proc padcheck::run_decks {decks gds cdl nets oe out} {
+    variable root
+    variable limits
     variable jobs
     variable timeout
     variable results
@@ -143,7 +164,9 @@ proc padcheck::run_decks {gds cdl nets out} {
                 -rd input=$gds -rd cdl=$cdl -rd report=[file join $out $name.rpt] \
                 -rd pad_pins=[join [dict get $nets pad_pins] ,] \
                 -rd grounds=[join [dict get $nets grounds] ,] \
-                -rd powers=[join [dict get $nets powers] ,]]]
+                -rd powers=[join [dict get $nets powers] ,] \
+                -rd oe=[expr {$oe eq "none" ? "" : $oe}] \
+                -rd driver_width=[dict get $limits driver_width_um]]]
     }
     set status [jobs::run $list $jobs]
 
@@ -246,9 +269,8 @@ proc padcheck::main {argv} {
 
     if {![llength $argv]} {
         set argv $default
-        cd $root
     }
-    set options [dict create --gds "" --cdl "" --lef "" --plan "" --out "" --findings judge]
+    set options [dict create --gds "" --cdl "" --lef "" --oe "" --plan "" --out "" --findings judge --decks "" --cell ""]
     while {[llength $argv]} {
         set argv [lassign $argv word]
         if {$word in {--jobs --timeout}} {
@@ -264,14 +286,33 @@ proc padcheck::main {argv} {
             return -code error $usage
         }
     }
+    if {[dict get $options --cell] ne ""} {
+        dict for {name value} [cell_options [dict get $options --cell]] {
+            if {[dict get $options $name] eq ""} {
+                dict set options $name $value
+            }
+        }
+    }
     dict for {name value} $options {
-        if {$name ne "--plan" && $value eq ""} {
+        if {$name ni {--plan --decks --cell} && $value eq ""} {
             return -code error $usage
         }
     }
     dict with options {}
     if {${--findings} ni {judge report}} {
         return -code error "padcheck: --findings must be judge or report, not '${--findings}'"
+    }
+    set selected $decks
+    if {${--decks} ne ""} {
+        set names [lmap deck_file [dict keys $decks] {file rootname $deck_file}]
+        foreach name [split ${--decks} ,] {
+            if {$name ni $names} {
+                return -code error "padcheck: --decks names $name, which is no deck of [join $names {, }]"
+            }
+        }
+        set selected [dict filter $decks script {deck_file rules} {
+            expr {[file rootname $deck_file] in [split ${--decks} ,]}
+        }]
     }
 
     file mkdir ${--out}
@@ -294,7 +335,7 @@ proc padcheck::main {argv} {
         lappend problems "input: $nets"
         set nets ""
     }
-    set checks $decks
+    set checks $selected
     if {${--plan} ne ""} {
         dict set checks ringplan.tcl $ringplan::rules
         if {![file isfile ${--plan}] || ![file readable ${--plan}]} {
@@ -303,7 +344,7 @@ proc padcheck::main {argv} {
     }
 
     if {![llength $problems]} {
-        run_decks [file normalize ${--gds}] [file normalize ${--cdl}] $nets $out
+        run_decks $selected [file normalize ${--gds}] [file normalize ${--cdl}] $nets ${--oe} $out
         if {${--plan} ne ""} {
             run_plan ${--plan} $out
         }

@@ -25,6 +25,12 @@ dict set limits out_mismatch_stretch_ns 0.10
 dict set limits bus_spread_max_ns 0.10
 dict set limits bus_spread_samples 10
 
+# a MOS on a pad net wider than this is judged as an output device by the
+# driver_gates and tap_rings decks; it lies above the pulls of lode_pad_bidir
+# (0.5 um) and below the narrowest output device of the kit's pads, the NMOS
+# of sg13g2_IOPadOut4mA (two fingers of 4.4 um)
+dict set limits driver_width_um 4
+
 # driver off, pulls off
 dict set limits out_leak_max_ua 1
 

@@ -1,4 +1,5 @@
 package require tcltest
+package require fileutil
 namespace import ::tcltest::*
 
 namespace eval esd_chain_test {
@@ -10,8 +11,9 @@ namespace eval esd_chain_test {
     variable cases [file join $scratch cases]
     variable values {pad_pins pad grounds iovss,vss powers iovdd,vdd}
     variable runs [dict create]
-    variable finished 0
 }
+
+source [file join $esd_chain_test::root tests decks.tcl]
 
 # every deck run the tests read: name, layout, schematic and the -rd values besides them
 proc esd_chain_test::inputs {} {
@@ -35,82 +37,20 @@ proc esd_chain_test::inputs {} {
     return $list
 }
 
-# 4 KiB of random bytes from a fixed seed
-proc esd_chain_test::garble {path} {
-    expr {srand(1)}
-    set bytes {}
-    for {set count 0} {$count < 4096} {incr count} {
-        lappend bytes [expr {int(rand() * 256)}]
-    }
-    set channel [open $path wb]
-    puts -nonewline $channel [binary format c* $bytes]
-    close $channel
-}
-
-proc esd_chain_test::start {name gds cdl values} {
-    variable deck
-    variable scratch
-    variable runs
-    set folder [file join $scratch runs $name]
-    file mkdir $folder
-    set arguments [list -rd input=$gds -rd cdl=$cdl -rd report=$folder.rpt]
-    dict for {key value} $values {
-        lappend arguments -rd $key=$value
-    }
-    set here [pwd]
-    cd $folder
-    set channel [open |[list timeout -k 10 600 klayout -b -r $deck {*}$arguments 2>@1] r]
-    cd $here
-    fconfigure $channel -blocking 0
-    dict set runs $name [dict create report $folder.rpt output {}]
-    fileevent $channel readable [list esd_chain_test::drain $name $channel]
-}
-
-proc esd_chain_test::drain {name channel} {
-    variable runs
-    variable finished
-    dict with runs $name {
-        append output [read $channel]
-    }
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
-    }
-    dict set runs $name status $status
-    incr finished
-}
-
-# the cases and one shared deck run per input, as many at a time as there are cores
+# the cases and one deck run per input
 proc esd_chain_test::run_all {} {
     variable root
+    variable deck
     variable scratch
     variable cases
     variable runs
-    variable finished
     if {[dict size $runs]} {
         return
     }
     file mkdir $cases
     exec klayout -b -r [file join $root tests cases esd_chain_cases.rb] -rd out=$cases 2>@1
-    garble [file join $scratch garbled.gds]
-
-    set pending [inputs]
-    set total [expr {[llength $pending] / 4}]
-    set cores [exec nproc]
-    set started 0
-    while {$finished < $total} {
-        while {$started - $finished < $cores && [llength $pending]} {
-            start {*}[lrange $pending 0 3]
-            set pending [lrange $pending 4 end]
-            incr started
-        }
-        vwait ::esd_chain_test::finished
-    }
+    deck_runs::garble [file join $scratch garbled.gds]
+    set runs [deck_runs::run $deck [file join $scratch runs] [inputs]]
 }
 
 proc esd_chain_test::run {name} {
@@ -129,19 +69,8 @@ proc esd_chain_test::reports {} {
     }]]
 }
 
-# report lines of a run, each split into its fields
 proc esd_chain_test::lines {name} {
-    set path [dict get [run $name] report]
-    if {![file exists $path]} {
-        return -code error "$name wrote no report (exit [dict get [run $name] status])"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string index $text end] ne "\n"} {
-        return -code error "$name: report does not end in a newline"
-    }
-    return [lmap line [split [string range $text 0 end-1] \n] {split $line \t}]
+    return [deck_runs::lines [dict get [run $name] report]]
 }
 
 # exit status, ran counts, gate errors as {class net missing} and other findings as
@@ -287,60 +216,18 @@ test esd_chain-6.6 {a pad net with no device extracted is a not_run line} -body 
 test esd_chain-6.7 {a missing -rd value stops the deck with a nonzero exit and no report} -body {
     set run [esd_chain_test::run no_powers]
     list [expr {[dict get $run status] != 0}] [file exists [dict get $run report]] \
-        [string match {*no -rd powers given*} [dict get $run output]]
+        [string match {*no -rd powers given*} [fileutil::cat [dict get $run output]]]
 } -result {1 0 1}
 
-test esd_chain-7.1 {every report line has five fields, a known rule and verdict, three-decimal coordinates and a detail} -body {
-    set coordinate {-?[0-9]+\.[0-9]{3}}
+test esd_chain-7.1 {every report line has five fields, a known rule and verdict, three-decimal coordinates and a detail, and each rule has at most one ran line, after its findings, whose count equals them} -body {
     set problems {}
     foreach name [esd_chain_test::reports] {
-        set number 0
-        foreach fields [esd_chain_test::lines $name] {
-            incr number
-            lassign $fields rule cell box verdict detail
-            if {[llength $fields] != 5
-                    || $rule ni {esd_chain.inputs esd_chain.order}
-                    || ![regexp {^\S+$} $cell]
-                    || ![regexp "^($coordinate) ($coordinate) ($coordinate) ($coordinate)\$" $box -> x0 y0 x1 y1]
-                    || $x0 > $x1 || $y0 > $y1
-                    || $verdict ni {error warning info not_run ran}
-                    || [string trim $detail] eq ""} {
-                lappend problems "$name:$number: $fields"
-            }
-        }
+        lappend problems {*}[deck_runs::problems $name [dict get [esd_chain_test::run $name] report] {esd_chain.inputs esd_chain.order}]
     }
     set problems
 } -result {}
 
-test esd_chain-7.2 {each rule has at most one ran line, after its findings, whose count equals them} -body {
-    set problems {}
-    foreach name [esd_chain_test::reports] {
-        set counts [dict create]
-        set ran [dict create]
-        foreach fields [esd_chain_test::lines $name] {
-            lassign $fields rule - - verdict detail
-            if {$verdict ne "ran"} {
-                dict incr counts $rule
-                if {[dict exists $ran $rule]} {
-                    lappend problems "$name: $rule finding after its ran line"
-                }
-            } elseif {[dict exists $ran $rule] || ![regexp {^([0-9]+) findings$} $detail -> count]} {
-                lappend problems "$name: $rule ran line '$detail'"
-            } else {
-                dict set ran $rule $count
-            }
-        }
-        dict for {rule count} $ran {
-            set found [expr {[dict exists $counts $rule] ? [dict get $counts $rule] : 0}]
-            if {$count != $found} {
-                lappend problems "$name: $rule ran with $count findings, the report holds $found"
-            }
-        }
-    }
-    set problems
-} -result {}
-
-test esd_chain-7.3 {inputs always runs; order runs exactly when inputs found nothing} -body {
+test esd_chain-7.2 {inputs always runs; order runs exactly when inputs found nothing} -body {
     set problems {}
     foreach name [esd_chain_test::reports] {
         set ran [lindex [esd_chain_test::outcome $name] 1]
@@ -352,7 +239,7 @@ test esd_chain-7.3 {inputs always runs; order runs exactly when inputs found not
     set problems
 } -result {}
 
-test esd_chain-7.4 {the ran lines give the top cell and its box; a finding in a child cell names the child} -body {
+test esd_chain-7.3 {the ran lines give the top cell and its box; a finding in a child cell names the child} -body {
     list [lrange [lindex [esd_chain_test::lines lode_pad_in] end] 0 3] \
         [lsort -unique [lmap fields [esd_chain_test::lines sg13g2_IOPadIn] {
             if {[lindex $fields 3] ne "error"} continue

@@ -101,7 +101,7 @@ proc padcheck_test::check {name bin args} {
     variable our_lef
     set gds [write [file join $scratch inputs stand_in.gds] "not read by the fake klayout\n"]
     set cdl [write [file join $scratch inputs stand_in.cdl] ".SUBCKT stand_in pad\n.ENDS\n"]
-    set options [dict create --gds $gds --cdl $cdl --lef $our_lef --out [file join $scratch runs $name]]
+    set options [dict create --gds $gds --cdl $cdl --lef $our_lef --oe none --out [file join $scratch runs $name]]
     foreach {key value} $args {
         dict set options $key $value
     }
@@ -112,8 +112,13 @@ proc padcheck_test::verdict {output} {
     return [lindex [split [string trimright $output \n] \n] end]
 }
 
-proc padcheck_test::clean_reports {} {
-    return [dict create pad_opening [report pad_opening.drc] esd_chain [report esd_chain.lvs]]
+# a clean report from every deck, with some replaced
+proc padcheck_test::clean_reports {{replaced {}}} {
+    set reports [dict create]
+    foreach deck_file [dict keys $padcheck::decks] {
+        dict set reports [file rootname $deck_file] [report $deck_file]
+    }
+    return [dict merge $reports $replaced]
 }
 
 proc padcheck_test::read_lef {} {
@@ -235,46 +240,51 @@ test padcheck-3.1 {clean reports from both decks pass, and summary.rpt ends with
 } -result {0 {PADCHECK PASS} {PADCHECK PASS}}
 
 test padcheck-3.2 {an error fails the findings and names its rule} -body {
-    set reports [dict create pad_opening [padcheck_test::report pad_opening.drc] \
-        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order]]]]
+    set reports [padcheck_test::clean_reports [dict create \
+        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order]]]]]
     lassign [padcheck_test::check error [padcheck_test::fake error $reports]] status output
     list $status [padcheck_test::verdict $output] [regexp -line {^health: pass$} $output]
 } -result {1 {PADCHECK FAIL: 1 error in esd_chain.order} 1}
 
 test padcheck-3.3 {with findings reported, the same error passes on health and is counted} -body {
-    set reports [dict create pad_opening [padcheck_test::report pad_opening.drc] \
-        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order]]]]
+    set reports [padcheck_test::clean_reports [dict create \
+        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order]]]]]
     lassign [padcheck_test::check reported [padcheck_test::fake reported $reports] --findings report] status output
     list $status [padcheck_test::verdict $output]
 } -result {0 {PADCHECK PASS: health passed; 1 error reported and not judged on this run}}
 
 test padcheck-3.4 {errors in both decks are summed and both rules named, two in the first deck} -body {
-    set reports [dict create \
+    set reports [padcheck_test::clean_reports [dict create \
         pad_opening [padcheck_test::report pad_opening.drc [list [padcheck_test::finding pad_opening.gate] [padcheck_test::finding pad_opening.gate]]] \
-        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order]]]]
+        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order]]]]]
     lassign [padcheck_test::check both_first [padcheck_test::fake both_first $reports]] status output
     list $status [padcheck_test::verdict $output] [regexp -all -line {^  \S+ \d+ errors?$} $output]
 } -result {1 {PADCHECK FAIL: 3 errors in pad_opening.gate, esd_chain.order} 2}
 
 test padcheck-3.5 {errors in both decks are summed and both rules named, two in the second deck} -body {
-    set reports [dict create \
+    set reports [padcheck_test::clean_reports [dict create \
         pad_opening [padcheck_test::report pad_opening.drc [list [padcheck_test::finding pad_opening.gate]]] \
-        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order] [padcheck_test::finding esd_chain.order]]]]
+        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order] [padcheck_test::finding esd_chain.order]]]]]
     lassign [padcheck_test::check both_second [padcheck_test::fake both_second $reports]] status output
     list $status [padcheck_test::verdict $output] [regexp -all -line {^  \S+ \d+ errors?$} $output]
 } -result {1 {PADCHECK FAIL: 3 errors in pad_opening.gate, esd_chain.order} 2}
 
 test padcheck-3.6 {a warning alone passes} -body {
-    set reports [dict create pad_opening [padcheck_test::report pad_opening.drc] \
-        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order warning]]]]
+    set reports [padcheck_test::clean_reports [dict create \
+        esd_chain [padcheck_test::report esd_chain.lvs [list [padcheck_test::finding esd_chain.order warning]]]]]
     lassign [padcheck_test::check warning [padcheck_test::fake warning $reports]] status output
     list $status [padcheck_test::verdict $output]
 } -result {0 {PADCHECK PASS}}
 
-test padcheck-3.7 {a deck that exits nonzero fails health although its report is whole} -body {
-    lassign [padcheck_test::check crash [padcheck_test::fake crash [padcheck_test::clean_reports] {esd_chain 1}]] status output
-    list $status [padcheck_test::verdict $output]
-} -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: esd_chain: klayout exited 1 (*klayout.out)}}
+test padcheck-3.7 {each deck that exits nonzero fails health although its report is whole} -body {
+    set verdicts {}
+    foreach deck_file [dict keys $padcheck::decks] {
+        set deck [file rootname $deck_file]
+        lassign [padcheck_test::check crash_$deck [padcheck_test::fake crash_$deck [padcheck_test::clean_reports] [list $deck 1]]] status output
+        lappend verdicts [expr {$status == 1 && [string match "PADCHECK FAIL: health failed, 1 problem, first: $deck: klayout exited 1 (*klayout.out)" [padcheck_test::verdict $output]]}]
+    }
+    set verdicts
+} -result {1 1 1 1}
 
 test padcheck-3.8 {a deck one second past its time-out fails health} -body {
     lassign [padcheck_test::check slow [padcheck_test::fake slow [padcheck_test::clean_reports] {} {pad_opening 2}] --timeout 1] status output
@@ -282,12 +292,12 @@ test padcheck-3.8 {a deck one second past its time-out fails health} -body {
 } -match glob -result {1 {PADCHECK FAIL: health failed, 2 problems, first: pad_opening: time-out after 1 s*}}
 
 test padcheck-3.9 {a deck that leaves no report fails health} -body {
-    lassign [padcheck_test::check silent [padcheck_test::fake silent [dict create pad_opening [padcheck_test::report pad_opening.drc]]]] status output
+    lassign [padcheck_test::check silent [padcheck_test::fake silent [dict remove [padcheck_test::clean_reports] esd_chain]]] status output
     list $status [padcheck_test::verdict $output]
 } -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: esd_chain: no report *esd_chain.rpt}}
 
 test padcheck-3.10 {an empty report fails health} -body {
-    lassign [padcheck_test::check empty [padcheck_test::fake empty [dict create pad_opening "" esd_chain [padcheck_test::report esd_chain.lvs]]]] status output
+    lassign [padcheck_test::check empty [padcheck_test::fake empty [padcheck_test::clean_reports {pad_opening ""}]]] status output
     list $status [padcheck_test::verdict $output]
 } -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: pad_opening: empty report *}}
 
@@ -308,7 +318,7 @@ test padcheck-3.13 {without klayout on PATH, health fails} -body {
     file mkdir $bin
     file link -symbolic [file join $bin timeout] [auto_execok timeout]
     lassign [padcheck_test::run env PATH=$bin [info nameofexecutable] $padcheck_test::script \
-        --gds $padcheck_test::script --cdl $padcheck_test::script --lef $padcheck_test::our_lef \
+        --gds $padcheck_test::script --cdl $padcheck_test::script --lef $padcheck_test::our_lef --oe none \
         --out [file join $padcheck_test::scratch runs bare]] status output
     list $status [padcheck_test::verdict $output]
 } -result {1 {PADCHECK FAIL: health failed, 1 problem, first: tool klayout is not on PATH}}
@@ -320,19 +330,47 @@ test padcheck-3.14 {a LEF without a ground pin fails health} -body {
     list $status [padcheck_test::verdict $output]
 } -match glob -result {1 {PADCHECK FAIL: health failed, 1 problem, first: input: *no macro has grounds}}
 
-test padcheck-3.15 {an unknown option, a zero job count and an unknown findings mode are usage errors} -body {
+test padcheck-3.15 {an unknown option, a zero job count, an unknown findings mode, a missing --oe, an unknown deck and an unknown cell are usage errors} -body {
     set codes {}
-    foreach arguments {{--gds a --cdl b --lef c --out d --fast} {--jobs 0} {--gds a --cdl b --lef c --out d --findings maybe}} {
+    foreach arguments {
+        {--gds a --cdl b --lef c --oe none --out d --fast} {--jobs 0}
+        {--gds a --cdl b --lef c --oe none --out d --findings maybe} {--gds a --cdl b --lef c --out d}
+        {--gds a --cdl b --lef c --oe none --out d --decks esd_chain,nokit_deck} {--cell nokit_pad}
+    } {
         lappend codes [lindex [padcheck_test::run [info nameofexecutable] $padcheck_test::script {*}$arguments] 0]
     }
     set codes
-} -result {2 2 2}
+} -result {2 2 2 2 2 2}
 
-test padcheck-3.16 {the decks get the LEF's nets and absolute paths} -body {
+# the -rd values of one deck's run, paths reduced to their first character
+proc padcheck_test::values {name deck} {
+    variable scratch
+    set line [lindex [split [fileutil::cat [file join $scratch runs $name $deck klayout.out]] \n] 0]
+    return [lmap word $line {expr {[string match */* $word] ? [string index [lindex [split $word =] 1] 0] : $word}}]
+}
+
+test padcheck-3.16 {every deck gets the LEF's nets, absolute paths, no output enable and the driver width of spec/limits.tcl} -body {
     lassign [padcheck_test::check echo [padcheck_test::fake echo [padcheck_test::clean_reports]]] status output
-    set line [lindex [split [fileutil::cat [file join $padcheck_test::scratch runs echo esd_chain klayout.out]] \n] 0]
-    list $status [lmap word $line {expr {[string match */* $word] ? [string index [lindex [split $word =] 1] 0] : $word}}]
-} -result {0 {-rd / -rd / -rd / -rd pad_pins=pad -rd grounds=iovss,vss -rd powers=iovdd,vdd}}
+    list $status [lsort -unique [lmap deck_file [dict keys $padcheck::decks] {padcheck_test::values echo [file rootname $deck_file]}]]
+} -result {0 {{-rd / -rd / -rd / -rd pad_pins=pad -rd grounds=iovss,vss -rd powers=iovdd,vdd -rd oe= -rd driver_width=4}}}
+
+test padcheck-3.20 {an output enable given with --oe reaches the decks} -body {
+    lassign [padcheck_test::check echo_oe [padcheck_test::fake echo_oe [padcheck_test::clean_reports]] --oe c2p_en] status output
+    list $status [lrange [padcheck_test::values echo_oe driver_gates] end-2 end]
+} -result {0 {oe=c2p_en -rd driver_width=4}}
+
+test padcheck-3.21 {--decks runs the named decks alone, each with its own row} -body {
+    lassign [padcheck_test::check subset [padcheck_test::fake subset [padcheck_test::clean_reports]] --decks tap_rings,driver_gates] status output
+    list $status [padcheck_test::verdict $output] [regexp -all -inline -line {^(?:pad_opening|esd_chain|driver_gates|tap_rings)\M} $output] \
+        [lsort [glob -tails -directory [file join $padcheck_test::scratch runs subset] *.rpt]]
+} -result {0 {PADCHECK PASS} {driver_gates tap_rings} {driver_gates.rpt summary.rpt tap_rings.rpt}}
+
+test padcheck-3.22 {--cell takes the assembly of make, our LEF and the output enable of layout/pins.tcl} -body {
+    set bidir [padcheck::cell_options lode_pad_bidir]
+    set in [padcheck::cell_options lode_pad_in]
+    list [dict get $bidir --oe] [dict get $in --oe] [file tail [dict get $bidir --gds]] [file tail [dict get $bidir --cdl]] \
+        [file tail [dict get $bidir --lef]] [file tail [dict get $bidir --out]]
+} -result {c2p_en none lode_pad_bidir_bonded.gds lode_pad_bidir_bonded.cdl lode_pads.lef lode_pad_bidir_bonded}
 
 test padcheck-3.17 {a ring plan that holds its pads passes, with its own row in the summary} -body {
     lassign [padcheck_test::check plan_exact [padcheck_test::fake plan_exact [padcheck_test::clean_reports]] \
@@ -357,7 +395,7 @@ test padcheck-3.19 {a garbled ring plan is not run, which fails health} -body {
 
 # the kit run's reading of a padcheck folder
 
-proc padcheck_test::outcome {name summary reports} {
+proc padcheck_test::outcome {name summary reports {decks {}}} {
     variable scratch
     set folder [file join $scratch outcome $name]
     file delete -force $folder
@@ -368,7 +406,10 @@ proc padcheck_test::outcome {name summary reports} {
     dict for {deck text} $reports {
         write [file join $folder $deck.rpt] $text
     }
-    return [kit_run::outcome $folder]
+    if {$decks eq ""} {
+        set decks $padcheck::decks
+    }
+    return [kit_run::outcome $folder $decks]
 }
 
 test padcheck-4.1 {a kit pad that passed on health keeps its errors and info lines} -body {
@@ -392,6 +433,56 @@ test padcheck-4.4 {a kit pad whose summary has no verdict line fails} -body {
 test padcheck-4.5 {the kit run needs --at with two numbers} -body {
     lindex [padcheck_test::run [info nameofexecutable] [file join $padcheck_test::root padcheck kit_run.tcl] --at 5 --out x] 0
 } -result 2
+
+test padcheck-4.6 {a kit run of some decks reads their reports alone} -body {
+    set decks [dict filter $padcheck::decks key tap_rings.lvs]
+    lassign [padcheck_test::outcome subset "padcheck\nPADCHECK PASS: health passed; 0 errors reported and not judged on this run\n" \
+        [dict create tap_rings [padcheck_test::report tap_rings.lvs [list [padcheck_test::finding tap_rings.nmos info]]]] $decks] health verdict findings
+    list $health [lmap finding $findings {lindex $finding 0}]
+} -result {pass tap_rings.nmos}
+
+# output enables from a Liberty file
+
+proc padcheck_test::enables {name text cells} {
+    variable scratch
+    return [kit_run::enables [write [file join $scratch liberty $name.lib] $text] $cells]
+}
+
+set padcheck_test::liberty {library (probe) {
+    cell (probe_tri) {
+        pin (pad) { direction : output; function : "c2p"; three_state : "c2p_en'"; }
+        pin (c2p) { direction : input; }
+        pin (c2p_en) { direction : input; }
+    }
+    cell (probe_out) {
+        pin (pad) { direction : output; function : "c2p"; }
+        pin (c2p) { direction : input; }
+    }
+    cell (probe_two) {
+        pin (pad) { direction : output; function : "c2p"; three_state : "!(c2p_en & en2)"; }
+        pin (c2p) { direction : input; }
+        pin (c2p_en) { direction : input; }
+        pin (en2) { direction : input; }
+    }
+}
+}
+
+test padcheck-7.1 {the enable is the one pin of three_state, and a cell without three_state has none} -body {
+    padcheck_test::enables one $padcheck_test::liberty {probe_out probe_tri}
+} -result {probe_out none probe_tri c2p_en}
+
+test padcheck-7.2 {a three_state of two pins fails} -body {
+    padcheck_test::enables two $padcheck_test::liberty {probe_two}
+} -returnCodes error -match glob -result {*three_state '!(c2p_en & en2)' of probe_two names 2 pins, not one}
+
+test padcheck-7.3 {a cell that the Liberty lacks fails} -body {
+    padcheck_test::enables missing $padcheck_test::liberty {probe_tri nokit_pad}
+} -returnCodes error -match glob -result {*has no cell nokit_pad}
+
+test padcheck-7.4 {the kit's Liberty gives c2p_en to its three-state pads and none to its output-only and input pads} -body {
+    set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_io lib sg13g2_io_typ_1p2V_3p3V_25C.lib]
+    kit_run::enables $lib {sg13g2_IOPadInOut4mA sg13g2_IOPadTriOut30mA sg13g2_IOPadOut16mA sg13g2_IOPadIn}
+} -result {sg13g2_IOPadInOut4mA c2p_en sg13g2_IOPadTriOut30mA c2p_en sg13g2_IOPadOut16mA none sg13g2_IOPadIn none}
 
 # the assembly of a pad and its bond pad
 
@@ -445,19 +536,28 @@ test padcheck-5.4 {an offset of one number stops the assembly} -body {
 
 # the real decks
 
-test padcheck-6.1 {lode_pad_in with its bond pad passes both decks} -body {
+test padcheck-6.1 {lode_pad_in with its bond pad passes every deck} -body {
     lassign [padcheck_test::assemble real] - out
     lassign [padcheck_test::run [info nameofexecutable] $padcheck_test::script \
         --gds [file join $out lode_pad_in_bonded.gds] --cdl [file join $out lode_pad_in_bonded.cdl] \
-        --lef $padcheck_test::our_lef --out [file join $out run]] status output
-    list $status [regexp -all -line {^(pad_opening|esd_chain) +pass +(\d)/\2 } $output] [padcheck_test::verdict $output]
-} -result {0 2 {PADCHECK PASS}}
+        --lef $padcheck_test::our_lef --oe none --out [file join $out run]] status output
+    list $status [regexp -all -line {^(pad_opening|esd_chain|driver_gates|tap_rings) +pass +(\d)/\2 } $output] [padcheck_test::verdict $output]
+} -result {0 4 {PADCHECK PASS}}
+
+test padcheck-6.3 {lode_pad_bidir with its bond pad passes every deck, with the output enable c2p_en} -body {
+    lassign [padcheck_test::assemble bidir pad build/gds/lode_pad_bidir.gds cells lode_pad_bidir \
+        cdl cells/lode_pad_bidir/lode_pad_bidir.cdl] - out
+    lassign [padcheck_test::run [info nameofexecutable] $padcheck_test::script \
+        --gds [file join $out lode_pad_bidir_bonded.gds] --cdl [file join $out lode_pad_bidir_bonded.cdl] \
+        --lef $padcheck_test::our_lef --oe c2p_en --out [file join $out run]] status output
+    list $status [regexp -all -line {^(pad_opening|esd_chain|driver_gates|tap_rings) +pass +(\d)/\2 +0 } $output] [padcheck_test::verdict $output]
+} -result {0 4 {PADCHECK PASS}}
 
 test padcheck-6.2 {a garbled GDS fails health} -body {
     set gds [padcheck_test::write [file join $padcheck_test::scratch garbled garbled.gds] "\x00\x06\x00\x02garbled"]
     lassign [padcheck_test::run [info nameofexecutable] $padcheck_test::script \
         --gds $gds --cdl cells/lode_pad_in/lode_pad_in.cdl \
-        --lef $padcheck_test::our_lef --out [file join $padcheck_test::scratch garbled run]] status output
+        --lef $padcheck_test::our_lef --oe none --out [file join $padcheck_test::scratch garbled run]] status output
     list $status [string match "PADCHECK FAIL: health failed*" [padcheck_test::verdict $output]]
 } -result {1 1}
 

@@ -6,15 +6,16 @@ lode-padcheck is a set of pad-specific QA decks for IHP SG13G2 and a small 3.3 V
 
 | command | what it does |
 |---|---|
-| `make check` | builds every cell and its views, assembles lode_pad_in with its bond pad, runs padcheck on the assembly and then on every pad of the kit's sg13g2_io |
+| `make check` | builds every cell and its views, assembles lode_pad_in and lode_pad_bidir with their bond pads, runs padcheck on each assembly and then on every pad of the kit's sg13g2_io |
 | `make kit-lvs` | compares every cell of the Makefile's CELLS with its schematic in the kit's KLayout LVS (run_lvs.py) |
 | `make lib verilog` | extracts the characterised cells with `signoff extract`, characterises them at tt and ss and writes the Liberty files, the datasheet figures and the Verilog model under build/ |
 | `make power-on` | sweeps vdd through each level shifter of lode_pad_bidir's schematic and compares the flips and the release with the slow vdd ramp of benches/power_seq.sp, at tt and ss |
 | `make kit-compare` | runs the reference bench and the DC points of lode_pad_bidir's extracted netlist beside the kit's sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA, and the bench's rate search on lode_pad_bidir, at tt and ss |
 | `make supply-compare` | runs benches/clamp_dc.sp and benches/clamp_pulse.sp on lode_pad_vddio's extracted netlist beside the kit's sg13g2_IOPadIOVdd, and benches/rail_dc.sp on lode_pad_vss's beside the kit's sg13g2_IOPadIOVss, at tt and ss |
+| `make deck-time` | runs driver_gates and then tap_rings alone on lode_pad_bidir with its bond pad and on every pad of the kit, each run timed in the step lines |
 | `make out-tran-time` | times one run of out_tran on lode_pad_bidir's extracted netlist at tt and one at ss (`signoff sim`), printed in the step lines |
 | `make update` | copies the built LEF, Liberty, Verilog, datasheet figures, power-on figures and kit comparisons over the committed ones, after a change that moves them |
-| `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check`, `make lib verilog`, `make power-on kit-compare supply-compare` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
+| `make test` | builds every cell, runs the tcltest suite (with the deck cases), `make kit-lvs`, `make check`, `make deck-time`, `make lib verilog`, `make power-on kit-compare supply-compare` and then `signoff run signoff/padlib.toml` whole, which plants the faults |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, benches and decks are still missing, the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending, which `make test` prints.
 
@@ -24,16 +25,34 @@ Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While cells, be
 
 ## padcheck
 
-    tclsh padcheck/padcheck.tcl --gds FILE --cdl FILE --lef FILE [--plan FILE] --out DIR [--findings judge|report]
+    tclsh padcheck/padcheck.tcl --gds FILE --cdl FILE --lef FILE --oe PIN|none [--plan FILE] --out DIR
+        [--findings judge|report] [--decks NAME,...]
+    tclsh padcheck/padcheck.tcl --cell NAME [--plan FILE] [--findings judge|report] [--decks NAME,...]
 
-With no arguments it checks build/padcheck/lode_pad_in_bonded.gds, which `make assembly` builds from lode_pad_in and lode_bondpad placed at (5, -70), where the kit's flow places its bond pad. The harness reads the LEF for the pad pins (SIGNAL pins with a TopMetal2 port), the grounds and the powers, and runs each deck that padcheck.tcl lists with `klayout -b -r` in its own folder under DIR, at most 600 s each. Each deck writes DIR/DECK.rpt and the harness writes DIR/summary.rpt, whose last line is the verdict.
+`--oe` names the output enable of the cell's pin table, or none for a cell without one. `--cell NAME` checks build/padcheck/NAME_bonded.gds and .cdl, which `make assembly` builds from a cell of ours and lode_bondpad placed at (5, -70), where the kit's flow places its bond pad, with lef/lode_pads.lef and the `enable` pin of the cell in layout/pins.tcl, and writes build/padcheck/NAME_bonded. With no arguments it runs as `--cell lode_pad_in`. The harness reads the LEF for the pad pins (SIGNAL pins with a TopMetal2 port), the grounds and the powers, and runs each deck that padcheck.tcl lists, or those that `--decks` names, with `klayout -b -r` in its own folder under DIR, at most 600 s each. Every deck gets the same values: the pad pins, grounds, powers, the output enable and the driver width `driver_width_um` of spec/limits.tcl. Each deck writes DIR/DECK.rpt and the harness writes DIR/summary.rpt, whose last line is the verdict.
 
 | deck | rules | invariant |
 |---|---|---|
 | decks/pad_opening.drc | pad_opening.inputs, .activ, .gate, .tap | no Activ, gate (GatPoly over Activ) or tap under Passiv, flat |
 | decks/esd_chain.lvs | esd_chain.inputs, .order | every pad net that reaches a MOS gate passes, in this order, a primary GGNMOS on sg13_hv_nmos, an rppd and a secondary clamp, in the netlist that the kit's KLayout LVS rules extract |
+| decks/driver_gates.lvs | driver_gates.inputs, .pmos, .nmos, .separate, .pull | the gates of the output PMOS and NMOS are driven from separate nets, each from a stage whose inputs hold the output enable or its complement, so the driver can go high-Z |
+| decks/tap_rings.lvs | tap_rings.inputs, .nmos, .pmos | every output NMOS lies in a closed ptap ring and every output PMOS in a closed ntap ring, on the net of the device's own supply |
 
-pad_opening finds a bond pad as a TopMetal2 shape that holds a 40 um square. esd_chain includes the kit's sg13g2.lvs for extraction only (flat, net_only) and walks from each pad net through resistors, never into a ground or power net and never through a MOS channel. A primary GGNMOS must have its gate and far channel terminal on a ground and its body on a ground or on a substrate net that a ptap1 ties to ground, because the kit extracts a tap under a sub! label as a device. Secondary clamps are gate-grounded sg13_hv_nmos to a ground or sg13_hv_pmos to a power. Antenna diodes do not count, because they are sized for plasma charge and clamp one polarity. A pad net that is also a supply (the kit's supply pads label their strap pad) is reported as info and not walked. A walk of more than 200000 steps is a not_run line.
+pad_opening finds a bond pad as a TopMetal2 shape that holds a 40 um square. The three LVS decks share decks/kit_extract.rb, which checks the layout, the CDL's .SUBCKT of the top cell and the pad labels, and extracts the top cell with the kit's sg13g2.lvs rules, flat and without a comparison. esd_chain includes the kit's sg13g2.lvs for extraction only (flat, net_only) and walks from each pad net through resistors, never into a ground or power net and never through a MOS channel. A primary GGNMOS must have its gate and far channel terminal on a ground and its body on a ground or on a substrate net that a ptap1 ties to ground, because the kit extracts a tap under a sub! label as a device. Secondary clamps are gate-grounded sg13_hv_nmos to a ground or sg13_hv_pmos to a power. Antenna diodes do not count, because they are sized for plasma charge and clamp one polarity. A pad net that is also a supply (the kit's supply pads label their strap pad) is reported as info and not walked. A walk of more than 200000 steps is a not_run line.
+
+Output devices, for driver_gates and tap_rings, are sg13_hv MOS with a channel terminal on a pad net (a net labelled with a pad pin, or one that it reaches through resistors), a gate on no ground or power, and a width above `driver_width_um`, 4 um. Parallel fingers with the same gate, channel nets and body count as one device, and either channel end may be the source. The threshold lies above the pulls of lode_pad_bidir (0.5 um) and below the narrowest output device of the kit's pads, the NMOS of sg13g2_IOPadOut4mA (2 x 4.4 um). The secondary clamps (20 um in lode_pad_in) are wider than the threshold and are left out by their grounded gates, not by their width. A narrower device is a pull, and driver_gates.pull gives it an info line.
+
+driver_gates groups the MOS devices into stages, each the devices that share a channel net other than a supply. A stage's inputs are its gate nets that are neither supplies nor its own channel nets, so a Schmitt trigger's feedback is no input. Stages that feed one another, such as the two halves of a level shifter's latch, act as one stage with the inputs from outside them, and where all of those come from one net through single-input stages, that net is its one input. Each output gate is followed back through single-input stages until it reaches a stage with more than one input, a net that no stage drives, or a stage with no signal input.
+
+| rule | error when |
+|---|---|
+| driver_gates.pmos, driver_gates.nmos | the trace of an output gate neither passes the output enable nor ends in a stage one of whose inputs traces back to it |
+| driver_gates.separate | an output PMOS and an output NMOS have their gates on one net, or their traces share a net |
+| driver_gates.pull | never: each pull is an info line |
+
+The output enable comes from `--oe`, never from a net name inside the cell, and must be a port of the CDL and a net of the layout, else the inputs rule writes a not_run line. A cell without an output enable (`--oe none`) is not three-state, so its gates and pairs are info lines with their traces. A rule with no output device of its kind writes one info line saying so, which is the case of the PMOS rule and the pair on an open-drain stage. The open-drain pad's enable is c2p itself, which its NMOS trace passes.
+
+tap_rings takes the tap regions as the kit's rules derive them: plain taps, which join the substrate or their well, and taps under a sub! or well text, which the kit extracts as tap devices (sg13g2_io draws its rings so, Magic never writes such texts). A ring is a merged tap polygon with a hole, so a ring broken by one database unit has none. Each gate shape of an output device must lie in a hole of a ring whose tap shapes, probed in the extracted netlist, are on the net of the device's own supply end, or on a ground (NMOS) or power (PMOS) where neither end is a supply. An error names the gate shapes outside every such ring and, where they sit in a ring on another net, that net.
 
 A report line has five tab-separated fields: rule, cell, box in um (x0 y0 x1 y1, three decimals), verdict (error, warning, info, not_run or ran) and detail. The cell is the child of the top cell that holds the finding. Every rule ends with one `ran` line that counts its findings.
 
@@ -66,7 +85,7 @@ The order may hold every cell of this library but the bond pad, and every cell o
 
 The rating and the noise limit are read from spec/limits.tcl. Each rule writes an info line with its figures when it passes. The report lines have the deck format with the plan's file name as the cell and a zero box. The command prints them and a last line `RINGPLAN PASS` or `RINGPLAN FAIL` with the reason, and exits 1 on an error or a not_run line. With `--plan`, padcheck runs the same check and writes DIR/ringplan.rpt, whose row in the summary is judged as a deck's.
 
-`make check` also runs padcheck/kit_run.tcl. It assembles each sg13g2_IOPad* cell of the kit with the bondpad_70x70 of the flow's ihp-sg13g2 platform, read from $FLOW_HOME at run time, runs padcheck on each with `--findings report`, and writes build/padcheck/kit/sg13g2_io.rpt. The committed copy in reports/ is compared with it by signoff's rebuilt check. Health must pass on every kit pad.
+`make check` also runs padcheck/kit_run.tcl. It assembles each sg13g2_IOPad* cell of the kit with the bondpad_70x70 of the flow's ihp-sg13g2 platform, read from $FLOW_HOME at run time, runs padcheck on each with `--findings report` and the output enable of the one pin of its pad pin's three_state function in the kit's typical Liberty (c2p_en on the InOut and TriOut pads, none on the others), and writes build/padcheck/kit/sg13g2_io.rpt. A pad that the Liberty lacks, or a three_state function of more than one pin, stops the run. `--decks` passes on to padcheck. The kit's output-only pads (Out) have no three_state, so driver_gates gives each output gate and the pair as info lines whose traces end at c2p: such a pad is not meant to go high-Z. The analog pad's clamps have their gates behind rppd resistors that the kit's rules do not extract (no PolyRes marker, the design review's finding L3), so their gates float in the extraction, and they appear as output devices of a pad without enable, again as info lines. The committed copy in reports/ is compared with it by signoff's rebuilt check. Health must pass on every kit pad.
 
 ## Checks not run
 
@@ -123,11 +142,11 @@ Magic, KLayout, ngspice, Netgen, tclsh with tcllib, and `signoff`. PDK_ROOT must
 | layout | cells/NAME/NAME.tcl with layout/padlib.tcl and layout/pins.tcl, finished by layout/finish.rb | build/gds/NAME.gds |
 | schematic | cells/NAME/NAME.cdl, written by hand in the kit's CDL form (M lines with the kit's MOS models, R lines with sub node, model, w and l) | |
 | kit LVS | padcheck/kit_lvs.tcl | build/kit_lvs/NAME/ |
-| QA decks | decks/*.drc, decks/*.lvs with their report writer decks/report.rb, run by padcheck/padcheck.tcl | build/padcheck/RUN/DECK.rpt and summary.rpt |
+| QA decks | decks/*.drc, decks/*.lvs with their report writer decks/report.rb and the LVS decks' extraction decks/kit_extract.rb, run by padcheck/padcheck.tcl | build/padcheck/RUN/DECK.rpt and summary.rpt |
 | ring plan check | padcheck/ringplan.tcl | build/padcheck/RUN/ringplan.rpt with `--plan` |
 | assembly of a pad and its bond pad | padcheck/assemble.rb | build/padcheck/NAME_bonded.gds and .cdl |
 | padcheck on sg13g2_io | padcheck/kit_run.tcl | reports/sg13g2_io.rpt (generated, committed, compared with build/padcheck/kit) |
-| deck cases | tests/cases/*.rb, written at test time | |
+| deck cases | tests/cases/*.rb, written at test time, the LVS cases drawn by tests/cases/drawing.rb | |
 | faults | tests/faults/*.patch, the [[fault]] entries of signoff/padlib.toml | |
 | LEF | lef/write_lef.tcl | lef/lode_pads.lef (generated, committed, compared with build/lef) |
 | extracted netlist | `signoff extract` | build/extracted/NAME.spice |
@@ -149,7 +168,7 @@ Built files go to build/, which is never committed.
 |---|---|---|---|
 | lode_pad_in | 80 x 180 | pad p2c iovdd iovss vdd vss | drawn and characterised at tt and ss |
 | lode_bondpad | 70 x 70 | pad | drawn |
-| lode_pad_bidir | 80 x 180 | pad c2p c2p_en pu_en pd_en p2c iovdd iovss vdd vss | drawn; drc, lvs, kit LVS, out_dc, out_tran and power_seq met on the extracted netlist at tt and ss; untimed Verilog, no Liberty yet |
+| lode_pad_bidir | 80 x 180 | pad c2p c2p_en pu_en pd_en p2c iovdd iovss vdd vss | drawn; drc, lvs, kit LVS, out_dc, out_tran and power_seq met on the extracted netlist at tt and ss; every padcheck deck clean with its bond pad; untimed Verilog, no Liberty yet |
 | lode_pad_vddio | 80 x 180 | iovdd iovss vdd vss | drawn; drc, lvs, kit LVS, clamp_dc and clamp_pulse met on the extracted netlist at tt and ss; no logic, so no Liberty |
 | lode_pad_vss | 80 x 180 | iovdd iovss vdd vss | drawn; drc, lvs and rail_dc met on the extracted netlist at tt and ss; not run in the kit's LVS (no device); no logic, so no Liberty |
 

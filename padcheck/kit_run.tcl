@@ -21,32 +21,31 @@ proc kit_run::enables {path cells} {
     set found [dict create]
     foreach cell [liberty::find $library group cell] {
         set name [lindex $cell 2 0]
-        set pins [lmap pin [liberty::find [lindex $cell 3] group pin] {lindex $pin 2 0}]
-        set enable none
-        foreach pin [liberty::find [lindex $cell 3] group pin] {
+        if {$name ni $cells} continue
+        set pins [liberty::find [lindex $cell 3] group pin]
+        set pin_names [lmap pin $pins {lindex $pin 2 0}]
+        dict set found $name none
+        foreach pin $pins {
             foreach function [liberty::find [lindex $pin 3] simple three_state] {
                 set named {}
                 foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [lindex $function 2]] {
-                    if {$word in $pins && $word ni $named} {
+                    if {$word in $pin_names && $word ni $named} {
                         lappend named $word
                     }
                 }
-                set enable [expr {[llength $named] == 1 ? [lindex $named 0] :
-                    [list error "three_state '[lindex $function 2]' of $name names [llength $named] pins, not one"]}]
+                if {[llength $named] != 1} {
+                    return -code error "kit_run: $path: three_state '[lindex $function 2]' of $name names [llength $named] pins, not one"
+                }
+                dict set found $name [lindex $named 0]
             }
         }
-        dict set found $name $enable
     }
     set enables [dict create]
     foreach cell $cells {
         if {![dict exists $found $cell]} {
             return -code error "kit_run: $path has no cell $cell"
         }
-        set enable [dict get $found $cell]
-        if {[lindex $enable 0] eq "error"} {
-            return -code error "kit_run: $path: [lindex $enable 1]"
-        }
-        dict set enables $cell $enable
+        dict set enables $cell [dict get $found $cell]
     }
     return $enables
 }
@@ -128,15 +127,7 @@ proc kit_run::main {argv} {
         return -code error "kit_run: $lef has no sg13g2_IOPad* macro"
     }
     set enables [enables $lib $cells]
-    set selected $padcheck::decks
-    if {$decks ne ""} {
-        set selected [dict filter $padcheck::decks script {deck_file rules} {
-            expr {[file rootname $deck_file] in [split $decks ,]}
-        }]
-        if {[dict size $selected] != [llength [split $decks ,]]} {
-            return -code error "kit_run: --decks $decks names a deck that padcheck does not have"
-        }
-    }
+    set selected [padcheck::select_decks $decks]
     set out [file normalize $out]
     file delete -force $out
     set assembly [file join $out assembly]

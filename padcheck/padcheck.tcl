@@ -147,6 +147,24 @@ proc padcheck::cell_options {name} {
         --oe $oe --out $assembly]
 }
 
+# the decks that a comma-separated list of names selects, in the harness's
+# order, or every deck for an empty list
+proc padcheck::select_decks {list} {
+    variable decks
+    if {$list eq ""} {
+        return $decks
+    }
+    set names [lmap deck_file [dict keys $decks] {file rootname $deck_file}]
+    foreach name [split $list ,] {
+        if {$name ni $names} {
+            return -code error "padcheck: --decks names $name, which is no deck of [join $names {, }]"
+        }
+    }
+    return [dict filter $decks script {deck_file rules} {
+        expr {[file rootname $deck_file] in [split $list ,]}
+    }]
+}
+
 # one klayout run per deck, each in its own folder
 proc padcheck::run_decks {decks gds cdl nets oe out} {
     variable root
@@ -302,18 +320,7 @@ proc padcheck::main {argv} {
     if {${--findings} ni {judge report}} {
         return -code error "padcheck: --findings must be judge or report, not '${--findings}'"
     }
-    set selected $decks
-    if {${--decks} ne ""} {
-        set names [lmap deck_file [dict keys $decks] {file rootname $deck_file}]
-        foreach name [split ${--decks} ,] {
-            if {$name ni $names} {
-                return -code error "padcheck: --decks names $name, which is no deck of [join $names {, }]"
-            }
-        }
-        set selected [dict filter $decks script {deck_file rules} {
-            expr {[file rootname $deck_file] in [split ${--decks} ,]}
-        }]
-    }
+    set selected [select_decks ${--decks}]
 
     file mkdir ${--out}
     set out [file normalize ${--out}]

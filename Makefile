@@ -11,7 +11,7 @@ BONDED := lode_pad_in lode_pad_bidir
 ASSEMBLIES := $(BONDED:%=build/padcheck/%_bonded.gds)
 
 # characterised cells and the views built from them
-CHARACTERISED := lode_pad_in
+CHARACTERISED := lode_pad_in lode_pad_bidir
 LIBS := build/lib/lode_pads_typ_1p2V_3p3V_25C.lib build/lib/lode_pads_slow_1p08V_3p0V_125C.lib
 DATASHEETS := build/reports/datasheet_tt.csv build/reports/datasheet_ss.csv
 VERILOG := build/verilog/lode_pads.v

@@ -6,7 +6,7 @@ source [file join $char::root char netlist.tcl]
 namespace eval kit_compare {
     variable root $char::root
     variable ours lode_pad_bidir
-    variable kit_pads {sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA}
+    variable kit_pads {sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA}
     variable kit_netlist [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_io spice sg13g2_io.spi]
 
     # one data cycle, so that a kit run that stops part way has still
@@ -140,6 +140,16 @@ proc kit_compare::drop_dantenna {text} {
         error "the kit's netlist holds no dantenna instance, so the workaround for its diodes does not apply to it"
     }
     return [list [join $kept \n] $dropped]
+}
+
+# the kit's resistors take their body terminal on sub!, a node local to each
+# subcircuit with no dc path, on which ngspice finds no operating point but
+# by its transient op; the copy makes it global and ties it to ground
+proc kit_compare::tie_substrate {text} {
+    if {![regexp -line {^[xXrR]\S*\s.*\msub!} $text]} {
+        error "the kit's netlist has no device on sub!, so the tie of its substrate node does not apply to it"
+    }
+    return "$text\n.global sub!\nvkit_substrate sub! 0 0\n"
 }
 
 # ports and instances (name, nodes, master) of every subcircuit
@@ -513,7 +523,7 @@ proc kit_compare::tran_figures {measures bench} {
     return $figures
 }
 
-proc kit_compare::dc_figures {measures pad ports} {
+proc kit_compare::dc_figures {measures pad ports {caveat ""}} {
     set absent {}
     foreach port {c2p_en pu_en pd_en} {
         if {$port ni $ports} {
@@ -543,7 +553,11 @@ proc kit_compare::dc_figures {measures pad ports} {
         if {$low eq "" || $high eq ""} {
             dict set figures leak_ua [unmeasured [missing $measures {leak_low_ua leak_high_ua}]]
         } else {
-            dict set figures leak_ua [measured [expr {max($low, $high)}] "greater of the pad at 0 and at vddio"]
+            set note "greater of the pad at 0 and at vddio"
+            if {$caveat ne ""} {
+                append note ", $caveat"
+            }
+            dict set figures leak_ua [measured [expr {max($low, $high)}] $note]
         }
     }
     return $figures
@@ -695,6 +709,9 @@ proc kit_compare::run {options} {
         if {![dict exists $cells $pad]} {
             error "$kit has no subcircuit $pad"
         }
+    }
+    set copy [tie_substrate $copy]
+    foreach pad $kit_pads {
         dict set texts $pad $copy
         dict set files $pad [file tail $kit]
     }
@@ -756,8 +773,11 @@ proc kit_compare::run {options} {
             }
         } elseif {$deck eq "rate"} {
             set figures [rate_figures [measures $text [rate_wanted]]]
-        } else {
+        } elseif {$pad eq $ours} {
             set figures [dc_figures [measures $text [dc_wanted $ports]] $pad $ports]
+        } else {
+            set figures [dc_figures [measures $text [dc_wanted $ports]] $pad $ports \
+                "without the reverse current of the dantenna diodes that the copy of the kit's netlist leaves out"]
         }
         if {$failure ne ""} {
             set figures [failed $figures "$failure (see $log)"]
@@ -800,7 +820,7 @@ proc kit_compare::main {arguments} {
     set files [dict get $outcome files]
     set kit [file normalize [dict get $options --kit]]
 
-    puts "kit_compare: $ours against the kit's [join $kit_pads { and }] at [join $corners {, }]"
+    puts "kit_compare: $ours against the kit's [join [lrange $kit_pads 0 end-1] {, }] and [lindex $kit_pads end] at [join $corners {, }]"
     puts ""
     puts "Netlists, one copy in each run folder $out/CORNER/PAD:"
     if {[dict get $options --netlist] ne ""} {
@@ -824,6 +844,10 @@ proc kit_compare::main {arguments} {
             puts "  $path in $cell, $anode to $cathode"
         }
     }
+    puts ""
+    puts "The copy ends with .global sub! and vkit_substrate sub! 0 0, which tie the body terminal of the"
+    puts "kit's resistors (the rppd of sg13g2_SecondaryProtection in the bidirectional pads) to ground, iovss"
+    puts "in every bench, since ngspice finds their operating point only by its transient op with it floating."
     puts ""
     puts "Every pad runs the same decks. Data rises at $lead_ns ns and falls at [expr {$lead_ns + $half_ns}] ns. The transient runs"
     puts "to [stop_ns] ns in steps of at most $step_ps ps, and ngspice's stop after ends it at [budget] time points if it"

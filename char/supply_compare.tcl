@@ -299,7 +299,7 @@ proc supply_compare::kit_copy {cell text} {
                 lassign [kit_compare::drop_dantenna $text] text dropped
             }
             tie_substrate {
-                set text [tie_substrate $text]
+                set text [kit_compare::tie_substrate $text]
             }
             default {
                 error "no change $change to the kit's netlist"
@@ -360,16 +360,6 @@ proc supply_compare::changes {cell kit dropped cells bench_changes} {
         }
     }
     return $notes
-}
-
-# the kit's resistors take their body terminal on sub!, a node local to each
-# subcircuit with no dc path, on which ngspice finds no operating point; the
-# copy makes it global and ties it to ground
-proc supply_compare::tie_substrate {text} {
-    if {![regexp -line {^[xXrR]\S*\s.*\msub!} $text]} {
-        error "the kit's netlist has no device on sub!, so the tie of its substrate node does not apply to it"
-    }
-    return "$text\n.global sub!\nvkit_substrate sub! 0 0\n"
 }
 
 proc supply_compare::usage {} {

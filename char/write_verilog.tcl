@@ -275,33 +275,60 @@ proc write_verilog::middle {where timing table} {
     return [format %.3f [lindex $grid [expr {([llength $index_1] - 1) / 2}] [expr {([llength $index_2] - 1) / 2}]]]
 }
 
-# assign and specify lines of an output pin
-proc write_verilog::output {cell pin body directions} {
-    set where "$cell pin $pin"
-    set function [attribute $body function]
-    if {$function eq ""} {
-        error "$where has no function"
+# Verilog expression of a pin group's function or three_state, "" without one
+proc write_verilog::pin_expression {where body key directions} {
+    set text [attribute $body $key]
+    if {$text eq ""} {
+        return ""
     }
-    if {[catch {parse_function $function} node]} {
-        error "$where: $node"
+    if {[catch {parse_function $text} node]} {
+        error "$where[expr {$key eq "function" ? "" : " $key"}]: $node"
     }
     foreach name [names_of $node] {
         if {![dict exists $directions $name]} {
-            error "$where: function names $name, which is not a port"
+            error "$where: $key names $name, which is not a port"
         }
     }
-    set assign "    assign $pin = [verilog_of $node];"
+    return [verilog_of $node]
+}
+
+# a bare port name goes through a buf, so that a floating pad reads x at
+# the output rather than z
+proc write_verilog::drive_line {pin function three_state} {
+    if {$three_state ne ""} {
+        return "    assign $pin = ($three_state) ? 1'bz : ($function);"
+    }
+    if {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $function]} {
+        return "    buf ($pin, $function);"
+    }
+    return "    assign $pin = $function;"
+}
+
+# drive line and specify lines of a pin with a function
+proc write_verilog::output {cell pin body directions} {
+    set where "$cell pin $pin"
+    set function [pin_expression $where $body function $directions]
+    if {$function eq ""} {
+        error "$where has no function"
+    }
+    set three_state [pin_expression $where $body three_state $directions]
 
     set timings [liberty::find $body group timing]
     if {![llength $timings]} {
         error "$where has no timing group"
     }
-    set paths {}
+    set arcs [dict create]
     foreach timing $timings {
         set timing [lindex $timing 3]
         set type [attribute $timing timing_type]
-        if {$type ni {"" combinational}} {
+        if {$type eq ""} {
+            set type combinational
+        }
+        if {$type ni {combinational three_state_enable three_state_disable}} {
             error "$where: timing_type $type is not supported"
+        }
+        if {$type ne "combinational" && $three_state eq ""} {
+            error "$where: timing_type $type on a pin without three_state"
         }
         foreach condition {when sdf_cond} {
             if {[llength [liberty::find $timing simple $condition]]} {
@@ -316,15 +343,41 @@ proc write_verilog::output {cell pin body directions} {
             if {![dict exists $directions $from]} {
                 error "$where: related_pin $from is not a port"
             }
-            if {[dict exists $paths $from]} {
-                error "$where has two timing groups from $from"
+            if {[dict exists $arcs $from $type]} {
+                if {$type eq "combinational"} {
+                    error "$where has two timing groups from $from"
+                }
+                error "$where has two $type groups from $from"
             }
-            set rise [middle "$where: timing from $from" $timing cell_rise]
-            set fall [middle "$where: timing from $from" $timing cell_fall]
-            dict set paths $from "        ($from => $pin) = ($rise, $fall);"
+            if {[dict exists $arcs $from] && ($type eq "combinational" || [dict exists $arcs $from combinational])} {
+                error "$where has combinational and three-state timing from $from"
+            }
+            set label [expr {$type eq "combinational" ? "timing" : $type}]
+            dict set arcs $from $type [list \
+                [middle "$where: $label from $from" $timing cell_rise] \
+                [middle "$where: $label from $from" $timing cell_fall]]
         }
     }
-    return [list $assign [dict values $paths]]
+
+    # an enable and its disable make one path, whose six delays are t01,
+    # t10, t0z, tz1, t1z and tz0. A disable's cell_rise is the delay from
+    # low to z and its cell_fall the delay from high to z.
+    set paths {}
+    dict for {from types} $arcs {
+        if {[dict exists $types combinational]} {
+            lappend paths "        ($from => $pin) = ([join [dict get $types combinational] {, }]);"
+            continue
+        }
+        foreach {type other} {three_state_enable three_state_disable three_state_disable three_state_enable} {
+            if {![dict exists $types $type]} {
+                error "$where: $other from $from has no $type"
+            }
+        }
+        lassign [dict get $types three_state_enable] rise fall
+        lassign [dict get $types three_state_disable] low_to_z high_to_z
+        lappend paths "        ($from => $pin) = ([join [list $rise $fall $low_to_z $rise $high_to_z $fall] {, }]);"
+    }
+    return [list [drive_line $pin $function $three_state] $paths]
 }
 
 # pin groups of a Liberty cell by pin name, each checked against the ports
@@ -341,16 +394,15 @@ proc write_verilog::pin_groups {cell body directions} {
             if {![dict exists $directions $pin]} {
                 error "$cell: Liberty pin $pin is not a port"
             }
-            foreach unsupported {three_state x_function state_function internal_node} {
+            foreach unsupported {x_function state_function internal_node} {
                 if {[llength [liberty::find $members simple $unsupported]]} {
                     error "$cell pin $pin: $unsupported is not supported"
                 }
             }
-            set direction [dict get $directions $pin]
-            if {$direction ne "output"} {
-                foreach kind {simple group} what {function timing} {
+            if {[dict get $directions $pin] eq "input"} {
+                foreach kind {simple simple group} what {function three_state timing} {
                     if {[llength [liberty::find $members $kind $what]]} {
-                        error "$cell pin $pin: $what on an $direction pin is not supported"
+                        error "$cell pin $pin: $what on an input pin is not supported"
                     }
                 }
             }
@@ -369,31 +421,116 @@ proc write_verilog::opening {cell ports directions} {
     return $lines
 }
 
-proc write_verilog::module {cell ports directions pins lib} {
-    set lines [opening $cell $ports $directions]
+# an entry of the model table of layout/pins.tcl, each of function,
+# three_state, pull_up and pull_down a Liberty expression, as Verilog
+# expressions by key
+proc write_verilog::model_entry {cell pin entry directions} {
+    set where "$cell model pin $pin"
+    if {![dict exists $directions $pin] || [dict get $directions $pin] ni {output inout}} {
+        error "$where: not an output or inout port"
+    }
+    if {[llength $entry] % 2} {
+        error "$where: entry is not a list of keys and values"
+    }
+    dict for {key value} $entry {
+        if {$key ni {function three_state pull_up pull_down}} {
+            error "$where: unknown key $key"
+        }
+    }
+    set nodes [dict create]
+    foreach key {function three_state pull_up pull_down} {
+        if {![dict exists $entry $key]} continue
+        if {[catch {parse_function [dict get $entry $key]} node]} {
+            error "$where $key: $node"
+        }
+        foreach name [names_of $node] {
+            if {![dict exists $directions $name]} {
+                error "$where $key names $name, which is not a port"
+            }
+        }
+        dict set nodes $key [verilog_of $node]
+    }
+    return $nodes
+}
 
-    set assigns {}
+# the pulls drive weakly while true, so the driver wins over them.
+# Synthesis does not read drive strengths and sees the driver alone.
+proc write_verilog::pull_lines {pin nodes} {
+    if {![dict exists $nodes pull_up] && ![dict exists $nodes pull_down]} {
+        return {}
+    }
+    set lines [list "`ifndef SYNTHESIS"]
+    if {[dict exists $nodes pull_up]} {
+        lappend lines "    bufif1 (weak1, weak0) ($pin, 1'b1, [dict get $nodes pull_up]);"
+    }
+    if {[dict exists $nodes pull_down]} {
+        lappend lines "    bufif1 (weak1, weak0) ($pin, 1'b0, [dict get $nodes pull_down]);"
+    }
+    lappend lines "`endif"
+    return $lines
+}
+
+# Liberty has no pull enabled by an input pin, so the pulls of a timed cell
+# come from its model table. A function or three_state that the table also
+# gives must equal the Liberty's.
+proc write_verilog::module {cell ports directions pins model lib} {
+    set lines [opening $cell $ports $directions]
+    set entries [dict create]
+    dict for {pin entry} $model {
+        dict set entries $pin [model_entry $cell $pin $entry $directions]
+    }
+
+    set drivers {}
     set paths {}
     foreach port $ports {
-        if {[dict get $directions $port] ne "output"} continue
-        if {![dict exists $pins $port]} {
+        set direction [dict get $directions $port]
+        if {$direction ni {output inout}} continue
+        set body {}
+        if {[dict exists $pins $port]} {
+            set body [dict get $pins $port]
+        } elseif {$direction eq "output"} {
             error "$cell pin $port: no pin group in $lib"
         }
-        lassign [output $cell $port [dict get $pins $port] $directions] assign arcs
-        lappend assigns $assign
-        lappend paths {*}$arcs
+        set entry {}
+        if {[dict exists $entries $port]} {
+            set entry [dict get $entries $port]
+        }
+
+        # model table against Liberty
+        foreach key {function three_state} {
+            if {![dict exists $entry $key]} continue
+            set liberty [pin_expression "$cell pin $port" $body $key $directions]
+            if {$liberty ne [dict get $entry $key]} {
+                error "$cell pin $port: $key is [dict get $entry $key] in the model table but [expr {$liberty eq "" ? "absent" : $liberty}] in the Liberty"
+            }
+        }
+
+        # an inout pin is driven only where its group says so
+        set driven [expr {$direction eq "output"}]
+        foreach {kind name} {simple function simple three_state group timing} {
+            if {[llength [liberty::find $body $kind $name]]} {
+                set driven 1
+            }
+        }
+        if {$driven} {
+            lassign [output $cell $port $body $directions] line arcs
+            lappend drivers $line
+            lappend paths {*}$arcs
+        }
+        lappend drivers {*}[pull_lines $port $entry]
     }
-    if {[llength $assigns]} {
-        lappend lines "" {*}$assigns "" "    specify" {*}$paths "    endspecify"
+    if {[llength $drivers]} {
+        lappend lines "" {*}$drivers
+    }
+    if {[llength $paths]} {
+        lappend lines "" "    specify" {*}$paths "    endspecify"
     }
     lappend lines "endmodule" "`endcelldefine"
     return $lines
 }
 
 # a cell not characterised yet: its model table gives each driven pin a
-# Liberty function, and optionally three_state, pull_up and pull_down, each
-# a Liberty expression; the pulls drive weakly while true, so the driver
-# wins over them, and there is no specify block, since no delay is known
+# function, and there is no specify block, since no delay is known
 proc write_verilog::untimed {cell ports directions model} {
     set lines [opening $cell $ports $directions]
     lappend lines "" "    // untimed: from the model table of layout/pins.tcl, until $cell has a Liberty"
@@ -403,51 +540,16 @@ proc write_verilog::untimed {cell ports directions model} {
         }
     }
     dict for {pin entry} $model {
-        set where "$cell model pin $pin"
-        if {![dict exists $directions $pin] || [dict get $directions $pin] ni {output inout}} {
-            error "$where: not an output or inout port"
-        }
-        if {[llength $entry] % 2} {
-            error "$where: entry is not a list of keys and values"
-        }
-        dict for {key value} $entry {
-            if {$key ni {function three_state pull_up pull_down}} {
-                error "$where: unknown key $key"
-            }
-        }
-        if {![dict exists $entry function]} {
-            error "$where has no function"
-        }
-        set nodes {}
-        foreach key {function three_state pull_up pull_down} {
-            if {![dict exists $entry $key]} continue
-            if {[catch {parse_function [dict get $entry $key]} node]} {
-                error "$where $key: $node"
-            }
-            foreach name [names_of $node] {
-                if {![dict exists $directions $name]} {
-                    error "$where $key names $name, which is not a port"
-                }
-            }
-            dict set nodes $key [verilog_of $node]
+        set nodes [model_entry $cell $pin $entry $directions]
+        if {![dict exists $nodes function]} {
+            error "$cell model pin $pin has no function"
         }
         if {[dict exists $nodes three_state]} {
             lappend lines "    assign $pin = ([dict get $nodes three_state]) ? 1'bz : ([dict get $nodes function]);"
         } else {
             lappend lines "    assign $pin = [dict get $nodes function];"
         }
-        # drive strengths are for simulators; synthesis, which does not
-        # read them, sees the driver alone
-        if {[dict exists $nodes pull_up] || [dict exists $nodes pull_down]} {
-            lappend lines "`ifndef SYNTHESIS"
-            if {[dict exists $nodes pull_up]} {
-                lappend lines "    bufif1 (weak1, weak0) ($pin, 1'b1, [dict get $nodes pull_up]);"
-            }
-            if {[dict exists $nodes pull_down]} {
-                lappend lines "    bufif1 (weak1, weak0) ($pin, 1'b0, [dict get $nodes pull_down]);"
-            }
-            lappend lines "`endif"
-        }
+        lappend lines {*}[pull_lines $pin $nodes]
     }
     lappend lines "endmodule" "`endcelldefine"
     return $lines
@@ -506,7 +608,11 @@ proc write_verilog::model {options} {
         if {![dict exists $cells $cell] && [dict exists $table model]} {
             lappend lines {*}[untimed $cell $ports $directions [dict get $table model]]
         } else {
-            lappend lines {*}[module $cell $ports $directions $pins $lib]
+            set model {}
+            if {[dict exists $table model]} {
+                set model [dict get $table model]
+            }
+            lappend lines {*}[module $cell $ports $directions $pins $model $lib]
         }
     }
     return [join $lines \n]\n

@@ -1,5 +1,5 @@
-lode_pad_in datasheet
-=====================
+Datasheet
+=========
 
 lode_pad_in is a 3.3 V input pad of 80 x 180 um that abuts the kit's sg13g2_io cells. The pad is held by gate-grounded primary clamps (sg13_hv_nmos to iovss, sg13_hv_pmos to iovdd, 300 um each) and, behind a 250 ohm rppd, by secondary clamps of 20 um each. A Schmitt trigger on iovdd receives the pad, an iovdd inverter restores the polarity, and a thick-oxide inverter and a thin-oxide inverter on vdd bring the signal down to p2c.
 
@@ -53,7 +53,7 @@ Every figure of lode_pad_in is simulated in ngspice on the netlist that `signoff
 Figures
 -------
 
-The figures are written by char/characterise.tcl into reports/datasheet_tt.csv and reports/datasheet_ss.csv. Each row names the run that made it, as a folder under build/char (for example tt/slew0.5_load20), which holds the deck and its ngspice log.
+The figures are written by char/characterise.tcl into reports/datasheet_tt.csv and reports/datasheet_ss.csv. Each row names the run that made it, as a folder under build/char (for example tt/lode_pad_in/pad_p2c/slew0.5_load20), which holds the deck and its ngspice log.
 
 .. list-table::
    :header-rows: 1
@@ -129,12 +129,12 @@ Notes
 
 The pad threshold of the delays is 50 % of iovdd, so it lies at 1.65 V at tt and at 1.5 V at ss. The Schmitt trigger switches above it on the rise and below it on the fall, so the fall delay also holds the time the ramp takes from 50 % of iovdd down to vt_fall_v, which grows with the input slew.
 
-One timing deck (slew 0.5 ns, load 20 fF, 14 ns of simulated time at a time step of at most 5 ps) took 2.25 to 2.27 s at tt and 2.20 to 2.49 s at ss in ngspice alone ("Total elapsed time" of three runs each of build/char/tt/slew0.5_load20/deck.sp and build/char/ss/slew0.5_load20/deck.sp, on an 8-core machine running nothing else). A whole characterisation of both corners (18 timing decks, 2 operating-point decks, 2 dc sweeps and 11 rounds of the rate search) took 54 s of wall time with 8 jobs (`make lib`, step char).
+One timing deck (slew 0.5 ns, load 20 fF, 14 ns of simulated time at a time step of at most 5 ps) took 2.25 to 2.27 s at tt and 2.20 to 2.49 s at ss in ngspice alone ("Total elapsed time" of three runs each of build/char/tt/slew0.5_load20/deck.sp and build/char/ss/slew0.5_load20/deck.sp, on an 8-core machine running nothing else). A whole characterisation of lode_pad_in alone at both corners (18 timing decks, 2 operating-point decks, 2 dc sweeps and 11 rounds of the rate search) took 54 s of wall time with 8 jobs (`make lib`, step char). With lode_pad_bidir beside it (48 more decks at each corner) the run of `make lib` took 110 s of wall time with 8 jobs, and its ngspice runs 9.0 core-minutes, which the characteriser prints before the step line. Those deck folders now lie under build/char/CORNER/lode_pad_in/pad_p2c.
 
 lode_pad_bidir beside the kit's output pads
 -------------------------------------------
 
-reports/datasheet_tt.csv and reports/datasheet_ss.csv also hold rows named PAD/FIGURE for lode_pad_bidir, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA. char/characterise.tcl copies them from reports/kit_compare.csv, which ``make kit-compare`` (char/kit_compare.tcl) writes: every pad runs the same circuit of benches/out_tran.sp for one data cycle and the points of benches/out_dc.sp, lode_pad_bidir on its extracted netlist and the kit's pads on a copy of the kit's netlist without its dantenna instances. Each row's run is a folder under build/kit_compare (for example tt/lode_pad_bidir/tran). doc/lode_pad_bidir.rst gives the table and what the kit's netlist could not run.
+reports/datasheet_tt.csv and reports/datasheet_ss.csv also hold rows named PAD/FIGURE for lode_pad_bidir, the kit's output pads sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA and its bidirectional pads sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA. char/characterise.tcl copies them from reports/kit_compare.csv, which ``make kit-compare`` (char/kit_compare.tcl) writes: every pad runs the same circuit of benches/out_tran.sp for one data cycle and the points of benches/out_dc.sp, lode_pad_bidir on its extracted netlist and the kit's pads on a copy of the kit's netlist without its dantenna instances and with the body node of its resistors tied to ground. The leakage of the kit's bidirectional pads therefore leaves out the reverse current of the dropped diodes, as its note says. Each row's run is a folder under build/kit_compare (for example tt/lode_pad_bidir/tran). doc/lode_pad_bidir.rst gives the table and what the kit's netlist could not run.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,39 @@ reports/datasheet_tt.csv and reports/datasheet_ss.csv also hold rows named PAD/F
    * - max_rate_mhz
      - the highest toggle rate at which the pad swings from 10 to 90 % of iovdd on that load, from out_tran's rate search; lode_pad_bidir only
 
-The cell's characterisation, with its Liberty, its delays in the Verilog model and its own datasheet table, is a later issue.
+lode_pad_bidir
+--------------
+
+lode_pad_bidir (doc/lode_pad_bidir.rst) is characterised by the same run of char/characterise.tcl on its extracted netlist, build/extracted/lode_pad_bidir.spice. Its rows in reports/datasheet_tt.csv and reports/datasheet_ss.csv are named lode_pad_bidir/FIGURE, and each names its run folder under build/char (for example tt/lode_pad_bidir/c2p_pad/slew0.1_load15000). The Liberty grid is 0.02, 0.1 and 0.4 ns of input slew by 5, 15 and 30 pF on the pad for the arcs that end at the pad, and by 5, 20 and 80 fF on p2c for those that end at p2c. The datasheet quotes the point at 0.1 ns and 15 pF, or 0.1 ns and 20 fF, and the greatest delay of the c2p to pad grid. The reference bench's figures (swing, drive, leakage, pulls, delays on 3 pF, 0.5 nH and 15 pF, mismatch, edge, peak current and rate) are the rows of the section above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60
+
+   * - figure
+     - definition
+   * - iovdd_current_na, vdd_current_na
+     - supply current at the operating point of the state named, the pad left to the cell; the iovdd current is mostly the power-on control's
+   * - delay_rise_ns, delay_fall_ns, slew_rise_ns, slew_fall_ns
+     - for the arc that the condition names, the input at 50 % of its swing to the output at 50 % of its swing, and the output from 10 to 90 %; c2p to p2c is the loopback of the enabled pad, with the pad loaded as p2c
+   * - enable_rise_ns, enable_fall_ns, enable_slew_rise_ns, enable_slew_fall_ns
+     - c2p_en rising at 50 % of vdd to the pad at 50 % of iovdd, with c2p at 1 and at 0 and the pad starting at the other rail through 1 kohm
+   * - disable_rise_ns, disable_fall_ns
+     - c2p_en falling at 50 % of vdd until the pad, released to 1 kohm at the far rail, has moved 10 % of iovdd from the rail it was driven to, low and high
+   * - pad_capacitance_pf
+     - charge into the pad over the iovdd swing with the driver and pulls off, on each edge
+   * - c2p_capacitance_pf, c2p_en_capacitance_pf, pu_en_capacitance_pf, pd_en_capacitance_pf
+     - charge into the pin over the vdd swing, the greater of rise and fall
+   * - iovdd_energy_pj, vdd_energy_pj
+     - energy from the supply over one rising and one falling c2p edge, less leakage and the CV2 of the loads that the rising pad and p2c charge
+   * - area_um2
+     - cell area
+   * - sg13g2_IOPadInOut16mA/*, sg13g2_IOPadInOut30mA/*
+     - the same figure of the kit's bidirectional pads, read from the kit's Liberty of the same corner; delays are interpolated in its tables at the same point (its loads end at 10 pF, so 15 pF is extrapolated) and currents are its mean leakage over the supply
+
+The disable delay holds the pull's time constant. The kit's disable tables do not change with the load, so they give the turn-off of its driver alone, and its figures are not the same quantity as ours. Our disable at 5 pF, where the resistor and the load add least, is the nearer reading.
+
+Three figures that signoff does not re-simulate are compared with a second simulation at tt in tests/bidir_checks.test. The pad capacitance of the Liberty must lie within 10 % of small-signal runs at five pad biases averaged over the swing (1.060 pF against 1.078 pF in the run of the test). The pull currents of the reference bench must lie within 15 % of the slope of a 100 pF pad that one pull charges (62.75 and 63.15 uA against 63.49 and 63.94 uA). The pad must swing from 10 to 90 % of iovdd at 0.85 times max_rate_mhz and must not at 1.25 times, on the circuit of benches/out_tran.sp.
 
 lode_pad_vddio beside the kit's VDDIO pad
 -----------------------------------------

@@ -34,7 +34,7 @@ Findings of the first review
      - medium
      - A disable arc on a capacitive load is moved only by leakage and never reaches 50 %.
      - Disable arcs are measured the way signoff times three_state_disable, confirmed on a draft cell first, else a 'tool:' row and an own bench.
-     - Open: lode_pad_bidir characterisation. The work under way sizes and draws the cell and leaves its logic, liberty and arcs items pending, and no issue has been filed for its characterisation yet.
+     - Before the grids were written, signoff's logic, liberty and arcs checks ran on a draft Liberty of lode_pad_bidir with one value in each table. The arcs check gave no item for the disable arc and noted the enable arc, the pad to p2c arc and the capacitance of c2p_en as not simulated. On the characterised Liberty, in the run of ``make signoff``, it gives the same note and names three_state_disable among the entry types that it does not simulate, so the row padcheck:arcs:lode_pad_bidir_three_state of signoff/pending stands, beginning with 'tool:'. char/characterise.tcl times the disable on its own bench: the pad is released to 1 kohm at the far rail, and the delay ends when it has moved 10 % of the swing. Test char-10.10 holds the bench to a hand calculation at tt (between 5 and 30 pF the disable grows by 25 ns times ln(V_on / 0.9 VDDIO) and its transition by 25 ns times ln 9, within 10 %), sta-1.2 has OpenSTA time each edge of c2p_en through the pad against the table of its own arc at tt and ss, and bidir_checks-3.1 compares the pad capacitance with the driver off against small-signal runs.
    * - R5
      - medium
      - sg13g2_io cells hold no Passiv, so the opening check passes them unseen, and a crashed deck looks like a finding.
@@ -64,7 +64,7 @@ Findings of the first review
      - high
      - 186 characterisation decks at 150 s each overrun the CI budget.
      - One deck timed per corner before the grids are fixed, rise and fall in one deck, 3 x 3 grids, budgets in core-minutes.
-     - Partly: .ci/run and make print the wall time of every step, including the characterisation (step char). One extracted lode_pad_in deck with rise and fall was timed at each corner, and its times stand in the notes of doc/datasheet.rst. One extracted out_tran run of lode_pad_bidir is timed at each corner in the step lines out-tran-tt and out-tran-ss of ``make test``. Open, no issue filed: its characterisation deck, which sets that cell's grids.
+     - .ci/run and make print the wall time of every step, including the characterisation (step char). One extracted lode_pad_in deck with rise and fall was timed at each corner, and its times stand in the notes of doc/datasheet.rst. One extracted out_tran run of lode_pad_bidir is timed at each corner in the step lines out-tran-tt and out-tran-ss of ``make test``. Before its grids were written, one extracted deck of each of its arcs was timed at tt (3.1 to 4.6 s each), after the one-cycle deck of out_tran had taken 5.3 s with a truncation error tolerance of 1 and 14.1 s with 0.15, at delays within 4 ps, which set the tolerance of its pad arcs. The characterisation of lode_pad_in and lode_pad_bidir at tt and ss then took 9.0 core-minutes in ngspice and 110 s of wall time with 8 jobs in the run of ``make lib``, within the 20 core-minutes of the budget; the characteriser prints the core-minutes before its step line.
    * - R11
      - high
      - The first-cut output devices did not fit their bands, and L 0.45 um is below the rated lengths at 3.3 V.
@@ -96,7 +96,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - pending rows
    * - S1
      - The power-on control releases near 0.6 V of vdd, where the level shifters' pull-downs cannot yet flip a latch that woke in the wrong state, so the pad can drive with c2p_en low. The power_seq bench never ramps vdd up after iovdd.
-     - Yes, on the schematic of lode_pad_bidir: benches/power_seq.sp ramps vdd over 100 us with iovdd up after setting every shifter wrong, and the release stands 0.157 V (tt) and 0.129 V (ss) above the greatest flip (doc/lode_pad_bidir.rst, Power-on control).
+     - Yes, on the schematic of lode_pad_bidir: benches/power_seq.sp ramps vdd over 100 us with iovdd up after setting every shifter wrong, and the release stands 0.165 V (tt) and 0.134 V (ss) above the greatest flip (doc/lode_pad_bidir.rst, Power-on control).
      - padlib:spec:power_seq, padlib:spec:power_seq_release and padlib:spec:power_seq_release_vdd, for the layout of lode_pad_bidir.
    * - S2
      - In the core supply pads vdd Metal3 (y 160 to 178) and vdd Metal4 (y 140 to 155.8) never overlap, and the same holds mirrored for vss, so a straight band stack holds no Via3.

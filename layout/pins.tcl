@@ -1,7 +1,8 @@
 # size, whether the kit's rail bands run across, signal pins with their LEF
 # layers and rectangle, for a supply pad the net its pad pin is bonded to and
-# the kit cell whose TopMetal2 stubs it repeats, and for a cell not
-# characterised yet the model table of its untimed Verilog (the driver
+# the kit cell whose TopMetal2 stubs it repeats, the model table of a cell's
+# Verilog (its function and three_state, which must agree with its Liberty
+# once it has one, and its pulls, which Liberty cannot hold; the driver
 # follows c2p while c2p_en is high, and the pulls act while the driver is
 # off), and for a cell with an output driver the pin that enables it (enable);
 # read by the generators, by lef/write_lef.tcl, by char/write_verilog.tcl and

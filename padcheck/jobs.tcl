@@ -1,7 +1,8 @@
 # jobs::run JOBS LIMIT
 #   JOBS is a list of dicts with name, command, folder (the command's working directory)
 #   and output (file for its stdout and stderr); returns a dict of name to exit status,
-#   or to the message of a command that could not start
+#   or to the message of a command that could not start; jobs::seconds holds the
+#   wall time of each job that ran, by name
 
 namespace eval jobs {}
 
@@ -9,6 +10,7 @@ proc jobs::run {list limit} {
     variable queue $list
     variable running [dict create]
     variable status [dict create]
+    variable seconds [dict create]
     variable done 0
     variable most $limit
     launch
@@ -50,12 +52,13 @@ proc jobs::start {job} {
     }
     chan configure $channel -blocking 0
     chan event $channel readable [list jobs::collect $channel]
-    dict set running $channel [dict merge $job [dict create log $log]]
+    dict set running $channel [dict merge $job [dict create log $log started [clock milliseconds]]]
 }
 
 proc jobs::collect {channel} {
     variable running
     variable status
+    variable seconds
     set job [dict get $running $channel]
     puts -nonewline [dict get $job log] [read $channel]
     if {![eof $channel]} return
@@ -69,6 +72,7 @@ proc jobs::collect {channel} {
         set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : "($message)"}]
     }
     dict set status [dict get $job name] $code
+    dict set seconds [dict get $job name] [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
     launch
 }
 

@@ -17,7 +17,7 @@ package require csv
 # ngspice output of one timing deck, with the named values replaced
 proc char_test::output {args} {
     set values [dict create delay_rise 9.4e-10 slew_rise 1.9e-10 delay_fall 1.56e-09 slew_fall 2.5e-10 \
-        p2c_high 1.2 p2c_low 1e-07 pad_charge_rise -2.2e-12 pad_charge_fall 2.2e-12 \
+        out_high 1.2 out_low 1e-07 input_charge_rise -2.2e-12 input_charge_fall 2.2e-12 \
         iovdd_charge_rise 4e-13 iovdd_charge_fall -8e-13 vdd_charge_rise -6e-14 vdd_charge_fall -4e-14]
     foreach {name value} $args {
         dict set values $name $value
@@ -39,7 +39,7 @@ proc char_test::static {} {
 proc char_test::point {args} {
     set corner [char::corner tt]
     set values [char::parse [output {*}$args] [char::timing_figures]]
-    return [char::timing_point $corner 0.5 0.02 $values [static]]
+    return [char::timing_point $corner lode_pad_in pad_p2c 0.5 0.02 $values [static]]
 }
 
 proc char_test::fails {script} {
@@ -71,8 +71,8 @@ test char-1.3 {a garbled value fails, named} -body {
 } -result {1 {delay_rise: unreadable value '9.4e-1x0'}}
 
 test char-1.4 {a value of nan fails} -body {
-    char_test::fails {char::parse [char_test::output p2c_low nan] [char::timing_figures]}
-} -result {1 {p2c_low: unreadable value 'nan'}}
+    char_test::fails {char::parse [char_test::output out_low nan] [char::timing_figures]}
+} -result {1 {out_low: unreadable value 'nan'}}
 
 test char-1.5 {a failed measure fails on ngspice's error line} -body {
     set text [char_test::output]
@@ -110,21 +110,21 @@ test char-2.3 {a zero slew fails} -body {
 } -result 1
 
 test char-2.4 {p2c high just inside 1 % of vdd passes, just outside fails} -body {
-    list [dict exists [char_test::point p2c_high 1.1881] delay_rise] \
-        [lindex [char_test::fails {char_test::point p2c_high 1.1879}] 0]
+    list [dict exists [char_test::point out_high 1.1881] delay_rise] \
+        [lindex [char_test::fails {char_test::point out_high 1.1879}] 0]
 } -result {1 1}
 
 test char-2.5 {p2c low just inside 1 % of vdd passes, just outside fails} -body {
-    list [dict exists [char_test::point p2c_low 0.0119] delay_rise] \
-        [lindex [char_test::fails {char_test::point p2c_low 0.0121}] 0]
+    list [dict exists [char_test::point out_low 0.0119] delay_rise] \
+        [lindex [char_test::fails {char_test::point out_low 0.0121}] 0]
 } -result {1 1}
 
 test char-2.6 {a pad charge of the wrong sign fails} -body {
-    lindex [char_test::fails {char_test::point pad_charge_rise 2.2e-12}] 0
+    lindex [char_test::fails {char_test::point input_charge_rise 2.2e-12}] 0
 } -result 1
 
 test char-2.7 {capacitance is charge over the iovdd swing} -body {
-    format %.4f [dict get [char_test::point pad_charge_rise -3.3e-12] capacitance_rise]
+    format %.4f [dict get [char_test::point input_charge_rise -3.3e-12] capacitance_rise]
 } -result 1.0000
 
 test char-2.8 {vdd energy on the rise loses the load's CV2 and the leakage} -body {
@@ -151,26 +151,22 @@ test char-3.2 {greatest of nothing fails} -body {
 } -result {1 {no value to choose from}}
 
 test char-3.3 {the pad capacitance in Liberty is the greater of rise and fall, in either order} -body {
-    set result [dict create corner [char::corner tt] static [dict create] points [dict create]]
     set lines {}
     foreach {rise fall} {0.70 0.71 0.71 0.70} {
-        set points [dict create]
-        foreach slew $char::slews {
-            foreach load $char::loads {
-                dict set points [char::point_name $slew $load] [dict create capacitance_rise $rise capacitance_fall $fall \
-                    delay_rise 1 delay_fall 1 slew_rise 1 slew_fall 1 energy_iovdd_rise 1 energy_iovdd_fall 1 \
-                    energy_vdd_rise 1 energy_vdd_fall 1]
+        set result [dict create corner [char::corner tt] cell lode_pad_in]
+        foreach slew {0.1 0.5 2.0} {
+            foreach load {0.005 0.02 0.08} {
+                dict set result points pad_p2c [char::point_name $slew $load] [dict create capacitance_rise $rise \
+                    capacitance_fall $fall delay_rise 1 delay_fall 1 slew_rise 1 slew_fall 1 energy_iovdd_rise 1 \
+                    energy_iovdd_fall 1 energy_vdd_rise 1 energy_vdd_fall 1]
             }
         }
-        set static [dict create]
         foreach net {iovdd vdd} {
             foreach state {low high} {
-                dict set static leakage_${net}_$state 1
+                dict set result static leakage_${net}_$state 1
             }
         }
-        dict set result points $points
-        dict set result static $static
-        regexp {\n\s*capacitance : ([0-9.]+);} [char::liberty $result] -> capacitance
+        regexp {\n\s*capacitance : ([0-9.]+);} [char::liberty [dict create lode_pad_in $result]] -> capacitance
         lappend lines $capacitance
     }
     set lines
@@ -189,36 +185,37 @@ test char-4.2 {a corner that spec/limits.tcl lacks fails} -body {
 } -result {1 {no corner nokit in spec/limits.tcl}}
 
 test char-4.3 {the pad ramp covers the whole swing in slew / 0.8} -body {
-    set deck [char::timing_deck [char::corner tt] 0.5 0.02 netlist.spice]
+    set deck [char::timing_deck [char::corner tt] lode_pad_in pad_p2c 0.5 0.02 netlist.spice]
     regexp {vpad pad 0 pwl\(0 0 ([0-9.]+)n 0 ([0-9.]+)n 3.3 } $deck -> start end
     format %.4f [expr {$end - $start}]
 } -result 0.6250
 
 test char-4.4 {the ss deck takes the kit's ss, wcs and 125 C sections} -body {
-    set deck [char::timing_deck [char::corner ss] 0.5 0.02 netlist.spice]
+    set deck [char::timing_deck [char::corner ss] lode_pad_in pad_p2c 0.5 0.02 netlist.spice]
     list [regexp {cornerMOShv.lib mos_ss\n} $deck] [regexp {cornerRES.lib res_wcs\n} $deck] \
         [regexp {cornerCAP.lib cap_wcs\n} $deck] [regexp {\n.temp 125\n} $deck] [regexp {viovdd iovdd 0 3.0\n} $deck]
 } -result {1 1 1 1 1}
 
 test char-5.1 {a missing netlist fails the run, named} -body {
-    test_exec $char_test::root [info nameofexecutable] char/characterise.tcl \
-        --netlist [file join $char_test::scratch missing.spice] --out [file join $char_test::scratch run] \
+    test_exec $char_test::root [info nameofexecutable] char/characterise.tcl --cells lode_pad_in \
+        --extracted [file join $char_test::scratch missing] --out [file join $char_test::scratch run] \
         --lib [file join $char_test::scratch lib] --reports [file join $char_test::scratch reports]
-} -match glob -result "1 {char: characterisation failed:\nno netlist */missing.spice; run signoff extract first}"
+} -match glob -result "1 {char: characterisation failed:\nno netlist */missing/lode_pad_in.spice; run signoff extract first}"
 
 test char-5.2 {an unknown option fails with the usage} -body {
     lindex [test_exec $char_test::root [info nameofexecutable] char/characterise.tcl --corner tt] 0
 } -result 1
 
 test char-5.3 {a run that ngspice cannot read fails with its point named} -body {
-    set netlist [file join $char_test::scratch garbled.spice]
-    set channel [open $netlist w]
+    set extracted [file join $char_test::scratch garbled]
+    file mkdir $extracted
+    set channel [open [file join $extracted lode_pad_in.spice] w]
     puts $channel ".subckt lode_pad_in pad p2c iovdd iovss vdd vss\nM1 p2c pad vss vss nokit_nmos w=1u l=0.13u\n.ends"
     close $channel
-    lassign [test_exec $char_test::root [info nameofexecutable] char/characterise.tcl --corners tt --jobs 4 \
-        --netlist $netlist --out [file join $char_test::scratch garbled] \
+    lassign [test_exec $char_test::root [info nameofexecutable] char/characterise.tcl --cells lode_pad_in --corners tt \
+        --jobs 4 --extracted $extracted --out [file join $char_test::scratch garbled_run] \
         --lib [file join $char_test::scratch lib] --reports [file join $char_test::scratch reports]] status output
-    list $status [regexp {tt/slew0.5_load20: } $output] [file exists [file join $char_test::scratch lib]]
+    list $status [regexp {tt/lode_pad_in/pad_p2c/slew0.5_load20: } $output] [file exists [file join $char_test::scratch lib]]
 } -result {1 1 0}
 
 # thresholds of the dc sweep against a slow transient ramp, at tt; the
@@ -314,7 +311,7 @@ test char-8.3 {a table index of one entry fails} -body {
 test char-8.4 {the kit's typical rise delay at 0.5 ns and 20 fF matches a reading by hand} -body {
     # rows 0.48 and 0.6 ns, columns 24 and 48 fF of the kit's table, 20 fF
     # lying below the first: 0.0829293 - (0.101697 - 0.0829293) / 6 at 0.48 ns
-    set rows [char::kit_figures [char::corner tt]]
+    set rows [char::kit_in_figures [char::corner tt]]
     set rise [lindex [lsearch -inline -index 0 $rows kit_delay_rise_ns] 2]
     expr {abs($rise - (0.0829293 - (0.101697 - 0.0829293) / 6.0)) < 2e-6}
 } -result 1
@@ -365,5 +362,139 @@ test char-9.3 {an unknown figure, a garbled value, a short line and a corner wit
     }
     set results
 } -result {{figure.csv:2: unknown figure speed_ns} {value.csv:2: value fast is neither a number nor a reason} {short.csv:2: 4 fields, not 6} {corner.csv has no row at ss}}
+
+test char-10.1 {a singular matrix that dynamic gmin stepping clears passes, and one that it does not clear fails} -body {
+    set cleared "Warning: singular matrix:  check node n.x\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nv_a = 1.5"
+    set stuck "Warning: singular matrix:  check node n.x\n\nNote: Starting dynamic gmin stepping\nv_a = 1.5"
+    list [char::parse $cleared v_a] [char_test::fails {char::parse $stuck v_a}]
+} -result {{v_a 1.5} {1 {ngspice: Warning: singular matrix:  check node n.x}}}
+
+test char-10.2 {lode_pad_bidir has a state for each of its 16 input vectors, and the pad arc's states beside them} -body {
+    set states [char::states lode_pad_bidir]
+    set all [char::all_states lode_pad_bidir]
+    list [dict size $states] [char::when lode_pad_bidir [dict get $states s1010]] \
+        [lrange [dict keys $all] 16 end] [dict get $all pad_p2c_high]
+} -result {16 c2p&!c2p_en&pu_en&!pd_en {pad_p2c_low pad_p2c_high} {c2p 0 c2p_en 0 pu_en 0 pd_en 0 pad 1}}
+
+test char-10.3 {a state is found by its levels in any order, and levels of no state find nothing} -body {
+    set states [char::states lode_pad_bidir]
+    list [char::state_named $states {pd_en 0 pu_en 1 c2p_en 1 c2p 0}] [char::state_named $states {c2p 0 c2p_en 1}]
+} -result {s0110 {}}
+
+test char-10.4 {an unknown cell or arc fails, named} -body {
+    list [char_test::fails {char::cell nokit}] [char_test::fails {char::arc lode_pad_bidir nokit}]
+} -result {{1 {no characterised cell nokit}} {1 {lode_pad_bidir has no arc nokit}}}
+
+# parsed figures of the two decks of one three-state point
+proc char_test::enable_values {args} {
+    set values [dict create \
+        high {enable_delay 3.3e-09 enable_slew 6.6e-10 disable_delay 3.5e-09 disable_slew 3.7e-08 out_on 3.26 input_charge_rise -1.1e-14 input_charge_fall 1.9e-14} \
+        low {enable_delay 4.4e-09 enable_slew 6.3e-10 disable_delay 3.6e-09 disable_slew 3.8e-08 out_on 0.03 input_charge_rise -2.7e-14 input_charge_fall 1.8e-14}]
+    foreach {key value} $args {
+        dict set values {*}[split $key .] $value
+    }
+    return [char::enable_point [char::corner tt] lode_pad_bidir c2p_en_pad 0.1 15 [dict get $values high] [dict get $values low]]
+}
+
+test char-10.5 {the deck with c2p high gives the enable rise and the disable from high, the other the enable fall and the disable from low} -body {
+    set point [char_test::enable_values]
+    lmap field {enable_rise enable_fall enable_slew_rise enable_slew_fall disable_rise disable_fall disable_slew_rise disable_slew_fall} {
+        format %.2f [dict get $point $field]
+    }
+} -result {3.30 4.40 0.66 0.63 3.60 3.50 38.00 37.00}
+
+test char-10.6 {an enabled pad just inside 5 % of its rail passes and one just outside fails, at either rail} -body {
+    list [dict exists [char_test::enable_values high.out_on 3.136] enable_rise] \
+        [lindex [char_test::fails {char_test::enable_values high.out_on 3.134}] 0] \
+        [dict exists [char_test::enable_values low.out_on 0.164] enable_fall] \
+        [lindex [char_test::fails {char_test::enable_values low.out_on 0.166}] 0]
+} -result {1 1 1 1}
+
+test char-10.7 {the c2p_en capacitance is the greater of its two decks, in either order} -body {
+    list [format %.2f [expr {[dict get [char_test::enable_values high.input_charge_rise -2.4e-14 low.input_charge_rise -1.2e-14] capacitance_rise] * 1000}]] \
+        [format %.2f [expr {[dict get [char_test::enable_values high.input_charge_rise -1.2e-14 low.input_charge_rise -2.4e-14] capacitance_rise] * 1000}]]
+} -result {20.00 20.00}
+
+test char-10.8 {a disable past the hold, or a released pad slower than three time constants, fails, and a missing disable is named} -body {
+    # at 15 pF the release lasts 12 ns + 3 * 1 kohm * 17 pF = 63 ns
+    list [lindex [char_test::fails {char_test::enable_values high.disable_delay 12e-9}] 0] \
+        [dict exists [char_test::enable_values low.disable_slew 62.9e-9] disable_slew_rise] \
+        [lindex [char_test::fails {char_test::enable_values low.disable_slew 63.01e-9}] 0] \
+        [char_test::fails {char::parse "enable_delay = 1e-9" [char::enable_figures]}]
+} -result {1 1 1 {1 {enable_slew: not measured}}}
+
+test char-10.9 {a c2p to pad point loses the pad load's CV2 from iovdd and the p2c load's from vdd, on the rise only} -body {
+    set corner [char::corner tt]
+    set static [dict create]
+    foreach state [dict keys [char::all_states lode_pad_bidir]] {
+        dict set static iovdd_$state 0.0
+        dict set static vdd_$state 0.0
+    }
+    set values [dict create delay_rise 3.7e-9 slew_rise 6e-10 delay_fall 3.7e-9 slew_fall 6e-10 out_high 3.3 out_low 0 \
+        input_charge_rise -1.8e-14 input_charge_fall 1.8e-14 iovdd_charge_rise -2e-10 iovdd_charge_fall -1e-11 \
+        vdd_charge_rise -1e-13 vdd_charge_fall -1e-13]
+    set point [char::timing_point $corner lode_pad_bidir c2p_pad 0.1 15 $values $static]
+    # iovdd: 3.3 * 200 pC less 15 pF * 3.3 ^ 2; vdd: 1.2 * 0.1 pC less 5 fF * 1.2 ^ 2
+    list [format %.4f [dict get $point energy_iovdd_rise]] [format %.4f [dict get $point energy_iovdd_fall]] \
+        [format %.4f [dict get $point energy_vdd_rise]] [format %.4f [dict get $point energy_vdd_fall]]
+} -result {496.6500 33.0000 0.1128 0.1200}
+
+# the disable of the own bench against a hand calculation, at tt and 0.1 ns:
+# once the driver is off, the pad relaxes towards the far rail through
+# test_ohm with a time constant of test_ohm times the load and the pad, so
+# 10 % of the swing away from the level it was driven to takes
+# tau * ln(swing from the far rail / 90 % of the swing). Between loads of
+# 5 and 30 pF the turn-off time and the pad's own capacitance cancel, and
+# the disable grows by test_ohm * 25 pF times that logarithm, and the
+# released pad's 10 to 90 % time by test_ohm * 25 pF * ln 9
+test char-10.10 {the disable delay and slew grow with the load as the test resistor and the load give by hand} -body {
+    set corner [char::corner tt]
+    set netlist [file join $char_test::root build extracted lode_pad_bidir.spice]
+    set vddio [dict get $corner vddio]
+    set jobs {}
+    foreach load {5 30} {
+        foreach level {1 0} {
+            lappend jobs [char::job $char_test::scratch disable load${load}_c2p$level \
+                [char::enable_deck $corner lode_pad_bidir c2p_en_pad 0.1 $load $netlist $level] [char::enable_figures]]
+        }
+    }
+    set results [char::simulate $jobs 4]
+    set differ {}
+    foreach level {1 0} {
+        set delays {}
+        set slews {}
+        set logs {}
+        foreach load {5 30} {
+            set values [dict get $results disable/load${load}_c2p$level]
+            set on [dict get $values out_on]
+            lappend delays [dict get $values disable_delay]
+            lappend slews [dict get $values disable_slew]
+            lappend logs [expr {$level ? log($on / (0.9 * $vddio)) : log(($vddio - $on) / (0.9 * $vddio))}]
+        }
+        set measured [expr {[lindex $delays 1] - [lindex $delays 0]}]
+        set expected [expr {$char::test_ohm * 25e-12 * ([lindex $logs 0] + [lindex $logs 1]) / 2.0}]
+        if {abs($measured - $expected) > 0.1 * $expected} {
+            lappend differ "c2p $level delay: [format %.3g $measured] s against [format %.3g $expected] s"
+        }
+        set measured [expr {[lindex $slews 1] - [lindex $slews 0]}]
+        set expected [expr {$char::test_ohm * 25e-12 * log(9.0)}]
+        if {abs($measured - $expected) > 0.1 * $expected} {
+            lappend differ "c2p $level slew: [format %.3g $measured] s against [format %.3g $expected] s"
+        }
+    }
+    set differ
+} -result {}
+
+test char-10.11 {an input's capacitance is the greatest over every arc that it drives, in either order} -body {
+    set found {}
+    foreach {first second} {0.015 0.016 0.016 0.015} {
+        set result [dict create cell lode_pad_bidir toggled {pu_en {capacitance_rise 0.012 capacitance_fall 0.011} pd_en {capacitance_rise 0.013 capacitance_fall 0.014}}]
+        foreach arc {c2p_pad c2p_en_pad pad_p2c c2p_p2c} value [list $first 0.02 1.0 $second] {
+            dict set result points $arc slew0.1_load15000 [dict create capacitance_rise $value capacitance_fall 0.001]
+        }
+        lappend found [dict get [char::pin_capacitances $result] c2p rise]
+    }
+    set found
+} -result {0.016 0.016}
 
 cleanupTests

@@ -100,6 +100,10 @@ proc kit_compare_test::kit {} {
     return {vss vdd iovss iovdd c2p pad}
 }
 
+proc kit_compare_test::inout {} {
+    return {vss vdd iovss iovdd p2c c2p c2p_en pad}
+}
+
 proc kit_compare_test::dc_figures {text ports} {
     return [kit_compare::dc_figures [kit_compare::measures $text [kit_compare::dc_wanted $ports]] pad $ports]
 }
@@ -299,11 +303,23 @@ proc kit_compare_test::run {args} {
     return [test_exec $root [info nameofexecutable] $script {*}$args]
 }
 
-# a made-up kit netlist with both pads, each holding one diode
-proc kit_compare_test::kit_netlist {{name kit.spi} {master dantenna}} {
-    set lines [list ".subckt holder anode cathode" "Xd anode cathode $master l=1u w=1u" ".ends holder"]
+# a made-up kit netlist with every kit pad, each holding one diode, and the
+# bidirectional pads with the kit's port order
+proc kit_compare_test::kit_netlist {{name kit.spi} {master dantenna} {ports {}} {substrate 1}} {
+    set lines [list ".subckt holder anode cathode" "Xd anode cathode $master l=1u w=1u"]
+    if {$substrate} {
+        lappend lines "Rb anode cathode sub! rppd w=1u l=1u"
+    }
+    lappend lines ".ends holder"
     foreach pad $kit_compare::kit_pads {
-        lappend lines ".subckt $pad vss vdd iovss iovdd c2p pad" "Xh iovss pad holder" ".ends $pad"
+        if {[dict exists $ports $pad]} {
+            set list [dict get $ports $pad]
+        } elseif {[string match *InOut* $pad]} {
+            set list [inout]
+        } else {
+            set list [kit]
+        }
+        lappend lines ".subckt $pad [join $list]" "Xh iovss pad holder" ".ends $pad"
     }
     return [write $name "[join $lines \n]\n"]
 }
@@ -328,16 +344,17 @@ test kit_compare-6.3 {a missing schematic fails, named, before anything runs} -b
     list $status $output [file exists $out]
 } -match glob -result {1 {kit_compare: no schematic */missing.cdl} 0}
 
-test kit_compare-6.4 {a missing kit netlist, one without the pad and one without dantenna each fail} -body {
+test kit_compare-6.4 {a missing kit netlist, one without the pad, one without dantenna and one without sub! each fail} -body {
     set out [file join $kit_compare_test::scratch missing]
     set nopad [kit_compare_test::write nopad.spi ".subckt other pad\nXd pad 0 dantenna\n.ends\n"]
     set nodiode [kit_compare_test::kit_netlist nodiode.spi dpantenna]
+    set nosubstrate [kit_compare_test::kit_netlist nosubstrate.spi dantenna {} 0]
     set results {}
-    foreach kit [list [file join $kit_compare_test::scratch missing.spi] $nopad $nodiode] {
+    foreach kit [list [file join $kit_compare_test::scratch missing.spi] $nopad $nodiode $nosubstrate] {
         lappend results {*}[kit_compare_test::run --kit $kit --out $out]
     }
     lappend results [file exists $out]
-} -match glob -result {1 {kit_compare: no kit netlist */missing.spi} 1 {kit_compare: */nopad.spi has no subcircuit sg13g2_IOPadOut16mA} 1 {kit_compare: the kit's netlist holds no dantenna instance, *} 0}
+} -match glob -result {1 {kit_compare: no kit netlist */missing.spi} 1 {kit_compare: */nopad.spi has no subcircuit sg13g2_IOPadOut16mA} 1 {kit_compare: the kit's netlist holds no dantenna instance, *} 1 {kit_compare: the kit's netlist has no device on sub!, *} 0}
 
 # an ngspice on the PATH that prints PAD.tran or PAD.dc from the canned
 # folder for a deck of PAD, and exits with PAD.tran.rc or PAD.dc.rc if given
@@ -357,7 +374,7 @@ proc kit_compare_test::fake {canned} {
 
 # a run at tt on the made-up kit netlist with canned outputs; ours and kit
 # are lists of name value pairs that replace figures of the canned outputs
-proc kit_compare_test::canned {name ours {rc {}}} {
+proc kit_compare_test::canned {name ours {rc {}} {kit {}}} {
     variable root
     variable scratch
     set canned [file join $scratch $name canned]
@@ -371,12 +388,12 @@ proc kit_compare_test::canned {name ours {rc {}}} {
         set text [tran sim_points 2365 sim_end 1.17575E-08 tpd_fall - edge_fall -]
         append text "\ndoAnalyses: TRAN:  Timestep too small; time = 1.17575e-08, timestep = 6.25e-24"
         write $name/canned/$pad.tran $text
-        write $name/canned/$pad.dc [dc leak_low_ua - leak_high_ua - pull_up_ua - pull_down_ua -]
+        write $name/canned/$pad.dc [dc pull_up_ua - pull_down_ua -]
     }
     set bin [fake $canned]
     set report [file join $scratch $name report.csv]
     lassign [test_exec $root env PATH=$bin:$::env(PATH) [info nameofexecutable] char/kit_compare.tcl --corners tt --jobs 2 \
-        --kit [kit_netlist] --out [file join $scratch $name out] --report $report] status output
+        --kit [expr {$kit eq "" ? [kit_netlist] : $kit}] --out [file join $scratch $name out] --report $report] status output
     set rows {}
     if {[file exists $report]} {
         foreach line [lrange [split [string trim [contents $report]] \n] 1 end] {
@@ -396,8 +413,10 @@ test kit_compare-7.1 {a run with every figure of ours exits 0, and the kit's gap
     list $status [regexp {kit_compare: every figure of lode_pad_bidir was measured$} $output] \
         [regexp {\nIn sg13g2_IOPadOut16mA, the diodes left out are \(anode to cathode\):\n  Xh.Xd in holder, iovss to pad\n} $output] \
         [dict size $rows] [dict get $rows lode_pad_bidir/tpd_rise_ns] \
-        [lrange [dict get $rows sg13g2_IOPadOut16mA/tpd_fall_ns] 0 1] [lindex [dict get $rows sg13g2_IOPadOut30mA/leak_ua] 0]
-} -result {0 1 1 36 {2.364 ns {}} {{not measured} ns} {not applicable}}
+        [lrange [dict get $rows sg13g2_IOPadOut16mA/tpd_fall_ns] 0 1] [lindex [dict get $rows sg13g2_IOPadOut30mA/leak_ua] 0] \
+        [lindex [dict get $rows lode_pad_bidir/leak_ua] 2] [dict get $rows sg13g2_IOPadInOut30mA/leak_ua] \
+        [lindex [dict get $rows sg13g2_IOPadInOut16mA/pull_down_ua] 0]
+} -result {0 1 1 60 {2.364 ns {}} {{not measured} ns} {not applicable} {greater of the pad at 0 and at vddio} {0.000135 uA {greater of the pad at 0 and at vddio, without the reverse current of the dantenna diodes that the copy of the kit's netlist leaves out}} {not applicable}}
 
 test kit_compare-7.2 {a figure of ours that is missing exits 1, named} -body {
     lassign [kit_compare_test::canned missing {tpd_fall -}] status output rows
@@ -411,11 +430,12 @@ test kit_compare-7.3 {a run of ours that exits nonzero exits 1, though its figur
         [lindex [dict get $rows lode_pad_bidir/iol_ma] 0]
 } -result {1 1 38.78}
 
-test kit_compare-7.4 {the copy in a run folder is the kit's netlist less its dantenna lines, and the kit's file is kept} -body {
+test kit_compare-7.4 {the copy in a run folder is the kit's netlist less its dantenna lines with sub! tied to ground, and the kit's file is kept} -body {
     lassign [kit_compare_test::canned copy {}] status
     set kit [kit_compare_test::contents [file join $kit_compare_test::scratch kit.spi]]
     set copy [kit_compare_test::contents [file join $kit_compare_test::scratch copy out tt sg13g2_IOPadOut16mA kit.spi]]
-    list $status [expr {$copy eq [join [lreplace [split $kit \n] 1 1] \n]}] [regexp {\nXd anode cathode dantenna } $kit]
+    set expected "[join [lreplace [split $kit \n] 1 1] \n]\n.global sub!\nvkit_substrate sub! 0 0\n"
+    list $status [expr {$copy eq $expected}] [regexp {\nXd anode cathode dantenna } $kit]
 } -result {0 1 1}
 
 # the kit's figures of the committed comparison, which signoff's rebuilt check
@@ -471,12 +491,12 @@ test kit_compare-8.2 {the kit's rising edge at tt is its Liberty's rise_transiti
 # the mean current that moves 18 pF over 80 % of VDDIO in edge_ns; a peak is
 # at least that, and a peak of twice that or more is not one edge's charge
 test kit_compare-8.3 {every pad's peak supply current at tt lies between one and two times its edge's mean charging current} -body {
-    lmap pad {lode_pad_bidir sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA} {
+    lmap pad [list lode_pad_bidir {*}$kit_compare::kit_pads] {
         set mean [expr {18.0 * 0.8 * 3.3 / [kit_compare_test::committed tt edge_ns $pad]}]
         set ratio [expr {[kit_compare_test::committed tt ipeak_ma $pad] / $mean}]
         expr {$ratio >= 1.0 && $ratio < 2.0}
     }
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 # figures of "Design review of the first plan", findings at the first landing,
 # L3: 6.7 mA for the 16 mA pad at tt, 4.1 mA for it at ss and 7.6 mA for the
@@ -490,5 +510,72 @@ test kit_compare-8.4 {the kit's sink current at 0.4 V is the design review's wit
 test kit_compare-8.5 {a figure the comparison lacks fails, named} -body {
     kit_compare_test::fails {kit_compare_test::committed tt tpd_rise_ns nokit_pad}
 } -result {1 {reports/kit_compare.csv has no tpd_rise_ns of nokit_pad at tt}}
+
+# a bidirectional pad holds the clamps of the output pad of its drive, and at
+# the drive points its clamp gates sit at the rails as that pad's do
+test kit_compare-8.6 {each bidirectional pad drives the output pad's iol and ioh within 1 %, at tt and ss} -body {
+    set results {}
+    foreach corner {tt ss} {
+        foreach drive {16mA 30mA} {
+            foreach figure {iol_ma ioh_ma} {
+                lappend results [figure_within [kit_compare_test::committed $corner $figure sg13g2_IOPadInOut$drive] \
+                    [kit_compare_test::committed $corner $figure sg13g2_IOPadOut$drive] 0.01]
+            }
+        }
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+test kit_compare-9.1 {a bidirectional pad's decks take the port order of the kit's netlist and drive c2p_en high} -body {
+    set order {pad c2p_en c2p p2c iovdd iovss vdd vss}
+    set kit [kit_compare_test::kit_netlist shuffled.spi dantenna [list sg13g2_IOPadInOut16mA $order]]
+    lassign [kit_compare_test::canned shuffled {} {} $kit] status
+    set folder [file join $kit_compare_test::scratch shuffled out tt]
+    set results [list $status]
+    foreach pad {sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA} ports [list $order [kit_compare_test::inout]] {
+        foreach deck {tran dc} {
+            set text [kit_compare_test::contents [file join $folder $pad $deck deck.sp]]
+            lappend results [regexp "\nxdut [join $ports] $pad\n" $text] [regexp {\nven c2p_en 0 1.2\n} $text] \
+                [regexp {\nv(pu|pd) } $text]
+        }
+    }
+    set results
+} -result {0 1 1 0 1 1 0 1 1 0 1 1 0}
+
+test kit_compare-9.2 {the dc deck of a pad with c2p_en turns the enable off for the leakage at 0 and at vddio, and has no pull point} -body {
+    set deck [kit_compare::dc_deck [char::corner tt] sg13g2_IOPadInOut16mA [kit_compare_test::inout] /kit.spi \
+        [kit_compare::dc_bench [file join $kit_compare_test::root benches out_dc.sp]]]
+    list [regexp -all {\nop\n} $deck] [regexp {\nalter ven dc = 0\nalter vpad dc = 0\ndestroy all\nop\nlet leak_low_ua } $deck] \
+        [regexp {\nalter vpad dc = 3.3\ndestroy all\nop\nlet leak_high_ua } $deck] [regexp {pull_|vpu|vpd} $deck]
+} -result {4 1 1 0}
+
+test kit_compare-9.3 {a pad with an enable and no pulls has its leakage, and its pulls as not applicable, with the reason} -body {
+    set figures [kit_compare_test::dc_figures [kit_compare_test::dc pull_up_ua - pull_down_ua -] [kit_compare_test::inout]]
+    list [dict get $figures leak_ua] [dict get $figures pull_up_ua] [dict get $figures pull_down_ua state]
+} -result {{state measured value 0.000135 note {greater of the pad at 0 and at vddio}} {state {not applicable} note {pad has no pu_en or pd_en port (its ports are vss vdd iovss iovdd p2c c2p c2p_en pad)}} {not applicable}}
+
+test kit_compare-9.4 {a bidirectional pad's leakage is the greater of the two rails, in either order} -body {
+    lmap {low high} {0.2 0.3 0.3 0.2} {
+        dict get [kit_compare_test::dc_figures [kit_compare_test::dc leak_low_ua $low leak_high_ua $high] [kit_compare_test::inout]] leak_ua value
+    }
+} -result {0.3 0.3}
+
+test kit_compare-9.5 {a bidirectional pad's leakage with a point missing or garbled is not measured, named} -body {
+    set missing [kit_compare_test::dc_figures [kit_compare_test::dc leak_high_ua -] [kit_compare_test::inout]]
+    set garbled [kit_compare_test::dc_figures [kit_compare_test::dc leak_low_ua 1.2x] [kit_compare_test::inout]]
+    list [dict get $missing leak_ua] [dict get $garbled leak_ua]
+} -result {{state {not measured} note {ngspice printed no leak_high_ua}} {state {not measured} note {leak_low_ua: unreadable value '1.2x'}}}
+
+test kit_compare-9.6 {a kit netlist without a bidirectional pad, or with one that lacks c2p, fails, named, before anything runs} -body {
+    set out [file join $kit_compare_test::scratch lacking]
+    set absent [kit_compare_test::write absent.spi [regsub {\.subckt sg13g2_IOPadInOut16mA .*?\.ends sg13g2_IOPadInOut16mA\n} \
+        [kit_compare_test::contents [kit_compare_test::kit_netlist]] {}]]
+    set lacking [kit_compare_test::kit_netlist lacking.spi dantenna {sg13g2_IOPadInOut30mA {vss vdd iovss iovdd p2c c2p_en pad}}]
+    set results {}
+    foreach kit [list $absent $lacking] {
+        lappend results {*}[kit_compare_test::run --kit $kit --out $out]
+    }
+    lappend results [file exists $out]
+} -match glob -result {1 {kit_compare: */absent.spi has no subcircuit sg13g2_IOPadInOut16mA} 1 {kit_compare: sg13g2_IOPadInOut30mA lacks the ports c2p} 0}
 
 cleanupTests

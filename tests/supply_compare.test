@@ -328,8 +328,8 @@ proc supply_compare_test::canned {name {changes {}} {rc {}} {cell lode_pad_vddio
 }
 
 test supply_compare-4.6 {the substrate tie adds its two lines, and a netlist with no device on sub! fails} -body {
-    list [supply_compare::tie_substrate "Xres a b sub! rppd w=1u l=2u"] \
-        [supply_compare_test::fails {supply_compare::tie_substrate "Xres a b sub rppd w=1u l=2u\n* sub! in a comment"}]
+    list [kit_compare::tie_substrate "Xres a b sub! rppd w=1u l=2u"] \
+        [supply_compare_test::fails {kit_compare::tie_substrate "Xres a b sub rppd w=1u l=2u\n* sub! in a comment"}]
 } -result [list "Xres a b sub! rppd w=1u l=2u\n.global sub!\nvkit_substrate sub! 0 0\n" \
     {1 {the kit's netlist has no device on sub!, so the tie of its substrate node does not apply to it}}]
 

@@ -38,13 +38,37 @@ proc write_verilog_test::replace {text old new} {
     return [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
 }
 
-# base.lib changed by edits and written to the scratch folder as NAME.lib;
-# an edit is {replace OLD NEW}, {swap A B} or {drop HEAD}, the last removing
-# the group that opens with HEAD and a brace, up to its closing brace
-proc write_verilog_test::variant {name edits} {
+# first and last line of the only group that opens with head and a brace
+# and, where inside is given, holds that text
+proc write_verilog_test::group_lines {lines head {inside ""}} {
+    set spans {}
+    foreach start [lsearch -all -exact [lmap line $lines {string trim $line}] "$head \{"] {
+        regexp {^ *} [lindex $lines $start] indent
+        set end [lsearch -exact -start $start $lines "$indent\}"]
+        if {$inside eq "" || [string first $inside [join [lrange $lines $start $end] \n]] >= 0} {
+            lappend spans [list $start $end]
+        }
+    }
+    if {[llength $spans] != 1} {
+        error "\"$head\" heads [llength $spans] groups[expr {$inside eq "" ? "" : " holding \"$inside\""}], not one"
+    }
+    return [lindex $spans 0]
+}
+
+# text of a group of a fixture, as group_lines finds it
+proc write_verilog_test::group_text {base head inside} {
+    variable cases
+    set lines [split [read_text [file join $cases $base]] \n]
+    return [join [lrange $lines {*}[group_lines $lines $head $inside]] \n]
+}
+
+# a fixture, base.lib unless named, changed by edits and written to the
+# scratch folder as NAME.lib; an edit is {replace OLD NEW}, {swap A B} or
+# {drop HEAD ?INSIDE?}, the last removing the group that group_lines finds
+proc write_verilog_test::variant {name edits {base base.lib}} {
     variable cases
     variable scratch
-    set text [read_text [file join $cases base.lib]]
+    set text [read_text [file join $cases $base]]
     foreach edit $edits {
         lassign $edit operation first second
         switch -- $operation {
@@ -58,14 +82,7 @@ proc write_verilog_test::variant {name edits} {
             }
             drop {
                 set lines [split $text \n]
-                set heads [lsearch -all -exact [lmap line $lines {string trim $line}] "$first \{"]
-                if {[llength $heads] != 1} {
-                    error "\"$first\" heads [llength $heads] groups, not one"
-                }
-                set start [lindex $heads 0]
-                regexp {^ *} [lindex $lines $start] indent
-                set end [lsearch -exact -start $start $lines "$indent\}"]
-                set text [join [lreplace $lines $start $end] \n]
+                set text [join [lreplace $lines {*}[group_lines $lines $first $second]] \n]
             }
         }
     }
@@ -339,9 +356,11 @@ test write_verilog-6.6 {a Liberty cell that cell_pins lacks fails} -body {
     list $status [string match {write_verilog: spare_cell.lib: cell probe_spare is not a cell of *pins.tcl} $output]
 } -result {1 1}
 
-test write_verilog-6.7 {a three_state pin fails, naming cell and pin} -body {
-    write_verilog_test::probe [write_verilog_test::variant three_state {{replace {function : "pad & en";} "function : \"pad & en\";\n      three_state : \"!en\";"}}]
-} -result {1 {write_verilog: probe_in pin p2c: three_state is not supported}}
+test write_verilog-6.7 {three_state on an output gives a three-state assign, and on an input pin fails} -body {
+    lassign [write_verilog_test::probe [write_verilog_test::variant three_state {{replace {function : "pad & en";} "function : \"pad & en\";\n      three_state : \"!en\";"}}]] status output
+    list $status $output [regexp -all -inline -line {^ *assign p2c .*$} [write_verilog_test::read_text [file join $write_verilog_test::scratch probe.v]]] \
+        [write_verilog_test::probe [write_verilog_test::variant input_three_state {{replace "capacitance : 0.002;" "capacitance : 0.002;\n      three_state : \"!pad\";"}}]]
+} -result {0 {} {{    assign p2c = (~en) ? 1'bz : (pad & en);}} {1 {write_verilog: probe_in pin en: three_state on an input pin is not supported}}}
 
 test write_verilog-6.8 {an ff or latch group fails, naming the cell} -body {
     lmap group {ff latch} {
@@ -442,5 +461,135 @@ test write_verilog-8.7 {a garbled model expression fails, naming pin and key} -b
     lassign [write_verilog_test::untimed garbled {pad {function a three_state {!(en}} y {function pad}}] status output
     list $status [string match {write_verilog: probe_tri model pin pad three_state: *} $output]
 } -result {1 1}
+
+# the writer on probe_tri, a cell with a Liberty cell and a model table,
+# writing NAME.v with script, if given, appended to tri_pins.tcl
+proc write_verilog_test::timed {name lib {script ""}} {
+    variable cases
+    variable scratch
+    set pins [read_text [file join $cases tri_pins.tcl]]
+    append pins $script \n
+    set path [write_text [file join $scratch pins_timed_$name.tcl] $pins]
+    file delete [file join $scratch $name.v]
+    return [run --lib $lib --out $name.v --pins $path --cdl [file join $cases cells]]
+}
+
+proc write_verilog_test::module_of {name cell} {
+    variable scratch
+    if {![regexp "module $cell .*?endmodule" [read_text [file join $scratch $name]] module]} {
+        error "$name has no module $cell"
+    }
+    return [split $module \n]
+}
+
+proc write_verilog_test::drivers {name} {
+    return [lsearch -all -inline -regexp [module_of $name probe_tri] {^ *(?:assign|buf|bufif1|`)}]
+}
+
+set write_verilog_test::tri_lib [file join $write_verilog_test::cases tri.lib]
+set write_verilog_test::tri_path {        (en => pad) = (3.110, 4.111, 5.110, 3.110, 6.111, 4.111);}
+
+test write_verilog-9.1 {a three-state cell gets its drivers, the pulls of its model table and a path of six delays} -body {
+    lassign [write_verilog_test::timed timed $write_verilog_test::tri_lib] status output
+    list $status $output {*}[write_verilog_test::module_of timed.v probe_tri]
+} -result [list 0 {} \
+    {module probe_tri (pad, a, en, up, down, y, iovdd, iovss, vdd, vss);} \
+    {    inout pad;} \
+    {    input a;} \
+    {    input en;} \
+    {    input up;} \
+    {    input down;} \
+    {    output y;} \
+    {    inout iovdd;} \
+    {    inout iovss;} \
+    {    inout vdd;} \
+    {    inout vss;} \
+    {} \
+    {    assign pad = (~en) ? 1'bz : (a);} \
+    {`ifndef SYNTHESIS} \
+    {    bufif1 (weak1, weak0) (pad, 1'b1, up);} \
+    {    bufif1 (weak1, weak0) (pad, 1'b0, down);} \
+    {`endif} \
+    {    buf (y, pad);} \
+    {} \
+    {    specify} \
+    {        (a => pad) = (1.110, 2.111);} \
+    $write_verilog_test::tri_path \
+    {        (pad => y) = (7.110, 8.111);} \
+    {        (a => y) = (9.110, 10.111);} \
+    {    endspecify} \
+    endmodule]
+
+test write_verilog-9.2 {the six delays keep their places with the disable before the enable} -body {
+    set enable [write_verilog_test::group_text tri.lib {timing ()} three_state_enable]
+    set disable [write_verilog_test::group_text tri.lib {timing ()} three_state_disable]
+    set lib [write_verilog_test::variant disable_first [list [list swap $enable $disable]] tri.lib]
+    set text [write_verilog_test::read_text [file join $write_verilog_test::scratch $lib]]
+    lassign [write_verilog_test::timed disable_first $lib] status output
+    list $status $output [expr {[string first three_state_disable $text] < [string first three_state_enable $text]}] \
+        [lsearch -all -inline -glob [write_verilog_test::specify_lines [file join $write_verilog_test::scratch disable_first.v]] {*(en => pad)*}]
+} -result [list 0 {} 1 [list $write_verilog_test::tri_path]]
+
+test write_verilog-9.3 {a rise and fall swapped in the enable or in the disable land in their own places} -body {
+    lmap {name edit} {
+        enable_swapped {swap {"3.1004, 3.1104, 3.1204"} {"4.1006, 4.1106, 4.1206"}}
+        disable_swapped {swap {"5.1004, 5.1104, 5.1204"} {"6.1006, 6.1106, 6.1206"}}
+    } {
+        write_verilog_test::timed $name [write_verilog_test::variant $name [list $edit] tri.lib]
+        lsearch -all -inline -glob [write_verilog_test::specify_lines [file join $write_verilog_test::scratch $name.v]] {*(en => pad)*}
+    }
+} -result {{{        (en => pad) = (4.111, 3.110, 5.110, 4.111, 6.111, 3.110);}} {{        (en => pad) = (3.110, 4.111, 6.111, 3.110, 5.110, 4.111);}}}
+
+test write_verilog-9.4 {an enable without its disable, or a disable without its enable, fails} -body {
+    list [write_verilog_test::timed no_disable [write_verilog_test::variant no_disable {{drop {timing ()} three_state_disable}} tri.lib]] \
+        [write_verilog_test::timed no_enable [write_verilog_test::variant no_enable {{drop {timing ()} three_state_enable}} tri.lib]]
+} -result {{1 {write_verilog: probe_tri pin pad: three_state_enable from en has no three_state_disable}} {1 {write_verilog: probe_tri pin pad: three_state_disable from en has no three_state_enable}}}
+
+test write_verilog-9.5 {a disable with a garbled or missing cell_rise fails} -body {
+    list [write_verilog_test::timed garbled_disable [write_verilog_test::variant garbled_disable {{replace 5.1104 5.11x4}} tri.lib]] \
+        [write_verilog_test::timed no_disable_rise [write_verilog_test::variant no_disable_rise {{drop {cell_rise (delay_pad)} 5.1104}} tri.lib]]
+} -result {{1 {write_verilog: probe_tri pin pad: three_state_disable from en: cell_rise values: "5.11x4" is not a number}} {1 {write_verilog: probe_tri pin pad: three_state_disable from en has no cell_rise}}}
+
+test write_verilog-9.6 {a three-state arc on a pin without three_state fails} -body {
+    write_verilog_test::timed no_three_state [write_verilog_test::variant no_three_state [list [list replace "      three_state : \"!en\";\n" ""]] tri.lib] \
+        {dict set cell_pins probe_tri model {pad {pull_up up pull_down down}}}
+} -result {1 {write_verilog: probe_tri pin pad: timing_type three_state_enable on a pin without three_state}}
+
+test write_verilog-9.7 {two groups of one type from one pin, or combinational and three-state timing from one pin, fail} -body {
+    set combinational [write_verilog_test::group_text tri.lib {timing ()} 1.1104]
+    set from_en [list replace "related_pin : \"a\";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n        cell_rise (delay_pad)" \
+        "related_pin : \"en\";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n        cell_rise (delay_pad)"]
+    list [write_verilog_test::timed two_enables [write_verilog_test::variant two_enables {{replace {timing_type : three_state_disable;} {timing_type : three_state_enable;}}} tri.lib]] \
+        [write_verilog_test::timed combinational_first [write_verilog_test::variant combinational_first [list $from_en] tri.lib]] \
+        [write_verilog_test::timed combinational_last [write_verilog_test::variant combinational_last \
+            [list [list swap $combinational [write_verilog_test::group_text tri.lib {timing ()} three_state_disable]] $from_en] tri.lib]]
+} -result {{1 {write_verilog: probe_tri pin pad has two three_state_enable groups from en}} {1 {write_verilog: probe_tri pin pad has combinational and three-state timing from en}} {1 {write_verilog: probe_tri pin pad has combinational and three-state timing from en}}}
+
+test write_verilog-9.8 {a model table that disagrees with the Liberty fails, naming cell and pin} -body {
+    list [write_verilog_test::timed other_enable $write_verilog_test::tri_lib {dict set cell_pins probe_tri model pad {function a three_state en}}] \
+        [write_verilog_test::timed other_function $write_verilog_test::tri_lib {dict set cell_pins probe_tri model y {function !pad}}] \
+        [write_verilog_test::timed absent_three_state [write_verilog_test::variant absent_three_state [list [list replace "      three_state : \"!en\";\n" ""]] tri.lib]]
+} -result {{1 {write_verilog: probe_tri pin pad: three_state is en in the model table but ~en in the Liberty}} {1 {write_verilog: probe_tri pin y: function is ~pad in the model table but pad in the Liberty}} {1 {write_verilog: probe_tri pin pad: three_state is ~en in the model table but absent in the Liberty}}}
+
+test write_verilog-9.9 {a pulls-only model entry adds its pulls, and a cell without a model table has none} -body {
+    list [write_verilog_test::timed pull_up $write_verilog_test::tri_lib {dict set cell_pins probe_tri model {pad {pull_up up}}}] \
+        [write_verilog_test::drivers pull_up.v] \
+        [write_verilog_test::timed no_model $write_verilog_test::tri_lib {dict unset cell_pins probe_tri model}] \
+        [write_verilog_test::drivers no_model.v]
+} -result {{0 {}} {{    assign pad = (~en) ? 1'bz : (a);} {`ifndef SYNTHESIS} {    bufif1 (weak1, weak0) (pad, 1'b1, up);} `endif {    buf (y, pad);}} {0 {}} {{    assign pad = (~en) ? 1'bz : (a);} {    buf (y, pad);}}}
+
+test write_verilog-9.10 {an output whose function is a bare port name is a buf, and any other function an assign} -body {
+    lmap function {pad (en) !pad 1} {
+        write_verilog_test::probe [write_verilog_test::variant bare [list [list replace {function : "pad & en";} "function : \"$function\";"]]]
+        regexp -all -inline -line {^ *(?:assign p2c |buf \(p2c,).*$} [write_verilog_test::read_text [file join $write_verilog_test::scratch probe.v]]
+    }
+} -result {{{    buf (p2c, pad);}} {{    buf (p2c, en);}} {{    assign p2c = ~pad;}} {{    assign p2c = 1'b1;}}}
+
+test write_verilog-9.11 {a garbled three_state, one naming what is not a port, or a three_state without a function fails} -body {
+    set pulls {dict set cell_pins probe_tri model {pad {pull_up up pull_down down}}}
+    list [write_verilog_test::timed open_three_state [write_verilog_test::variant open_three_state {{replace {three_state : "!en";} {three_state : "!(en";}}} tri.lib] $pulls] \
+        [write_verilog_test::timed stray_three_state [write_verilog_test::variant stray_three_state {{replace {three_state : "!en";} {three_state : "!enable";}}} tri.lib] $pulls] \
+        [write_verilog_test::timed no_pad_function [write_verilog_test::variant no_pad_function [list [list replace "      function : \"a\";\n" ""]] tri.lib] $pulls]
+} -result {{1 {write_verilog: probe_tri pin pad three_state: function "!(en" lacks a )}} {1 {write_verilog: probe_tri pin pad: three_state names enable, which is not a port}} {1 {write_verilog: probe_tri pin pad has no function}}}
 
 cleanupTests

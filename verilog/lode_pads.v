@@ -10,7 +10,7 @@ module lode_pad_in (pad, p2c, iovdd, iovss, vdd, vss);
     inout vdd;
     inout vss;
 
-    assign p2c = pad;
+    buf (p2c, pad);
 
     specify
         (pad => p2c) = (0.526, 0.726);
@@ -33,13 +33,19 @@ module lode_pad_bidir (pad, c2p, c2p_en, pu_en, pd_en, p2c, iovdd, iovss, vdd, v
     inout vdd;
     inout vss;
 
-    // untimed: from the model table of layout/pins.tcl, until lode_pad_bidir has a Liberty
     assign pad = (~c2p_en) ? 1'bz : (c2p);
 `ifndef SYNTHESIS
     bufif1 (weak1, weak0) (pad, 1'b1, pu_en);
     bufif1 (weak1, weak0) (pad, 1'b0, pd_en);
 `endif
-    assign p2c = pad;
+    buf (p2c, pad);
+
+    specify
+        (c2p => pad) = (3.733, 3.712);
+        (c2p_en => pad) = (3.342, 4.360, 3.583, 3.342, 3.532, 4.360);
+        (pad => p2c) = (0.457, 0.686);
+        (c2p => p2c) = (3.886, 4.074);
+    endspecify
 endmodule
 `endcelldefine
 

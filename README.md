@@ -10,7 +10,7 @@ lode-padcheck is a set of pad-specific QA decks for IHP SG13G2 and a small 3.3 V
 | `make kit-lvs` | compares every cell of the Makefile's CELLS with its schematic in the kit's KLayout LVS (run_lvs.py) |
 | `make lib verilog` | extracts the characterised cells with `signoff extract`, characterises them at tt and ss and writes the Liberty files, the datasheet figures and the Verilog model under build/ |
 | `make power-on` | sweeps vdd through each level shifter of lode_pad_bidir's schematic and compares the flips and the release with the slow vdd ramp of benches/power_seq.sp, at tt and ss |
-| `make kit-compare` | runs the reference bench and the DC points of lode_pad_bidir's extracted netlist beside the kit's sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA, and the bench's rate search on lode_pad_bidir, at tt and ss |
+| `make kit-compare` | runs the reference bench and the DC points of lode_pad_bidir's extracted netlist beside the kit's sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA, and the bench's rate search on lode_pad_bidir, at tt and ss |
 | `make supply-compare` | runs benches/clamp_dc.sp and benches/clamp_pulse.sp on lode_pad_vddio's extracted netlist beside the kit's sg13g2_IOPadIOVdd, and benches/rail_dc.sp on lode_pad_vss's beside the kit's sg13g2_IOPadIOVss, at tt and ss |
 | `make deck-time` | runs driver_gates and then tap_rings alone on lode_pad_bidir with its bond pad and on every pad of the kit, each run timed in the step lines |
 | `make out-tran-time` | times one run of out_tran on lode_pad_bidir's extracted netlist at tt and one at ss (`signoff sim`), printed in the step lines |
@@ -98,19 +98,33 @@ kit_lvs.tcl takes the cells it does not run from the rows of signoff/pending who
 
 ## Characterisation
 
-    tclsh char/characterise.tcl [--netlist FILE] [--bench FILE] [--out DIR] [--lib DIR] [--reports DIR] [--corners LIST] [--jobs N]
+    tclsh char/characterise.tcl [--cells LIST] [--extracted DIR] [--bench FILE] [--out DIR] [--lib DIR] [--reports DIR] [--corners LIST] [--compare FILE] [--jobs N]
 
-The characteriser simulates lode_pad_in on build/extracted/lode_pad_in.spice, the netlist that `signoff extract` writes and that signoff's models checks simulate again, at each corner of spec/limits.tcl with the kit's model sections of that corner (mos, res, cap, hbt, dio). It writes one ngspice deck per table point into its own folder under build/char/CORNER/, with a rising and then a falling pad edge, and runs up to one ngspice per core (`--jobs`, default the core count), each with `set num_threads=1`. Its own decks run with KLU, gear integration and reltol 1e-3, and bench decks with ngspice's defaults, as signoff runs them. The pad is driven by a straight ramp over the whole iovdd swing that takes the slew over 0.8, and each edge is followed by 6 ns before the next. The time step is held to 5 ps, because a longer one made a 60 ps output slew read 14 % long.
+The characteriser simulates each characterised cell (lode_pad_in and lode_pad_bidir, or those of --cells) on build/extracted/CELL.spice, the netlist that `signoff extract` writes and that signoff's models checks simulate again, at each corner of spec/limits.tcl with the kit's model sections of that corner (mos, res, cap, hbt, dio). Each cell's arcs come from one table, `char::cells` in char/characterise.tcl: the output pin, the related pin, the timing type, the levels held on the other inputs, the loads on the other outputs, the grid, the hold after each edge and the datasheet's point. One deck writer serves every combinational arc, with a rising and then a falling input edge, and one serves every three-state arc. Each deck runs in its own folder, build/char/CORNER/CELL/ARC/POINT, and up to one ngspice runs per core (`--jobs`, default the core count), each with `set num_threads=1`. Its own decks run with KLU, gear integration and reltol 1e-3, and bench decks with ngspice's defaults, as signoff runs them. An input is driven by a straight ramp over its whole swing (iovdd for the pad, vdd for the core pins) that takes the slew over 0.8. At the end the characteriser prints the core-minutes that its ngspice runs took, the sum of their wall times, which `make lib` prints before its step line.
 
-| table | index_1 (pad slew, ns) | index_2 (load on p2c, pF) |
-|---|---|---|
-| cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power | 0.1, 0.5, 2.0 | 0.005, 0.02, 0.08 |
+| cell | arc | timing type | held | grid: index_1 (slew, ns) by index_2 (load, pF) | hold |
+|---|---|---|---|---|---|
+| lode_pad_in | pad to p2c | combinational | | 0.1, 0.5, 2.0 by 0.005, 0.02, 0.08 on p2c | 6 ns |
+| lode_pad_bidir | c2p to pad | combinational | c2p_en 1, pulls off, 5 fF on p2c | 0.02, 0.1, 0.4 by 5, 15, 30 on the pad | 12 ns |
+| lode_pad_bidir | c2p_en to pad | three_state_enable, three_state_disable | pulls off, 5 fF on p2c | 0.02, 0.1, 0.4 by 5, 15, 30 on the pad | 12 ns |
+| lode_pad_bidir | pad to p2c | combinational | c2p_en 0, pulls off | 0.02, 0.1, 0.4 by 0.005, 0.02, 0.08 on p2c | 6 ns |
+| lode_pad_bidir | c2p to p2c | combinational | c2p_en 1, pulls off, the pad loaded as p2c | 0.02, 0.1, 0.4 by 0.005, 0.02, 0.08 on p2c | 12 ns |
 
-Delays run from the pad at 50 % of iovdd to p2c at 50 % of vdd, slews from 10 to 90 % of vdd. The pad capacitance is the charge into the pad over the swing on each edge, and the Liberty gives the greatest of the grid. Energies are taken from iovdd and vdd over each edge, less their leakage over the window and, on the rise, the load's CV2 from vdd. Leakage comes from operating points with the pad at 0 and at iovdd. The same run takes the thresholds from benches/in_dc.sp, and finds the highest pad toggle rate at which p2c still swings from 10 to 90 % of vdd by 10 bisection steps of the half period between 0.2 and 100 ns.
+Delays run from the input at 50 % of its swing to the output at 50 % of its swing, slews from 10 to 90 %. The time step of lode_pad_in is held to 5 ps, because a longer one made a 60 ps output slew read 14 % long. lode_pad_bidir runs with a truncation error tolerance (trtol) of 1 and steps of at most 100 ps on its pad arcs. On the one-cycle deck of out_tran, trtol 1 gave the delays within 4 ps of a run held to 5 ps steps, in a third of the time. Its p2c arcs run with trtol 0.15, because at trtol 1 a 107 ps p2c slew read 7 % long at ss.
 
-A run fails, naming the corner and point, when ngspice exits nonzero or prints an error, when a measurement is missing, repeated or not a number, when a delay or slew is not between 0 and the 6 ns hold, when p2c has not settled within 1 % of its rail before the next edge, or when a pad charge has the wrong sign. Nothing is written then. It writes build/lib/lode_pads_typ_1p2V_3p3V_25C.lib, build/lib/lode_pads_slow_1p08V_3p0V_125C.lib and build/reports/datasheet_CORNER.csv, whose rows name their run folder. The datasheet also holds the kit's sg13g2_IOPadIn figures of the same corner, read from the kit's Liberty.
+c2p to p2c is the loopback of the enabled pad. signoff's arcs check asks for it, since p2c follows the pad, and it loads every output of a cell with the load of the table, so the arc is characterised with the pad loaded as p2c. A pad on a board adds its load to c2p to pad, which its own arc holds.
 
-`tclsh char/write_verilog.tcl --lib FILE --out FILE` writes the Verilog model from the typical Liberty: ports in the order of each cell's CDL, directions from layout/pins.tcl, `assign` statements from the Liberty functions, and specify delays from cell_rise and cell_fall at the middle entry of each table (0.5 ns, 20 fF). It fails on anything it cannot translate, such as a three-state pin or a sequential cell.
+The three-state arc runs two decks per point. c2p is held at 1 in one and at 0 in the other, and a 1 kohm resistor (`test_ohm`) holds the pad at the other rail while the driver is off. c2p_en rises, the pad follows the driver (three_state_enable, cell_rise with c2p at 1 and cell_fall with c2p at 0), and the driven pad must lie within 5 % of its rail. c2p_en then falls, and the pad relaxes towards the far rail through the resistor. The disable delay ends when the pad has moved 10 % of the swing from the rail it was driven to, and its transition is the pad's 10 to 90 % time on the way (three_state_disable, cell_rise from the low pad and cell_fall from the high pad). A capacitive load alone would leave the released pad where it was, so a disable needs such a pull, and its figures hold the pull's time constant: 1 kohm on the load and the pad's own 1.08 pF. Test char-10.10 checks the bench against a hand calculation at tt. Between 5 and 30 pF the turn-off time and the pad's own capacitance cancel, so the disable must grow by 25 ns times the logarithm of the pad's distance from the far rail over 90 % of the swing (2.36 ns from the high pad and 2.40 ns from the low one at tt), and the transition by 25 ns times ln 9 (54.9 ns), each within 10 %. In the run of `make lib` (build/char/tt/lode_pad_bidir/c2p_en_pad, slew 0.1 ns) the disable grew by 2.47 and 2.46 ns and the transition by 54.9 ns.
+
+The pad capacitance of lode_pad_bidir is the charge into the pad over the swing on each edge of the pad to p2c arc, with the driver off, and the capacitance of each core input is its charge over the vdd swing, from its own arcs or, for pu_en and pd_en, from a deck that raises and lowers each in turn with c2p_en high and c2p low. Liberty gives the greatest of the grid. Energies are taken from iovdd and vdd over each edge, less their leakage over the window and, on the rise, the CV2 of every load that the rising outputs charge, from the supply of each output (iovdd for the pad, vdd for p2c). The three-state arc has no internal power table, since its test resistor carries current through the driver.
+
+Leakage comes from operating points. lode_pad_in has two states, the pad at 0 and at iovdd. lode_pad_bidir has one for each of the 16 vectors of c2p, c2p_en, pu_en and pd_en with the pad left to the cell, as signoff's leakage check sets them, and Liberty gives each as a leakage_power group with its when and the mean of them without one. A state with both pulls on holds the pad near mid-rail, so the receiver draws about 1.2 mA from iovdd there. The energy windows of the pad to p2c arc take two more states with the pad driven. Every state in which the pad is driven, by its source or by the enabled driver, must hold the pad and p2c within 1 % of their rails. For lode_pad_in the same run takes the thresholds from benches/in_dc.sp and finds the highest pad toggle rate at which p2c still swings from 10 to 90 % of vdd by 10 bisection steps of the half period between 0.2 and 100 ns.
+
+signoff's arcs check re-simulates the c2p to pad and c2p to p2c tables, the capacitance of c2p, pu_en and pd_en, the energies and the leakage states. Before the grids were written, signoff's logic, liberty and arcs checks were run on a draft Liberty of this cell with one value in each table, to see how they time three_state_disable. The arcs check listed the enable arc, the pad to p2c arc and the capacitance of c2p_en as not simulated, since no allowed input sequence shows them, and gave no item for the disable arc. The run of `make signoff` on the characterised Liberty gives the same note and names three_state_disable among the entry types that it does not simulate. tests/char.test holds the three-state bench to the hand calculation above, tests/bidir_checks.test compares the pad capacitance, the pull currents, the maximum rate and the three-state levels with second simulations, and tests/sta.test has OpenSTA time each edge of c2p_en through the pad and compares it with the table of its own arc. OpenSTA adds the pad pin's own capacitance to the load on the pad, although the tables already hold it, so it times the pad 1.08 pF heavier than the load it is given.
+
+A run fails, naming the corner, cell, arc and point, when ngspice exits nonzero or prints an error, when a measurement is missing, repeated or not a number, when a delay or slew is not between 0 and the arc's hold (for a released pad, the hold and three time constants of the test resistor on the load and 2 pF), when an output has not settled within 1 % of its rail before the next edge, when an enabled pad is not within 5 % of its rail, or when an input charge has the wrong sign. An operating point whose first solve meets a singular matrix and that dynamic gmin stepping then completes is accepted, as ngspice prints for a floating pad. Nothing is written on a failure. It writes build/lib/lode_pads_typ_1p2V_3p3V_25C.lib, build/lib/lode_pads_slow_1p08V_3p0V_125C.lib and build/reports/datasheet_CORNER.csv, whose rows name their run folder. The datasheet also holds the figures of the kit's sg13g2_IOPadIn, sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA of the same corner, read from the kit's Liberty.
+
+`tclsh char/write_verilog.tcl --lib FILE --out FILE` writes the Verilog model from the typical Liberty: ports in the order of each cell's CDL, directions from layout/pins.tcl, `assign` statements from the Liberty functions, a three-state `assign` where a pin has three_state, `buf` where a function is a single pin (so a floating pad reads x at p2c), the pulls of the model table in layout/pins.tcl as weak drivers outside synthesis, and specify delays from cell_rise and cell_fall at the middle entry of each table (0.5 ns and 20 fF for lode_pad_in, 0.1 ns and 15 pF or 20 fF for lode_pad_bidir). A three_state_enable and a three_state_disable from one pin make one path of six delays (01, 10, 0z, z1, 1z, z0): the enable's rise for 01 and z1, its fall for 10 and z0, the disable's cell_rise for 0z and its cell_fall for 1z. A function or three_state in the model table must agree with the Liberty's. It fails on anything it cannot translate, such as a sequential cell or a timing group with a when.
 
 The committed Liberty files, Verilog and datasheet figures are compared with the built ones by signoff's rebuilt check. doc/datasheet.rst describes the figures.
 
@@ -168,7 +182,7 @@ Built files go to build/, which is never committed.
 |---|---|---|---|
 | lode_pad_in | 80 x 180 | pad p2c iovdd iovss vdd vss | drawn and characterised at tt and ss |
 | lode_bondpad | 70 x 70 | pad | drawn |
-| lode_pad_bidir | 80 x 180 | pad c2p c2p_en pu_en pd_en p2c iovdd iovss vdd vss | drawn; drc, lvs, kit LVS, out_dc, out_tran and power_seq met on the extracted netlist at tt and ss; every padcheck deck clean with its bond pad; untimed Verilog, no Liberty yet |
+| lode_pad_bidir | 80 x 180 | pad c2p c2p_en pu_en pd_en p2c iovdd iovss vdd vss | drawn; drc, lvs, kit LVS, out_dc, out_tran and power_seq met on the extracted netlist at tt and ss; every padcheck deck clean with its bond pad; characterised at tt and ss; signoff's liberty and arcs items pass, and its logic items but those of the pad (signoff/pending) |
 | lode_pad_vddio | 80 x 180 | iovdd iovss vdd vss | drawn; drc, lvs, kit LVS, clamp_dc and clamp_pulse met on the extracted netlist at tt and ss; no logic, so no Liberty |
 | lode_pad_vss | 80 x 180 | iovdd iovss vdd vss | drawn; drc, lvs and rail_dc met on the extracted netlist at tt and ss; not run in the kit's LVS (no device); no logic, so no Liberty |
 
@@ -186,11 +200,13 @@ The pad pin (x 5 to 75, y 0 to 3, Metal2 to TopMetal2) feeds a primary GGNMOS (2
 
 ### lode_pad_bidir
 
-The schematic (cells/lode_pad_bidir/lode_pad_bidir.cdl) holds the input path of lode_pad_in, four level shifters from vdd to iovdd, the power-on control, the NAND and NOR decode with separate ngate_p and ngate_n, two-stage gate chains, an output NMOS of 200 um and an output PMOS of 550 um, 100 um of each primary clamp, and pulls of about 50 kohm. Its layout (cells/lode_pad_bidir/lode_pad_bidir.tcl) places each group of devices in its own tap ring and routes them with the channel router of layout/padlib.tcl. doc/lode_pad_bidir.rst gives its design, its layout, its figures on the extracted netlist and on the schematic, the power-on study and the comparison with the kit's output pads. Its Verilog model in verilog/lode_pads.v is written by char/write_verilog.tcl from the model table in layout/pins.tcl, untimed, until the cell is characterised.
+The schematic (cells/lode_pad_bidir/lode_pad_bidir.cdl) holds the input path of lode_pad_in, four level shifters from vdd to iovdd, the power-on control, the NAND and NOR decode with separate ngate_p and ngate_n, two-stage gate chains, an output NMOS of 200 um and an output PMOS of 550 um, 100 um of each primary clamp, and pulls of about 50 kohm. Its layout (cells/lode_pad_bidir/lode_pad_bidir.tcl) places each group of devices in its own tap ring and routes them with the channel router of layout/padlib.tcl. doc/lode_pad_bidir.rst gives its design, its layout, its figures on the extracted netlist and on the schematic, the power-on study and the comparison with the kit's output pads. Its Liberty and Verilog model come from its characterisation (Characterisation above), and the datasheet (doc/datasheet.rst) gives its figures beside the kit's bidirectional pads.
+
+signoff's logic check judges a released pad by pulls of its own to each rail, which in the run of the check did not move the pad's 1.08 pF within a step, and it holds the pad to Liberty's function, which cannot hold a pull that an input enables. Its pad items of lode_pad_bidir stand in signoff/pending under rows that begin with 'tool:'. tests/bidir_checks.test stands in for them at DC on the extracted netlist: the driven pad with and without the opposing pull, the released pad under an outside 10 kohm to each rail, each pull alone, both pulls, and p2c in each case.
 
 `tclsh char/power_on.tcl [--cdl FILE] [--bench FILE] [--out DIR] [--report FILE] [--corners LIST] [--jobs N]` writes one dc sweep deck per shifter and corner under build/power_on/CORNER/, runs benches/power_seq.sp on the same netlist, and fails when a flip or the release differs by more than 0.02 V between the sweep and the ramp, when a sweep never set its shifter wrong, or when a figure is missing.
 
-`tclsh char/kit_compare.tcl [--corners LIST] [--jobs N] [--out DIR] [--report FILE] [--netlist FILE]` runs lode_pad_bidir from --netlist (the Makefile gives its extracted netlist), or else from its schematic, copies the kit's sg13g2_io SPICE netlist into each run folder, drops its dantenna instances there (ngspice stops with a time step too small on their internal nodes) and prints the diodes it left out. The transient is one data cycle, bounded by `stop after` a count of time points, and a kit figure that cannot be measured is printed as not measured with the error. It exits 1 only when a figure of lode_pad_bidir is missing.
+`tclsh char/kit_compare.tcl [--corners LIST] [--jobs N] [--out DIR] [--report FILE] [--netlist FILE]` runs lode_pad_bidir from --netlist (the Makefile gives its extracted netlist), or else from its schematic, copies the kit's sg13g2_io SPICE netlist into each run folder, drops its dantenna instances there (ngspice stops with a time step too small on their internal nodes), ties the body node sub! of the kit's resistors to ground (with it floating, ngspice finds the operating point of the bidirectional pads only by its transient op), and prints both changes. The transient is one data cycle, bounded by `stop after` a count of time points, and a kit figure that cannot be measured is printed as not measured with the error. It exits 1 only when a figure of lode_pad_bidir is missing.
 
 ### lode_pad_vddio
 

@@ -191,7 +191,7 @@ lode_pad_bidir (doc/lode_pad_bidir.rst) is characterised by the same run of char
 
 pu_en and pd_en appear in the Liberty as inputs with their capacitance and no arc to the pad, since Liberty cannot describe a pull that an input enables. Their currents are the pull_up_ua and pull_down_ua rows of the reference bench, and the Verilog model drives them as weak pulls.
 
-The disable delay holds the pull's time constant. The kit's disable tables do not change with the load, so they give the turn-off of its driver alone, and its figures are not the same quantity as ours. Our disable at 5 pF, where the resistor and the load add least, is the nearer reading.
+The disable delay holds the pull's time constant. The kit's disable tables do not change with the load, so they give the turn-off of its driver alone, and its figures are not the same quantity as those of lode_pad_bidir. The disable of lode_pad_bidir at 5 pF, where the resistor and the load add least, is the nearer reading.
 
 Three figures that signoff does not re-simulate are compared with a second simulation at tt in tests/bidir_checks.test. The pad capacitance of the Liberty must lie within 10 % of small-signal runs at five pad biases averaged over the swing (1.060 pF against 1.078 pF in the run of the test). The pull currents of the reference bench must lie within 15 % of the slope of a 100 pF pad that one pull charges (62.75 and 63.15 uA against 63.49 and 63.94 uA). The pad must swing from 10 to 90 % of iovdd at 0.85 times max_rate_mhz and must not at 1.25 times, on the circuit of benches/out_tran.sp.
 

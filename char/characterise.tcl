@@ -1560,21 +1560,9 @@ proc char::timing_table {pin group name {related ""} {type ""}} {
 proc char::kit_cell {corner kit_cell} {
     variable kit_libs
     set file sg13g2_io_[string range [dict get $corner library] [string length lode_pads_] end].lib
-    set path [file join $kit_libs $file]
-    set cells [liberty::find [lindex [liberty::read $path] 0 3] group cell]
-    set cell [lsearch -inline -index 2 $cells $kit_cell]
-    if {$cell eq ""} {
-        error "$file has no cell $kit_cell"
-    }
+    set library [lindex [liberty::read [file join $kit_libs $file]] 0 3]
+    set cell [liberty::group $library cell $kit_cell $file]
     return [list [lindex $cell 3] "kit Liberty $file, $kit_cell"]
-}
-
-proc char::kit_pin {body kit_cell name} {
-    set pin [lsearch -inline -index 2 [liberty::find $body group pin] $name]
-    if {$pin eq ""} {
-        error "$kit_cell has no pin $name"
-    }
-    return $pin
 }
 
 # the kit's input pad at the same corner, from its Liberty
@@ -1586,12 +1574,12 @@ proc char::kit_in_figures {corner} {
 
     set rows {}
     lappend rows [list kit_area_um2 "" [lindex [liberty::find $body simple area] 0 2] um2 $source]
-    set output [kit_pin $body $kit_cell p2c]
+    set output [liberty::group $body pin p2c $kit_cell]
     foreach {table figure} {cell_rise kit_delay_rise_ns cell_fall kit_delay_fall_ns} {
         lappend rows [list $figure $condition \
             [interpolate {*}[timing_table $output $kit_cell $table] $slew $load] ns $source]
     }
-    set pad [kit_pin $body $kit_cell pad]
+    set pad [liberty::group $body pin pad $kit_cell]
     lappend rows [list kit_pad_capacitance_pf "" [lindex [liberty::find [lindex $pad 3] simple capacitance] 0 2] pF $source]
     foreach group [liberty::find $body group leakage_power] {
         set statements [lindex $group 3]
@@ -1612,7 +1600,7 @@ proc char::kit_bidir_figures {corner kit_cell} {
     lassign [kit_cell $corner $kit_cell] body source
     set rows {}
     lappend rows [list $kit_cell/area_um2 "" [lindex [liberty::find $body simple area] 0 2] um2 $source]
-    set pad [kit_pin $body $kit_cell pad]
+    set pad [liberty::group $body pin pad $kit_cell]
     lappend rows [list $kit_cell/pad_capacitance_pf "" [lindex [liberty::find [lindex $pad 3] simple capacitance] 0 2] pF $source]
 
     lassign [dict get [arc lode_pad_bidir c2p_pad] reference] slew load
@@ -1629,7 +1617,7 @@ proc char::kit_bidir_figures {corner kit_cell} {
             [interpolate {*}[timing_table $pad $kit_cell $table $related $type] $slew $load] ns $source]
     }
     lassign [dict get [arc lode_pad_bidir pad_p2c] reference] slew load
-    set output [kit_pin $body $kit_cell p2c]
+    set output [liberty::group $body pin p2c $kit_cell]
     foreach {table figure} {cell_rise delay_rise_ns cell_fall delay_fall_ns} {
         lappend rows [list $kit_cell/$figure "pad to p2c, [condition $slew $load], interpolated" \
             [interpolate {*}[timing_table $output $kit_cell $table pad] $slew $load] ns $source]

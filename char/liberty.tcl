@@ -43,6 +43,19 @@ proc liberty::find {statements kind name} {
     return $found
 }
 
+# the one group of a kind (cell, pin) with the given name among statements;
+# where begins each error message
+proc liberty::group {statements kind name where} {
+    set found [lsearch -all -inline -exact -index 2 [find $statements group $kind] $name]
+    if {![llength $found]} {
+        error "$where has no $kind $name"
+    }
+    if {[llength $found] > 1} {
+        error "$where has [llength $found] ${kind}s $name"
+    }
+    return [lindex $found 0]
+}
+
 # index_1, index_2 and the rows of values of a table group's body, as
 # numbers; where begins each error message
 proc liberty::table {body where} {

@@ -544,11 +544,8 @@ proc write_verilog::untimed {cell ports directions model} {
         if {![dict exists $nodes function]} {
             error "$cell model pin $pin has no function"
         }
-        if {[dict exists $nodes three_state]} {
-            lappend lines "    assign $pin = ([dict get $nodes three_state]) ? 1'bz : ([dict get $nodes function]);"
-        } else {
-            lappend lines "    assign $pin = [dict get $nodes function];"
-        }
+        set three_state [expr {[dict exists $nodes three_state] ? [dict get $nodes three_state] : ""}]
+        lappend lines [drive_line $pin [dict get $nodes function] $three_state]
         lappend lines {*}[pull_lines $pin $nodes]
     }
     lappend lines "endmodule" "`endcelldefine"

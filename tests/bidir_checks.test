@@ -307,18 +307,8 @@ proc bidir_checks_test::pin_capacitance {path cell pin} {
     if {[string tolower $unit] ne {1 pf}} {
         error "$path: capacitive_load_unit ([join $unit {, }]) is not (1, pf)"
     }
-    set cells [lsearch -all -inline -exact -index 2 [liberty::find $body group cell] $cell]
-    if {[llength $cells] == 0} {
-        error "$path has no cell $cell"
-    }
-    if {[llength $cells] > 1} {
-        error "$path has [llength $cells] cells $cell"
-    }
-    set pins [lsearch -all -inline -exact -index 2 [liberty::find [lindex $cells 0 3] group pin] $pin]
-    if {[llength $pins] != 1} {
-        error "$path: cell $cell has [llength $pins] pins $pin, not 1"
-    }
-    set found [liberty::find [lindex $pins 0 3] simple capacitance]
+    set group [liberty::group $body cell $cell $path]
+    set found [liberty::find [lindex [liberty::group [lindex $group 3] pin $pin "$path: cell $cell"] 3] simple capacitance]
     if {[llength $found] != 1} {
         error "$path: pin $pin of $cell has no capacitance of its own"
     }

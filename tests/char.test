@@ -255,9 +255,9 @@ proc char_test::sheet {corner} {
 # a table of the committed typical Liberty at its grid point
 proc char_test::entry {name slew load} {
     variable root
-    set library [liberty::read [file join $root lib lode_pads_typ_1p2V_3p3V_25C.lib]]
-    set cell [lindex [liberty::find [lindex $library 0 3] group cell] 0 3]
-    set pin [lsearch -inline -index 2 [liberty::find $cell group pin] p2c]
+    set path [file join $root lib lode_pads_typ_1p2V_3p3V_25C.lib]
+    set cell [lindex [liberty::group [lindex [liberty::read $path] 0 3] cell lode_pad_in $path] 3]
+    set pin [liberty::group $cell pin p2c "$path: lode_pad_in"]
     lassign [char::timing_table $pin lode_pad_in $name] index_1 index_2 values
     return [lindex $values [lsearch -real $index_1 $slew] [lsearch -real $index_2 $load]]
 }
@@ -273,8 +273,8 @@ test char-7.1 {the maximum input rate lies within two thirds of the pulse-width 
 
 test char-7.2 {datasheet supply currents at vddio equal the Liberty leakage of the same state} -body {
     variable root
-    set library [liberty::read [file join $char_test::root lib lode_pads_typ_1p2V_3p3V_25C.lib]]
-    set cell [lindex [liberty::find [lindex $library 0 3] group cell] 0 3]
+    set path [file join $char_test::root lib lode_pads_typ_1p2V_3p3V_25C.lib]
+    set cell [lindex [liberty::group [lindex [liberty::read $path] 0 3] cell lode_pad_in $path] 3]
     set sheet [char_test::sheet tt]
     set differ {}
     foreach group [liberty::find $cell group leakage_power] {
@@ -496,5 +496,13 @@ test char-10.11 {an input's capacitance is the greatest over every arc that it d
     }
     set found
 } -result {0.016 0.016}
+
+test char-11.1 {a named group is found once, and a missing or repeated one fails, named} -body {
+    set statements [liberty::parse "cell (a) \{ pin (x) \{ \} \}\ncell (b) \{ \}\ncell (b) \{ \}"]
+    list [lindex [liberty::group $statements cell a probe] 2] \
+        [char_test::fails {liberty::group $statements cell nokit probe}] \
+        [char_test::fails {liberty::group $statements cell b probe}] \
+        [char_test::fails {liberty::group [lindex [liberty::group $statements cell a probe] 3] pin y "probe: a"}]
+} -result {a {1 {probe has no cell nokit}} {1 {probe has 2 cells b}} {1 {probe: a has no pin y}}}
 
 cleanupTests

@@ -29,12 +29,9 @@ proc sta_test::library {corner} {
 
 # the pad pin of lode_pad_bidir in a committed Liberty
 proc sta_test::pad_pin {corner} {
-    set library [liberty::read [library $corner]]
-    set cell [lsearch -inline -index 2 [liberty::find [lindex $library 0 3] group cell] lode_pad_bidir]
-    if {$cell eq ""} {
-        error "[library $corner] has no cell lode_pad_bidir"
-    }
-    return [lsearch -inline -index 2 [liberty::find [lindex $cell 3] group pin] pad]
+    set path [library $corner]
+    set cell [liberty::group [lindex [liberty::read $path] 0 3] cell lode_pad_bidir $path]
+    return [liberty::group [lindex $cell 3] pin pad "$path: lode_pad_bidir"]
 }
 
 # the delay through the pad of the path from an edge of en to an edge of

@@ -429,15 +429,15 @@ test write_verilog-8.1 {a cell with a model table and no Liberty cell gets an un
     lassign [write_verilog_test::untimed tri $write_verilog_test::tri_model] status output
     set text [write_verilog_test::read_text [file join $write_verilog_test::scratch tri.v]]
     regexp {module probe_tri .*?endmodule} $text module
-    list $status $output [regexp -all -inline -line {^ *(?:assign|bufif1|`).*$} $module] [string match *specify* $module]
-} -result {0 {} {{    assign pad = (~en) ? 1'bz : (a);} {`ifndef SYNTHESIS} {    bufif1 (weak1, weak0) (pad, 1'b1, up);} {    bufif1 (weak1, weak0) (pad, 1'b0, down);} `endif {    assign y = pad;}} 0}
+    list $status $output [regexp -all -inline -line {^ *(?:assign|buf|bufif1|`).*$} $module] [string match *specify* $module]
+} -result {0 {} {{    assign pad = (~en) ? 1'bz : (a);} {`ifndef SYNTHESIS} {    bufif1 (weak1, weak0) (pad, 1'b1, up);} {    bufif1 (weak1, weak0) (pad, 1'b0, down);} `endif {    buf (y, pad);}} 0}
 
-test write_verilog-8.2 {a model entry without three_state or pulls is a plain assign} -body {
+test write_verilog-8.2 {a model entry without three_state or pulls is a buf of a single pin and a plain assign otherwise, as in a timed model} -body {
     write_verilog_test::untimed plain {pad {function a} y {function !pad}}
     set text [write_verilog_test::read_text [file join $write_verilog_test::scratch plain.v]]
     regexp {module probe_tri .*?endmodule} $text module
-    regexp -all -inline -line {^ *(?:assign|bufif1|`).*$} $module
-} -result {{    assign pad = a;} {    assign y = ~pad;}}
+    regexp -all -inline -line {^ *(?:assign|buf|bufif1|`).*$} $module
+} -result {{    buf (pad, a);} {    assign y = ~pad;}}
 
 test write_verilog-8.3 {a model expression naming what is not a port fails, for each key} -body {
     list [write_verilog_test::untimed bad_function {pad {function b} y {function pad}}] \

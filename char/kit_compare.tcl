@@ -9,17 +9,14 @@ namespace eval kit_compare {
     variable kit_pads {sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA}
     variable kit_netlist [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_io spice sg13g2_io.spi]
 
-    # one data cycle, so that a kit run that stops part way has still
-    # measured both edges. At ss the kit's 16 mA pad reaches 90 % of vddio
-    # about 9.2 ns after data rises, so data falls 10 ns after it rises.
-    variable lead_ns 1
-    variable half_ns 10
-    variable step_ps 5
-
     # a clean run takes about stop / step time points, since the bench's
-    # 5 ps step is also the largest one ngspice takes; half as many again
-    # are allowed for the steps cut at the edges
+    # step is also the largest one ngspice takes; half as many again are
+    # allowed for the steps cut at the edges
     variable budget_share 1.5
+
+    # our delays on the one-cycle deck must lie this close to those of the
+    # bench's own run
+    variable agreement_ps 2
 
     # figures and units, in the order of the table
     variable figures {
@@ -48,7 +45,21 @@ proc kit_compare::contents {path} {
     return $text
 }
 
-# load, thresholds and data edges of the transient bench
+# a time of the bench in seconds, from a number with an optional suffix
+proc kit_compare::seconds {text} {
+    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?$} $text -> number suffix]} {
+        error "'$text' is not a time"
+    }
+    return [expr {$number * [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} [string tolower $suffix]]}]
+}
+
+proc kit_compare::ns {seconds} {
+    return [format %g [expr {$seconds * 1e9}]]
+}
+
+# load, thresholds, data source and run of the transient bench; every pad is
+# timed on the bench's own data cycle, so its source line and times are
+# taken as they stand
 proc kit_compare::tran_bench {path} {
     set text [contents $path]
     set bench [dict create]
@@ -57,21 +68,39 @@ proc kit_compare::tran_bench {path} {
             dict set bench $name $value
         }
     }
-    foreach name {cpad lbond cload} {
+    foreach name {cpad lbond cload half} {
         if {![dict exists $bench $name] || ![regexp -nocase {^[0-9.]+(e[-+]?[0-9]+)?[a-z]*$} [dict get $bench $name]]} {
             error "$path: no .param $name with a value"
         }
+    }
+    if {[catch {seconds [dict get $bench half]} half]} {
+        error "$path: .param half: $half"
     }
     if {![regexp -line {^\s*meas\s+tran\s+tpd_rise\s+trig\s+v\(c2p\)\s+val=(\S+)\s+rise=1\s+targ\s+v\(pad\)\s+val=(\S+)\s+rise=1\s*$} $text -> c2p pad]
             || ![string is double -strict $c2p] || ![string is double -strict $pad]} {
         error "$path: no tpd_rise measure from a c2p level to a pad level"
     }
-    if {![regexp -line {^vdata\s+c2p\s+0\s+pulse\(\s*0\s+\S+\s+\S+\s+(\S+)\s+(\S+)\s} $text -> rise fall]
-            || ![regexp -nocase {^[0-9.]+[a-z]*$} $rise] || ![regexp -nocase {^[0-9.]+[a-z]*$} $fall]} {
-        error "$path: no vdata pulse on c2p with its edge times"
+    if {![regexp -line {^vdata\s+c2p\s+0\s+pulse\(\s*0\s+\S+\s+(\S+)\s+\S+\s+\S+\s+\{half-\S+\}\s+\{2\*half\}\s*\)\s*$} $text source delay]
+            || [catch {seconds $delay} lead]} {
+        error "$path: no vdata pulse on c2p with its delay and a half period of half"
+    }
+    if {![regexp -line {^\s*tran\s+(\S+)\s+(\S+)\s*$} $text -> step stop]
+            || [catch {seconds $step} step] || [catch {seconds $stop} stop] || $step <= 0
+            || $stop < ($lead + 2 * $half) * (1 - 1e-9)} {
+        error "$path: no first tran with a step and a stop time at the end of one data cycle or later"
+    }
+    set times [dict create]
+    foreach name {pad_high pad_low} {
+        if {![regexp -line "^\\s*meas\\s+tran\\s+$name\\s+find\\s+v\\(pad\\)\\s+at=(\\S+)\\s*\$" $text -> at]
+                || [catch {seconds $at} at] || $at > $stop} {
+            error "$path: no $name measure of the pad at a time within the run"
+        }
+        dict set times $name [ns $at]
     }
     return [dict create cpad [dict get $bench cpad] lbond [dict get $bench lbond] cload [dict get $bench cload] \
-        c2p_v $c2p pad_v $pad rise $rise fall $fall]
+        c2p_v $c2p pad_v $pad half [dict get $bench half] source [string trim $source] \
+        lead_ns [ns $lead] half_ns [ns $half] step_ps [format %g [expr {$step * 1e12}]] stop_ns [ns $stop] \
+        high_ns [dict get $times pad_high] low_ns [dict get $times pad_low]]
 }
 
 # pad voltages of the drive points of the dc bench
@@ -215,18 +244,9 @@ proc kit_compare::diodes {cells cell} {
     return $found
 }
 
-proc kit_compare::budget {} {
-    variable lead_ns
-    variable half_ns
-    variable step_ps
+proc kit_compare::budget {bench} {
     variable budget_share
-    return [expr {int(ceil($budget_share * ($lead_ns + 2 * $half_ns) * 1000.0 / $step_ps))}]
-}
-
-proc kit_compare::stop_ns {} {
-    variable lead_ns
-    variable half_ns
-    return [expr {$lead_ns + 2 * $half_ns}]
+    return [expr {int(ceil($budget_share * [dict get $bench stop_ns] * 1000.0 / [dict get $bench step_ps]))}]
 }
 
 # supplies and one source for each input port the pad has
@@ -246,21 +266,16 @@ proc kit_compare::instance {pad ports} {
 }
 
 proc kit_compare::tran_deck {corner pad ports netlist bench} {
-    variable lead_ns
-    variable half_ns
-    variable step_ps
     set vdd [dict get $corner vdd]
     set vddio [dict get $corner vddio]
-    set stop [stop_ns]
+    set stop [dict get $bench stop_ns]
     set ten [format %g [expr {0.1 * $vddio}]]
     set ninety [format %g [expr {0.9 * $vddio}]]
-    set rise [dict get $bench rise]
-    set fall [dict get $bench fall]
 
     set title "$pad c2p to pad at [dict get $corner name], the first data cycle of benches/out_tran.sp"
-    set lines [list [char::header $corner $title $netlist] ""]
+    set lines [list [char::header $corner $title $netlist] ".param half=[dict get $bench half]" ""]
     lappend lines {*}[sources $corner $ports [list \
-        c2p "vdata c2p 0 pulse(0 $vdd ${lead_ns}n $rise $fall {${half_ns}n-$rise} [expr {2 * $half_ns}]n)" \
+        c2p [dict get $bench source] \
         c2p_en "ven c2p_en 0 $vdd" pu_en "vpu pu_en 0 0" pd_en "vpd pd_en 0 0"]]
     lappend lines "" [instance $pad $ports]
     lappend lines "cpad pad 0 [dict get $bench cpad]" "lbond pad far [dict get $bench lbond]" "cload far 0 [dict get $bench cload]"
@@ -270,7 +285,7 @@ proc kit_compare::tran_deck {corner pad ports netlist bench} {
         ".option method=gear"
 
     # the run ends after a count of time points, never after a time
-    lappend lines "" ".control" "set num_threads=1" "stop after [budget]" "tran ${step_ps}p ${stop}n"
+    lappend lines "" ".control" "set num_threads=1" "stop after [budget $bench]" "tran [dict get $bench step_ps]p ${stop}n"
     lappend lines "let sim_points = length(time)" "let sim_end = time\[length(time) - 1\]"
     lappend lines {echo "sim_points = $&sim_points"} {echo "sim_end = $&sim_end"}
     set c2p [dict get $bench c2p_v]
@@ -279,9 +294,7 @@ proc kit_compare::tran_deck {corner pad ports netlist bench} {
     lappend lines "meas tran tpd_fall trig v(c2p) val=$c2p fall=1 targ v(pad) val=$level fall=1"
     lappend lines "meas tran edge_rise trig v(pad) val=$ten rise=1 targ v(pad) val=$ninety rise=1"
     lappend lines "meas tran edge_fall trig v(pad) val=$ninety fall=1 targ v(pad) val=$ten fall=1"
-    # the swing: the pad just before data falls, less the pad at the end
-    set before [format %g [expr {$lead_ns + $half_ns - 0.05}]]
-    lappend lines "meas tran pad_high find v(pad) at=${before}n" "meas tran pad_low find v(pad) at=${stop}n"
+    lappend lines "meas tran pad_high find v(pad) at=[dict get $bench high_ns]n" "meas tran pad_low find v(pad) at=[dict get $bench low_ns]n"
     foreach net {iovdd iovss} source {vddio vssio} {
         lappend lines "meas tran ${net}_max max i($source) from=0 to=${stop}n"
         lappend lines "meas tran ${net}_min min i($source) from=0 to=${stop}n"
@@ -294,9 +307,10 @@ proc kit_compare::tran_wanted {} {
     return {sim_points sim_end tpd_rise tpd_fall edge_rise edge_fall pad_high pad_low iovdd_max iovdd_min iovss_max iovss_min}
 }
 
-# the rate search of benches/out_tran.sp, run as the bench itself on our pad
+# the rate search of benches/out_tran.sp, run as the bench itself on our
+# pad, and the delays that the bench prints before it
 proc kit_compare::rate_wanted {} {
-    return {max_rate_mhz}
+    return {max_rate_mhz tpd_rise_ns tpd_fall_ns mismatch_ns}
 }
 
 proc kit_compare::rate_figures {measures} {
@@ -308,6 +322,31 @@ proc kit_compare::rate_figures {measures} {
         return [dict create max_rate_mhz [unmeasured "the rate search gave $rate MHz, not above zero"]]
     }
     return [dict create max_rate_mhz [measured $rate]]
+}
+
+# our delays and mismatch of the one-cycle deck against those that the
+# bench's own run printed, as lines to print and problems that fail the run
+proc kit_compare::agreement {corner figures measures} {
+    variable agreement_ps
+    set lines {}
+    set problems {}
+    foreach name {tpd_rise_ns tpd_fall_ns mismatch_ns} {
+        set figure [dict get $figures $name]
+        set own [value $measures $name]
+        if {[dict get $figure state] ne "measured"} {
+            lappend problems "$corner/$name of the one-cycle deck was not measured, so it cannot be held to benches/out_tran.sp"
+        } elseif {$own eq ""} {
+            lappend problems "$corner/$name: benches/out_tran.sp gave no value ([missing $measures $name])"
+        } else {
+            set apart [expr {abs([dict get $figure value] - $own) * 1000.0}]
+            set line "$corner/$name: [format %.4f [dict get $figure value]] ns, benches/out_tran.sp [format %.4f $own] ns, [format %.2f $apart] ps apart"
+            lappend lines $line
+            if {$apart > $agreement_ps} {
+                lappend problems "$line, more than $agreement_ps ps"
+            }
+        }
+    }
+    return [list $lines $problems]
 }
 
 # operating points of the dc bench that the pad's ports allow
@@ -418,14 +457,13 @@ proc kit_compare::missing {measures names} {
 }
 
 # why a transient ended before its stop time, or "" when it reached it
-proc kit_compare::ending {measures} {
+proc kit_compare::ending {measures stop} {
     set end [value $measures sim_end]
     set problems [dict get $measures problems]
     if {$end eq ""} {
         set reasons [lsearch -all -inline -regexp $problems {(?i)timestep too small|aborted|singular|no convergence}]
         return "run gave no transient data[expr {[llength $reasons] ? ": [join $reasons {; }]" : ""}]"
     }
-    set stop [stop_ns]
     if {$end >= $stop * 1e-9 * (1 - 1e-6)} {
         return ""
     }
@@ -456,8 +494,8 @@ proc kit_compare::inapplicable {note} {
 # the bench's transient figures; a delay counts only when the pad crosses
 # before data switches again, and the peak current only over the whole run
 proc kit_compare::tran_figures {measures bench} {
-    variable half_ns
-    set ending [ending $measures]
+    set half_ns [dict get $bench half_ns]
+    set ending [ending $measures [dict get $bench stop_ns]]
     set caveat [expr {$ending eq "" ? "" : "measured before the $ending"}]
     set figures [dict create]
 
@@ -752,6 +790,7 @@ proc kit_compare::run {options} {
     set results [dict create]
     set runs {}
     set broken {}
+    set own [dict create]
     foreach job $jobs {
         lassign [split [dict get $job name] /] corner pad deck
         set ports [dict get $cells $pad ports]
@@ -769,10 +808,12 @@ proc kit_compare::run {options} {
             if {$points eq "" || $end eq ""} {
                 lappend runs "[dict get $job name]: no time points"
             } else {
-                lappend runs "[dict get $job name]: [format %.0f $points] of [budget] time points, to [format %.4g [expr {$end * 1e9}]] ns"
+                lappend runs "[dict get $job name]: [format %.0f $points] of [budget $tran] time points, to [format %.4g [expr {$end * 1e9}]] ns"
             }
         } elseif {$deck eq "rate"} {
-            set figures [rate_figures [measures $text [rate_wanted]]]
+            set measures [measures $text [rate_wanted]]
+            dict set own $corner $measures
+            set figures [rate_figures $measures]
         } elseif {$pad eq $ours} {
             set figures [dc_figures [measures $text [dc_wanted $ports]] $pad $ports]
         } else {
@@ -789,22 +830,26 @@ proc kit_compare::run {options} {
             dict set results $corner $pad $name $figure
         }
     }
+    set agreed {}
+    set disagreed {}
     foreach name $corners {
         foreach pad $kit_pads {
             dict set results $name $pad max_rate_mhz [inapplicable \
                 "the rate search of benches/out_tran.sp runs many cycles, and ngspice stops on the kit's netlist within one"]
         }
+        lassign [agreement $name [dict get $results $name $ours] [dict get $own $name]] lines problems
+        lappend agreed {*}$lines
+        lappend disagreed {*}$problems
     }
-    return [dict create results $results pads $pads files $files dropped $dropped cells $cells runs $runs broken $broken]
+    return [dict create results $results pads $pads files $files dropped $dropped cells $cells runs $runs broken $broken \
+        bench $tran agreed $agreed disagreed $disagreed]
 }
 
 proc kit_compare::main {arguments} {
     variable ours
     variable kit_pads
-    variable lead_ns
-    variable half_ns
-    variable step_ps
     variable figures
+    variable agreement_ps
     if {[catch {options $arguments} options]} {
         puts stderr "kit_compare: $options"
         puts stderr [usage]
@@ -849,14 +894,23 @@ proc kit_compare::main {arguments} {
     puts "kit's resistors (the rppd of sg13g2_SecondaryProtection in the bidirectional pads) to ground, iovss"
     puts "in every bench, since ngspice finds their operating point only by its transient op with it floating."
     puts ""
-    puts "Every pad runs the same decks. Data rises at $lead_ns ns and falls at [expr {$lead_ns + $half_ns}] ns. The transient runs"
-    puts "to [stop_ns] ns in steps of at most $step_ps ps, and ngspice's stop after ends it at [budget] time points if it"
-    puts "has not got there by then. Operating points are bounded by ngspice's own iteration counts."
+    set bench [dict get $outcome bench]
+    set lead [dict get $bench lead_ns]
+    puts "Every pad runs the same decks. c2p takes the data source of benches/out_tran.sp, with half=[dict get $bench half]:"
+    puts "  [dict get $bench source]"
+    puts "so data rises at $lead ns and falls at [expr {$lead + [dict get $bench half_ns]}] ns. The transient runs to [dict get $bench stop_ns] ns in steps of"
+    puts "at most [dict get $bench step_ps] ps, as the bench's first run does, and ngspice's stop after ends it at [budget $bench] time points"
+    puts "if it has not got there by then. Operating points are bounded by ngspice's own iteration counts."
     puts ""
     puts [table [dict get $outcome results] $corners $pads]
     puts ""
     puts "runs"
     foreach line [dict get $outcome runs] {
+        puts "  $line"
+    }
+    puts ""
+    puts "$ours on the one-cycle deck against the bench's own run (at most $agreement_ps ps apart)"
+    foreach line [dict get $outcome agreed] {
         puts "  $line"
     }
 
@@ -881,10 +935,13 @@ proc kit_compare::main {arguments} {
     if {[llength $missing]} {
         puts "kit_compare: FAIL, $ours has no value for [join $missing {, }]"
     }
-    if {[llength $missing] || [llength [dict get $outcome broken]]} {
+    foreach problem [dict get $outcome disagreed] {
+        puts "kit_compare: FAIL, $problem"
+    }
+    if {[llength $missing] || [llength [dict get $outcome broken]] || [llength [dict get $outcome disagreed]]} {
         return 1
     }
-    puts "kit_compare: every figure of $ours was measured"
+    puts "kit_compare: every figure of $ours was measured, and its delays are those of the bench's own run"
     return 0
 }
 

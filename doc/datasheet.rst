@@ -18,10 +18,10 @@ lode_pad_in is a 3.3 V input pad of 80 x 180 um that abuts the kit's sg13g2_io c
      - pad, at the vdd level
    * - iovdd, iovss
      - supply
-     - pad ring supply, 3.3 V
+     - pad ring supply, 3.0 to 3.3 V
    * - vdd, vss
      - supply
-     - core supply, 1.2 V
+     - core supply, 1.08 to 1.2 V
 
 Operating corners
 -----------------
@@ -47,6 +47,8 @@ Operating corners
      - 3.0 V
      - 125 C
      - lib/lode_pads_slow_1p08V_3p0V_125C.lib
+
+The cells are specified between the two corners: vdd from 1.08 to 1.2 V, iovdd from 3.0 to 3.3 V and 25 to 125 C. The Specification rows below take their levels from LVTTL, but the cells are not specified up to the 3.6 V supply that LVTTL allows. With vdd at 1.08 V the power-on release of lode_pad_bidir rises with iovdd and as the temperature falls, and with iovdd at 3.6 V at -40 C it lies above vdd, so the power-on control keeps the driver off and the pad fails to drive.
 
 Every figure of lode_pad_in is simulated in ngspice on the netlist that `signoff extract` writes from the layout (build/extracted/lode_pad_in.spice, with its wiring capacitance), with the kit's models of the corner.
 
@@ -134,7 +136,7 @@ One timing deck (slew 0.5 ns, load 20 fF, 14 ns of simulated time at a time step
 lode_pad_bidir beside the kit's output pads
 -------------------------------------------
 
-reports/datasheet_tt.csv and reports/datasheet_ss.csv also hold rows named PAD/FIGURE for lode_pad_bidir, the kit's output pads sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA and its bidirectional pads sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA. char/characterise.tcl copies them from reports/kit_compare.csv, which ``make kit-compare`` (char/kit_compare.tcl) writes: every pad runs the same circuit of benches/out_tran.sp for one data cycle and the points of benches/out_dc.sp, lode_pad_bidir on its extracted netlist and the kit's pads on a copy of the kit's netlist without its dantenna instances and with the body node of its resistors tied to ground. The leakage of the kit's bidirectional pads therefore leaves out the reverse current of the dropped diodes, as its note says. Each row's run is a folder under build/kit_compare (for example tt/lode_pad_bidir/tran). doc/lode_pad_bidir.rst gives the table and what the kit's netlist could not run.
+reports/datasheet_tt.csv and reports/datasheet_ss.csv also hold rows named PAD/FIGURE for lode_pad_bidir, the kit's output pads sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA and its bidirectional pads sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA. char/characterise.tcl copies them from reports/kit_compare.csv, which ``make kit-compare`` (char/kit_compare.tcl) writes: every pad runs the circuit and the first data cycle of benches/out_tran.sp and the points of benches/out_dc.sp, lode_pad_bidir on its extracted netlist and the kit's pads on a copy of the kit's netlist without its dantenna instances and with the body node of its resistors tied to ground. The leakage of the kit's bidirectional pads therefore leaves out the reverse current of the dropped diodes, as its note says. Each row's run is a folder under build/kit_compare (for example tt/lode_pad_bidir/tran). doc/lode_pad_bidir.rst gives the table and what the kit's netlist could not run.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +145,7 @@ reports/datasheet_tt.csv and reports/datasheet_ss.csv also hold rows named PAD/F
    * - figure
      - definition
    * - swing_v
-     - pad just before data falls, less the pad at the end of the cycle
+     - pad 1 ns before data falls, less the pad 1 ns before the cycle ends, as out_tran's swing_v
    * - iol_ma, ioh_ma
      - current at 0.4 V from iovss and from iovdd with the driver on
    * - leak_ua
@@ -216,7 +218,7 @@ reports/supply_compare_lode_pad_vddio.csv holds the rail clamp figures of lode_p
      - 0.0092
      - 0.0077
    * - ramp_ma
-     - peak iovdd current while iovdd ramps from 0 in 10 us
+     - peak iovdd current while iovdd ramps from 0 in 10 us, the fastest ramp that lode_pad_vddio allows (a ramp of 1 us turns its clamp on)
      - 0.0052
      - 0.0021
      - 0.0030
@@ -292,7 +294,7 @@ reports/supply_compare_lode_pad_vdd.csv holds the rail clamp figures and rail cu
      - 0.273
      - 0.0054
    * - ramp_ma
-     - peak vdd current while vdd ramps from 0 in 10 us
+     - peak vdd current while vdd ramps from 0 in 10 us, the fastest ramp that lode_pad_vdd allows (a ramp of 1 us turns its clamp on)
      - 0.00096
      - 0.00071
      - 0.0032

@@ -50,7 +50,7 @@ proc kit_compare_test::netlist {} {
 # ngspice output of one transient deck, with the named values replaced; a
 # value of - leaves its line out
 proc kit_compare_test::tran {args} {
-    set values [dict create sim_points 4220 sim_end 2.1E-08 tpd_rise 2.363893e-09 tpd_fall 2.354189e-09 \
+    set values [dict create sim_points 10020 sim_end 5E-08 tpd_rise 2.363893e-09 tpd_fall 2.354189e-09 \
         edge_rise 7.97358e-10 edge_fall 7.90047e-10 pad_high 3.29998 pad_low 1.3e-07 iovdd_max 1.851619e-05 iovdd_min -9.123e-02 \
         iovss_max 8.9e-02 iovss_min -1.549702e-04]
     foreach {name value} $args {
@@ -151,7 +151,7 @@ test kit_compare-2.3 {a time step too small keeps the edges measured before it a
     append text " timestep = 6.25e-24: trouble with node \"d.xdut.xnclamp.xdgate.d1#internal\""
     append text "\nError: measure  tpd_fall  trig(TRIG) : out of interval"
     set figures [kit_compare_test::tran_figures $text]
-    set ending {run ended at 11.76 ns of 21 ns: doAnalyses: TRAN: Timestep too small; time = 1.17575e-08, timestep = 6.25e-24: trouble with node "d.xdut.xnclamp.xdgate.d1#internal"}
+    set ending {run ended at 11.76 ns of 50 ns: doAnalyses: TRAN: Timestep too small; time = 1.17575e-08, timestep = 6.25e-24: trouble with node "d.xdut.xnclamp.xdgate.d1#internal"}
     list [expr {[dict get $figures tpd_rise_ns note] eq "measured before the $ending"}] \
         [expr {[dict get $figures tpd_fall_ns note] eq "$ending; Error: measure tpd_fall trig(TRIG) : out of interval"}] \
         [dict get $figures tpd_fall_ns state] [dict get $figures mismatch_ns state] \
@@ -159,13 +159,13 @@ test kit_compare-2.3 {a time step too small keeps the edges measured before it a
 } -result {1 1 {not measured} {not measured} {not measured} {not measured}}
 
 test kit_compare-2.4 {a run stopped at its budget of time points says so} -body {
-    set text "[kit_compare_test::tran sim_points 6300 sim_end 5.61E-09 tpd_fall - edge_fall -]\n1 : condition met: stop  after 6300"
+    set text "[kit_compare_test::tran sim_points 15000 sim_end 5.61E-09 tpd_fall - edge_fall -]\n1 : condition met: stop  after 15000"
     dict get [kit_compare_test::tran_figures $text] ipeak_ma note
-} -result {the peak needs the whole run, and the run ended at 5.61 ns of 21 ns, at its budget of 6300 time points}
+} -result {the peak needs the whole run, and the run ended at 5.61 ns of 50 ns, at its budget of 15000 time points}
 
 test kit_compare-2.5 {a run that ends at the stop time is whole, and one 1 ps short is not} -body {
-    list [dict get [kit_compare_test::tran_figures [kit_compare_test::tran sim_end 2.1e-08]] ipeak_ma state] \
-        [dict get [kit_compare_test::tran_figures [kit_compare_test::tran sim_end 2.0999e-08]] ipeak_ma state]
+    list [dict get [kit_compare_test::tran_figures [kit_compare_test::tran sim_end 5e-08]] ipeak_ma state] \
+        [dict get [kit_compare_test::tran_figures [kit_compare_test::tran sim_end 4.9999e-08]] ipeak_ma state]
 } -result {measured {not measured}}
 
 test kit_compare-2.6 {no transient data loses every transient figure} -body {
@@ -174,7 +174,7 @@ test kit_compare-2.6 {no transient data loses every transient figure} -body {
 } -result {the peak needs the whole run, and the run gave no transient data: doAnalyses: TRAN: Timestep too small; time = 0, timestep = 1e-23}
 
 test kit_compare-2.7 {a delay just inside 0 to the half period counts, one at either end does not} -body {
-    lmap delay {1e-15 9.999e-09 0 1e-08} {
+    lmap delay {1e-15 1.9999e-08 0 2e-08} {
         dict get [kit_compare_test::tran_figures [kit_compare_test::tran tpd_rise $delay]] tpd_rise_ns state
     }
 } -result {measured measured {not measured} {not measured}}
@@ -258,7 +258,7 @@ test kit_compare-3.9 {the bench's rate search gives the rate, and none, zero or 
 
 test kit_compare-4.1 {the benches give the load, thresholds and drive points} -body {
     list [kit_compare_test::bench] [kit_compare::dc_bench [file join $kit_compare_test::root benches out_dc.sp]]
-} -result {{cpad 3p lbond 0.5n cload 15p c2p_v 0.6 pad_v 1.65 rise 0.1n fall 0.1n} {vol_v 0.4 voh_drop_v 0.4}}
+} -result {{cpad 3p lbond 0.5n cload 15p c2p_v 0.6 pad_v 1.65 half 20n source {vdata c2p 0 pulse(0 {vdd} 10n 0.1n 0.1n {half-0.1n} {2*half})} lead_ns 10 half_ns 20 step_ps 5 stop_ns 50 high_ns 29 low_ns 49} {vol_v 0.4 voh_drop_v 0.4}}
 
 test kit_compare-4.2 {a bench without its delay measure, or with a garbled load, fails} -body {
     set bench [kit_compare::contents [file join $kit_compare_test::root benches out_tran.sp]]
@@ -266,6 +266,29 @@ test kit_compare-4.2 {a bench without its delay measure, or with a garbled load,
     set load [kit_compare_test::write garbled_load.sp [string map {cload=15p cload=15p+} $bench]]
     list [kit_compare_test::fails {kit_compare::tran_bench $measure}] [kit_compare_test::fails {kit_compare::tran_bench $load}]
 } -match glob -result {{1 {*no_measure.sp: no tpd_rise measure from a c2p level to a pad level}} {1 {*garbled_load.sp: no .param cload with a value}}}
+
+test kit_compare-4.4 {a bench whose data cycle cannot be read, or whose first run ends before the cycle does, fails} -body {
+    set bench [kit_compare::contents [file join $kit_compare_test::root benches out_tran.sp]]
+    set cases [list \
+        no_half [regsub -line {^\.param half=.*$} $bench {}] \
+        fixed_width [string map {{half-0.1n} 19.9n} $bench] \
+        garbled_delay [string map {{ 10n 0.1n} { 10x 0.1n}} $bench] \
+        short_run [string map {{tran 5p 50n} {tran 5p 49.9n}} $bench] \
+        garbled_step [string map {{tran 5p 50n} {tran 5q 50n}} $bench] \
+        late_low [string map {pad_low\ find\ v(pad)\ at=49n pad_low\ find\ v(pad)\ at=50.1n} $bench] \
+        no_high [regsub -line {^meas tran pad_high .*$} $bench {}]]
+    set results {}
+    foreach {name text} $cases {
+        set path [kit_compare_test::write $name.sp $text]
+        lappend results [regsub {^.*/} [lindex [kit_compare_test::fails {kit_compare::tran_bench $path}] 1] {}]
+    }
+    set results
+} -result {{no_half.sp: no .param half with a value} {fixed_width.sp: no vdata pulse on c2p with its delay and a half period of half} {garbled_delay.sp: no vdata pulse on c2p with its delay and a half period of half} {short_run.sp: no first tran with a step and a stop time at the end of one data cycle or later} {garbled_step.sp: no first tran with a step and a stop time at the end of one data cycle or later} {late_low.sp: no pad_low measure of the pad at a time within the run} {no_high.sp: no pad_high measure of the pad at a time within the run}}
+
+test kit_compare-4.5 {a time takes the suffixes f to m, and a garbled one fails} -body {
+    list [kit_compare::seconds 10n] [kit_compare::seconds 5p] [kit_compare::seconds 2e-9] \
+        [kit_compare_test::fails {kit_compare::seconds 10x}] [kit_compare_test::fails {kit_compare::seconds 1.2.3n}]
+} -result {1e-8 5e-12 2e-9 {1 {'10x' is not a time}} {1 {'1.2.3n' is not a time}}}
 
 test kit_compare-4.3 {a dc bench without its vpad level fails} -body {
     set bench [kit_compare::contents [file join $kit_compare_test::root benches out_dc.sp]]
@@ -277,13 +300,14 @@ test kit_compare-5.1 {the transient deck has its title first, gear, and a count 
     set deck [kit_compare::tran_deck [char::corner ss] lode_pad_bidir [kit_compare_test::ours] /netlist.spice [kit_compare_test::bench]]
     set lines [split $deck \n]
     list [lindex $lines 0] [regexp {\n\.option method=gear\n} $deck] \
-        [regexp "\nset num_threads=1\nstop after [kit_compare::budget]\ntran 5p 21n\n" $deck] \
-        [regexp {\nvdata c2p 0 pulse\(0 1.08 1n 0.1n 0.1n \{10n-0.1n\} 20n\)\n} $deck] [regexp {val=2.7 } $deck]
-} -result {{lode_pad_bidir c2p to pad at ss, the first data cycle of benches/out_tran.sp} 1 1 1 1}
+        [regexp "\nset num_threads=1\nstop after [kit_compare::budget [kit_compare_test::bench]]\ntran 5p 50n\n" $deck] \
+        [regexp {\n\.param half=20n\n.*\nvdata c2p 0 pulse\(0 \{vdd\} 10n 0.1n 0.1n \{half-0.1n\} \{2\*half\}\)\n} $deck] \
+        [regexp {\nmeas tran pad_high find v\(pad\) at=29n\nmeas tran pad_low find v\(pad\) at=49n\n} $deck] [regexp {val=2.7 } $deck]
+} -result {{lode_pad_bidir c2p to pad at ss, the first data cycle of benches/out_tran.sp} 1 1 1 1 1}
 
-test kit_compare-5.2 {the budget is half as many time points again as 21 ns in 5 ps steps} -body {
-    kit_compare::budget
-} -result 6300
+test kit_compare-5.2 {the budget is half as many time points again as 50 ns in 5 ps steps} -body {
+    kit_compare::budget [kit_compare_test::bench]
+} -result 15000
 
 test kit_compare-5.3 {a kit pad gets no enable or pull sources and its own port order} -body {
     set deck [kit_compare::tran_deck [char::corner tt] sg13g2_IOPadOut16mA [kit_compare_test::kit] /kit.spi [kit_compare_test::bench]]
@@ -372,15 +396,32 @@ proc kit_compare_test::fake {canned} {
     return $bin
 }
 
-# a run at tt on the made-up kit netlist with canned outputs; ours and kit
-# are lists of name value pairs that replace figures of the canned outputs
-proc kit_compare_test::canned {name ours {rc {}} {kit {}}} {
+# the lines that benches/out_tran.sp prints of our pad, by default the delays
+# of the canned transient output
+proc kit_compare_test::bench_run {args} {
+    set values [dict create tpd_rise_ns 2.363893 tpd_fall_ns 2.354189 mismatch_ns 0.009704 max_rate_mhz 177.4]
+    foreach {name value} $args {
+        dict set values $name $value
+    }
+    set lines {}
+    dict for {name value} $values {
+        if {$value ne "-"} {
+            lappend lines "$name = $value"
+        }
+    }
+    return [join $lines \n]
+}
+
+# a run at tt on the made-up kit netlist with canned outputs; ours, kit and
+# own are lists of name value pairs that replace figures of the canned
+# outputs, own those of the bench's own run
+proc kit_compare_test::canned {name ours {rc {}} {kit {}} {own {}}} {
     variable root
     variable scratch
     set canned [file join $scratch $name canned]
     write $name/canned/lode_pad_bidir.tran [tran {*}$ours]
     write $name/canned/lode_pad_bidir.dc [dc]
-    write $name/canned/lode_pad_bidir.rate "max_rate_mhz = 177.4"
+    write $name/canned/lode_pad_bidir.rate [bench_run {*}$own]
     if {$rc ne ""} {
         write $name/canned/lode_pad_bidir.dc.rc $rc
     }
@@ -410,7 +451,7 @@ proc kit_compare_test::contents {path} {
 
 test kit_compare-7.1 {a run with every figure of ours exits 0, and the kit's gaps are noted} -body {
     lassign [kit_compare_test::canned whole {}] status output rows
-    list $status [regexp {kit_compare: every figure of lode_pad_bidir was measured$} $output] \
+    list $status [regexp {kit_compare: every figure of lode_pad_bidir was measured, and its delays are those of the bench's own run$} $output] \
         [regexp {\nIn sg13g2_IOPadOut16mA, the diodes left out are \(anode to cathode\):\n  Xh.Xd in holder, iovss to pad\n} $output] \
         [dict size $rows] [dict get $rows lode_pad_bidir/tpd_rise_ns] \
         [lrange [dict get $rows sg13g2_IOPadOut16mA/tpd_fall_ns] 0 1] [lindex [dict get $rows sg13g2_IOPadOut30mA/leak_ua] 0] \
@@ -420,7 +461,7 @@ test kit_compare-7.1 {a run with every figure of ours exits 0, and the kit's gap
 
 test kit_compare-7.2 {a figure of ours that is missing exits 1, named} -body {
     lassign [kit_compare_test::canned missing {tpd_fall -}] status output rows
-    list $status [regexp {kit_compare: FAIL, lode_pad_bidir has no value for tt/tpd_fall_ns, tt/mismatch_ns$} $output] \
+    list $status [regexp -line {^kit_compare: FAIL, lode_pad_bidir has no value for tt/tpd_fall_ns, tt/mismatch_ns$} $output] \
         [dict get $rows lode_pad_bidir/tpd_fall_ns]
 } -result {1 1 {{not measured} ns {ngspice printed no tpd_fall}}}
 
@@ -577,5 +618,37 @@ test kit_compare-9.6 {a kit netlist without a bidirectional pad, or with one tha
     }
     lappend results [file exists $out]
 } -match glob -result {1 {kit_compare: */absent.spi has no subcircuit sg13g2_IOPadInOut16mA} 1 {kit_compare: sg13g2_IOPadInOut30mA lacks the ports c2p} 0}
+
+# the one-cycle figures of ours against the bench's own run
+proc kit_compare_test::agreement {ours own} {
+    set figures [kit_compare_test::tran_figures [kit_compare_test::tran {*}$ours]]
+    lindex [kit_compare::agreement tt $figures [kit_compare::measures [kit_compare_test::bench_run {*}$own] [kit_compare::rate_wanted]]] 1
+}
+
+test kit_compare-10.1 {equal delays agree, each figure with its line} -body {
+    set figures [kit_compare_test::tran_figures [kit_compare_test::tran]]
+    kit_compare::agreement tt $figures [kit_compare::measures [kit_compare_test::bench_run] [kit_compare::rate_wanted]]
+} -result {{{tt/tpd_rise_ns: 2.3639 ns, benches/out_tran.sp 2.3639 ns, 0.00 ps apart} {tt/tpd_fall_ns: 2.3542 ns, benches/out_tran.sp 2.3542 ns, 0.00 ps apart} {tt/mismatch_ns: 0.0097 ns, benches/out_tran.sp 0.0097 ns, 0.00 ps apart}} {}}
+
+test kit_compare-10.2 {a delay 1.99 ps from the bench's agrees, and one 2.01 ps away on either side does not} -body {
+    list [kit_compare_test::agreement {} {tpd_fall_ns 2.356179 mismatch_ns 0.011694}] \
+        [kit_compare_test::agreement {} {tpd_fall_ns 2.356199 mismatch_ns 0.011714}] \
+        [kit_compare_test::agreement {} {tpd_rise_ns 2.361883 mismatch_ns 0.007694}]
+} -result {{} {{tt/tpd_fall_ns: 2.3542 ns, benches/out_tran.sp 2.3562 ns, 2.01 ps apart, more than 2 ps} {tt/mismatch_ns: 0.0097 ns, benches/out_tran.sp 0.0117 ns, 2.01 ps apart, more than 2 ps}} {{tt/tpd_rise_ns: 2.3639 ns, benches/out_tran.sp 2.3619 ns, 2.01 ps apart, more than 2 ps} {tt/mismatch_ns: 0.0097 ns, benches/out_tran.sp 0.0077 ns, 2.01 ps apart, more than 2 ps}}}
+
+test kit_compare-10.3 {a mismatch alone 2.01 ps from the bench's does not agree, in either order} -body {
+    list [kit_compare_test::agreement {} {mismatch_ns 0.011714}] [kit_compare_test::agreement {} {mismatch_ns 0.007694}]
+} -result {{{tt/mismatch_ns: 0.0097 ns, benches/out_tran.sp 0.0117 ns, 2.01 ps apart, more than 2 ps}} {{tt/mismatch_ns: 0.0097 ns, benches/out_tran.sp 0.0077 ns, 2.01 ps apart, more than 2 ps}}}
+
+test kit_compare-10.4 {a bench figure missing or garbled, or one of ours not measured, does not agree} -body {
+    list [kit_compare_test::agreement {} {tpd_rise_ns -}] [kit_compare_test::agreement {} {tpd_fall_ns 2.35x}] \
+        [llength [kit_compare_test::agreement {tpd_fall -} {}]]
+} -result {{{tt/tpd_rise_ns: benches/out_tran.sp gave no value (ngspice printed no tpd_rise_ns)}} {{tt/tpd_fall_ns: benches/out_tran.sp gave no value (tpd_fall_ns: unreadable value '2.35x')}} 2}
+
+test kit_compare-10.5 {a run whose one-cycle fall is 50 ps early against the bench's own exits 1, named} -body {
+    lassign [kit_compare_test::canned early_fall {} {} {} {tpd_fall_ns 2.404189 mismatch_ns 0.040296}] status output rows
+    list $status [regexp -line {^kit_compare: FAIL, tt/tpd_fall_ns: 2.3542 ns, benches/out_tran.sp 2.4042 ns, 50.00 ps apart, more than 2 ps$} $output] \
+        [regexp {every figure of lode_pad_bidir was measured} $output] [lindex [dict get $rows lode_pad_bidir/tpd_fall_ns] 0]
+} -result {1 1 0 2.354}
 
 cleanupTests

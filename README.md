@@ -250,7 +250,7 @@ signoff's logic check judges a released pad by pulls of its own to each rail, wh
 
 `tclsh char/power_on.tcl [--cdl FILE] [--bench FILE] [--out DIR] [--report FILE] [--corners LIST] [--jobs N]` writes one dc sweep deck per shifter and corner under build/power_on/CORNER/, runs benches/power_seq.sp on the same netlist, and fails when a flip or the release differs by more than 0.02 V between the sweep and the ramp, when a sweep never set its shifter wrong, or when a figure is missing.
 
-`tclsh char/kit_compare.tcl [--corners LIST] [--jobs N] [--out DIR] [--report FILE] [--netlist FILE]` runs lode_pad_bidir from --netlist (the Makefile gives its extracted netlist), or else from its schematic, copies the kit's sg13g2_io SPICE netlist into each run folder, drops its dantenna instances there (ngspice stops with a time step too small on their internal nodes), ties the body node sub! of the kit's resistors to ground (with it floating, ngspice finds the operating point of the bidirectional pads only by its transient op), and prints both changes. The transient is one data cycle, bounded by `stop after` a count of time points, and a kit figure that cannot be measured is printed as not measured with the error. It exits 1 only when a figure of lode_pad_bidir is missing.
+`tclsh char/kit_compare.tcl [--corners LIST] [--jobs N] [--out DIR] [--report FILE] [--netlist FILE]` runs lode_pad_bidir from --netlist (the Makefile gives its extracted netlist), or else from its schematic, copies the kit's sg13g2_io SPICE netlist into each run folder, drops its dantenna instances there (ngspice stops with a time step too small on their internal nodes), ties the body node sub! of the kit's resistors to ground (with it floating, ngspice finds the operating point of the bidirectional pads only by its transient op), and prints both changes. The transient is the first data cycle of benches/out_tran.sp, with the bench's own data source, step, stop time and swing points read from it, bounded by `stop after` a count of time points, and a kit figure that cannot be measured is printed as not measured with the error. It exits 1 only when a figure of lode_pad_bidir is missing, or when its delays or mismatch on that deck differ by more than 2 ps from those that the bench's own run prints.
 
 ### lode_pad_vddio
 

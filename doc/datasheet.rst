@@ -213,7 +213,7 @@ reports/supply_compare_lode_pad_vddio.csv holds the rail clamp figures of lode_p
      - kit ss
    * - leak_ua
      - iovdd current at the corner's supplies
-     - 4.15e-5
+     - 4.17e-5
      - 8.22e-5
      - 0.0092
      - 0.0077

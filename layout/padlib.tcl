@@ -78,28 +78,31 @@ proc padlib::cut_inset {cut} {
     return [dict get {via1 0.05 via2 0.05 via3 0.05 via4 0.05 via5 0.4 via6 0.5} $cut]
 }
 
-# closed tap ring, outer edge x0 y0 x1 y1, diffusion width w, metal1 over it
-proc padlib::tap_ring {flavour x0 y0 x1 y1 {w 0.8}} {
+# tap rectangles, each {x0 y0 x1 y1}, with metal1 over them and contacts
+# 0.1 um inside each, painted after all the taps
+proc padlib::taps {flavour boxes} {
     variable flavours
     set tap [dict get $flavours $flavour tap]
     set tapc [dict get $flavours $flavour tapc]
-    foreach {a b c d} [list \
-            $x0 $y0 $x1 [expr {$y0 + $w}] \
-            $x0 [expr {$y1 - $w}] $x1 $y1 \
-            $x0 $y0 [expr {$x0 + $w}] $y1 \
-            [expr {$x1 - $w}] $y0 $x1 $y1] {
-        rect $tap $a $b $c $d
-        rect m1 $a $b $c $d
+    foreach box $boxes {
+        rect $tap {*}$box
+        rect m1 {*}$box
     }
     set inset 0.1
-    foreach {a b c d} [list \
-            $x0 $y0 $x1 [expr {$y0 + $w}] \
-            $x0 [expr {$y1 - $w}] $x1 $y1 \
-            $x0 $y0 [expr {$x0 + $w}] $y1 \
-            [expr {$x1 - $w}] $y0 $x1 $y1] {
+    foreach box $boxes {
+        lassign $box a b c d
         rect $tapc [expr {$a + $inset}] [expr {$b + $inset}] \
             [expr {$c - $inset}] [expr {$d - $inset}]
     }
+}
+
+# closed tap ring, outer edge x0 y0 x1 y1, diffusion width w, metal1 over it
+proc padlib::tap_ring {flavour x0 y0 x1 y1 {w 0.8}} {
+    taps $flavour [list \
+        [list $x0 $y0 $x1 [expr {$y0 + $w}]] \
+        [list $x0 [expr {$y1 - $w}] $x1 $y1] \
+        [list $x0 $y0 [expr {$x0 + $w}] $y1] \
+        [list [expr {$x1 - $w}] $y0 $x1 $y1]]
 }
 
 # a row of vertical gate fingers with shared source and drain stripes

@@ -26,30 +26,53 @@ foreach stub [dict get $decap stubs] {
 lassign [dict get $decap box] - - decap_x1 decap_y1
 padlib::ring_to_m3 2.0 $decap_x1 [expr {$decap_y1 - 0.8}] $decap_y1
 
-# clamp NMOS, drains at both ends of the array, gate comb on top
+# clamp NMOS in two arrays of half its fingers, drains at both ends of each,
+# gate combs on top; a tap stripe between the arrays, joined to the ring at
+# the bottom, keeps every part of the N+ Activ within 20 um of a ptap (the
+# kit's rule LU.b)
 set clamp_y0 35.0
 set clamp_y1 92.0
 set clamp_nf 44
+set clamp_gap 0.4
+set stripe_gap 0.3
+set stripe_w 0.6
 padlib::tap_ring hvn 2.0 33.1 78.0 94.6
-set clamp [padlib::fingers hvn 4.3 $clamp_y0 $clamp_nf [expr {$clamp_y1 - $clamp_y0}] 0.6 comb top]
-foreach stripe [padlib::stripes $clamp] net [padlib::alternate iovdd iovss $clamp_nf] {
-    lassign $stripe a b
-    set x0 [expr {$a + 0.15}]
-    set x1 [expr {$b - 0.15}]
-    padlib::via1 $x0 $clamp_y0 $x1 $clamp_y1
-    if {$net eq "iovdd"} {
-        padlib::via2 $x0 66.5 $x1 91.0
-    } else {
-        padlib::via2 $x0 35.0 $x1 59.5
+set x [expr {2.8 + $clamp_gap}]
+set arrays {}
+foreach half {left right} {
+    set array [padlib::fingers hvn $x $clamp_y0 [expr {$clamp_nf / 2}] [expr {$clamp_y1 - $clamp_y0}] 0.6 comb top]
+    lappend arrays $array
+    set x [expr {[dict get $array x1] + 2 * $stripe_gap + $stripe_w}]
+}
+set clamp_x1 [dict get [lindex $arrays 1] x1]
+if {$clamp_x1 + $clamp_gap > 77.2 + 1e-6} {
+    error "lode_pad_vddio: the clamp's right array ends at $clamp_x1, less than $clamp_gap um from the ring"
+}
+set stripe_x0 [expr {[dict get [lindex $arrays 0] x1] + $stripe_gap}]
+padlib::taps hvn [list [list $stripe_x0 33.1 [expr {$stripe_x0 + $stripe_w}] $clamp_y1]]
+foreach array $arrays {
+    foreach stripe [padlib::stripes $array] net [padlib::alternate iovdd iovss [expr {$clamp_nf / 2}]] {
+        lassign $stripe a b
+        set x0 [expr {$a + 0.15}]
+        set x1 [expr {$b - 0.15}]
+        padlib::via1 $x0 $clamp_y0 $x1 $clamp_y1
+        if {$net eq "iovdd"} {
+            padlib::via2 $x0 66.5 $x1 91.0
+        } else {
+            padlib::via2 $x0 35.0 $x1 59.5
+        }
+        padlib::claim $net $x0 $clamp_y0 $x1 $clamp_y1
     }
-    padlib::claim $net $x0 $clamp_y0 $x1 $clamp_y1
 }
 
-# comb strapped on metal1 with a contact over every gate
-lassign [dict get $clamp comb] comb_x0 comb_y0 comb_x1 comb_y1
-foreach gate [dict get $clamp gates] {
-    set mid [expr {([lindex $gate 0] + [lindex $gate 1]) / 2.0}]
-    padlib::rect pc [expr {$mid - 0.2}] [expr {$comb_y0 + 0.1}] [expr {$mid + 0.2}] [expr {$comb_y1 - 0.1}]
+# the combs strapped as one on metal1, with a contact over every gate
+lassign [dict get [lindex $arrays 0] comb] comb_x0 comb_y0
+lassign [dict get [lindex $arrays 1] comb] - - comb_x1 comb_y1
+foreach array $arrays {
+    foreach gate [dict get $array gates] {
+        set mid [expr {([lindex $gate 0] + [lindex $gate 1]) / 2.0}]
+        padlib::rect pc [expr {$mid - 0.2}] [expr {$comb_y0 + 0.1}] [expr {$mid + 0.2}] [expr {$comb_y1 - 0.1}]
+    }
 }
 padlib::rect m1 $comb_x0 [expr {$comb_y0 - 0.05}] $comb_x1 [expr {$comb_y1 + 0.05}]
 
@@ -63,10 +86,9 @@ padlib::rect m1 2.0 $decap_y1 $decap_x1 33.1
 
 # the iovss bands are pieces of their own in every layer, and a ptap ring
 # ties them only through the substrate, so metal2 joins the clamp's band to
-# the upper one at the right edge
-padlib::riser iovss 75.9 76.7 35.0 133.5
-padlib::via2 75.9 35.0 76.7 59.5
-padlib::via2 75.9 126.5 76.7 133.5
+# the upper one over the ring's right edge
+padlib::riser iovss 77.2 78.0 35.0 133.5
+padlib::via2 77.2 126.5 78.0 133.5
 
 # inverter PMOS under the iovdd band, room on the left for the clamp gate
 set ring_y0 96.4

@@ -96,8 +96,8 @@ test latchup-1.1 {every part of each library cell's N+ Activ in PWell lies withi
             lappend over $cell [dict get $found cells $cell far]
         }
     }
-    list [dict size [dict get $found cells]] $over
-} -result {10 {}}
+    list [expr {[dict size [dict get $found cells]] == [llength $names]}] $over
+} -result {1 {}}
 
 test latchup-2.1 {N+ Activ 19.95 um from a ptap passes, and 20.05 um fails at its far end} -body {
     set within [latchup_test::case within]

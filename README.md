@@ -254,7 +254,7 @@ signoff's logic check judges a released pad by pulls of its own to each rail, wh
 
 ### lode_pad_vddio
 
-The pad pin carries iovdd on two TopMetal2 strips of 28 um up to the iovdd bands, and the iovss TopMetal2 bands they cross are cut to 3.9 um stubs at both cell edges, as in the kit's sg13g2_IOPadIOVdd. Its rail clamp is an RC timer (rhigh and an sg13_hv_nmos gate capacitor), three sg13_hv inverters and a clamp sg13_hv_nmos of 44 fingers of 57 um, with 1200 um2 of sg13_hv_nmos decoupling between iovdd and iovss. The clamp is two arrays of 22 fingers with a ptap stripe between them, so that every part of its N+ Activ lies within 20 um of a ptap, as the kit's rule LU.b asks. The kit's KLayout DRC flags under LU.b only an N+ Activ shape that no ptap sized by 20 um touches, so tests/latchup.test holds each part of every cell's N+ Activ in PWell to it with tests/latchup.rb, which takes the kit's layers, derivations and rule value. doc/lode_pad_vddio.rst gives its design, its layout and its figures beside the kit's pad. layout/finish.rb gives each rhigh the GatPoly and nSD that Magic leaves out, found by the text rhigh that padlib::resistor writes on its body.
+The pad pin carries iovdd on two TopMetal2 strips of 28 um up to the iovdd bands, and the iovss TopMetal2 bands they cross are cut to 3.9 um stubs at both cell edges, as in the kit's sg13g2_IOPadIOVdd. Its rail clamp is an RC timer (rhigh and an sg13_hv_nmos gate capacitor), three sg13_hv inverters and a clamp sg13_hv_nmos of 44 fingers of 57 um, with 1200 um2 of sg13_hv_nmos decoupling between iovdd and iovss. The clamp is two arrays of 22 fingers with a ptap stripe between them, and tests/latchup.test holds each part of every cell's N+ Activ in PWell to the kit's rule LU.b with tests/latchup.rb, which takes the kit's layers, derivations and rule value. doc/lode_pad_vddio.rst gives its design, its layout and its figures beside the kit's pad. layout/finish.rb gives each rhigh the GatPoly and nSD that Magic leaves out, found by the text rhigh that padlib::resistor writes on its body.
 
 `tclsh char/supply_compare.tcl [--cell CELL] [--netlist FILE] [--report FILE] [--out DIR] [--jobs N] [--corners LIST] [--kit FILE]` runs the benches of one of our supply pads, lode_pad_vddio (the default), lode_pad_vss or lode_pad_vdd, on its netlist and on the kit's pad of the same role, sg13g2_IOPadIOVdd, sg13g2_IOPadIOVss or sg13g2_IOPadVdd. The cell's entry in the script's table gives its benches, probed nets, figures and changes to the kit's netlist. --netlist, --report and --out default to build/extracted/CELL.spice, build/reports/supply_compare_CELL.csv and build/supply_compare/CELL. For sg13g2_IOPadIOVdd and sg13g2_IOPadVdd the copy of the kit's netlist loses its dantenna instances and ties the resistors' sub! node to ground, and for sg13g2_IOPadIOVss it is not changed. The kit's bench copies take its port order and net names. Another cell of ours in a bench, such as lode_pad_vdd beside lode_pad_vss in rail_dc, runs on its netlist from the folder of --netlist in both columns, and a run whose folder lacks it fails before anything runs. Every change is written in the report's notes. It exits 2 on an unknown cell and 1 when a figure of our pad is missing.
 
